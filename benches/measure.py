@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Skomon waveform measurements."""
+
+import math
+import os
+import sys
+
+CLOCK_PERIOD = 6.25e-6
+SINE_FREQUENCY = 10e3
+LOAD_OHMS = 10e3
+GAIN = 4.0
+PEAK_CODES = 15
+RANGES = 7
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors against time."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    columns = {name: [] for name in names}
+    time = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if any(math.isnan(value) for value in values):
+                raise MeasureError(f"{path}:{number}: nan")
+            time.append(values[0])
+            for index, name in enumerate(names):
+                columns[name].append(values[2 * index + 1])
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, columns
+
+
+def _check_window(time, start, stop):
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the data ({time[0]} to {time[-1]})")
+
+
+def _interpolate(time, values, at):
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (at - time[low]) / span
+
+
+def _clip(time, values, start, stop):
+    """Samples inside [start, stop], with interpolated end points."""
+    _check_window(time, start, stop)
+    points = [(start, _interpolate(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, _interpolate(time, values, stop)))
+    return points
+
+
+def mean(time, values, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    points = _clip(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def fundamental_amplitude(time, values, frequency, start, periods):
+    """Peak amplitude of the component at frequency over a whole number of periods."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError(f"{periods} periods: need a whole number")
+    stop = start + periods / frequency
+    points = _clip(time, values, start, stop)
+    omega = 2 * math.pi * frequency
+    real = imaginary = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        # exact integral of a linear segment times cos and sin
+        step = t1 - t0
+        if step <= 0:
+            continue
+        slope = (v1 - v0) / step
+        s0, s1 = math.sin(omega * t0), math.sin(omega * t1)
+        c0, c1 = math.cos(omega * t0), math.cos(omega * t1)
+        real += (v1 * s1 - v0 * s0) / omega + slope * (c1 - c0) / omega**2
+        imaginary += (-v1 * c1 + v0 * c0) / omega + slope * (s1 - s0) / omega**2
+    scale = 2 / (stop - start)
+    return scale * math.hypot(real, imaginary)
+
+
+def settle_time(time, values, release, band, final_start, final_stop):
+    """Time from release until values stay within band of their final mean."""
+    if final_start <= release:
+        raise MeasureError("final window starts before release")
+    final = mean(time, values, final_start, final_stop)
+    last_outside = release
+    for t, v in zip(time, values):
+        if release <= t <= final_stop and abs(v - final) > band:
+            last_outside = t
+    return last_outside - release, final
+
+
+def first_crossing(time, values, level, after, rising=True):
+    """Time of the first crossing of level after a given time."""
+    for (t0, v0), (t1, v1) in zip(zip(time, values), zip(time[1:], values[1:])):
+        if t1 <= after:
+            continue
+        crossed = (v0 < level <= v1) if rising else (v0 > level >= v1)
+        if crossed:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def worst_abs(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)
+
+
+def step_lsb(time, current, ready, top_phase, bottom_phase):
+    """LSB from the load current on two phases of the sequence (codes 31 and 1)."""
+    def level(phase):
+        # second half of the step, clear of the next edge
+        return mean(time, current, ready + (phase + 0.5) * CLOCK_PERIOD, ready + (phase + 0.9) * CLOCK_PERIOD)
+
+    top, bottom = level(top_phase), level(bottom_phase)
+    return (top - bottom) / 30
+
+
+def environment_file(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def logic_threshold():
+    return float(os.environ.get("SIGNOFF_VDDL", "1.2")) / 2
+
+
+# Sequence phase p runs from READY's edge plus p clock periods.
+# Second sine period: phases 16 to 31, codes 31 and 1 at phases 20 and 28.
+
+def measure_sine(path):
+    time, data = read_wrdata(path, ["out", "iload", "ready"])
+    ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
+    start = ready + 16 * CLOCK_PERIOD
+    amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY, start, 1)
+    lsb = step_lsb(time, data["iload"], ready, 20, 28)
+    expected = GAIN * LOAD_OHMS * PEAK_CODES * lsb
+    return {
+        "amplitude_v": amplitude,
+        "lsb_ua": lsb * 1e6,
+        "amplitude_error_pct": (amplitude / expected - 1) * 100,
+    }
+
+
+def measure_wake(path, release):
+    time, data = read_wrdata(path, ["out"])
+    settle, final = settle_time(time, data["out"], release, 3e-3, release + 110e-6, release + 120e-6)
+    if abs(final - _interpolate(time, data["out"], release)) < 3e-3:
+        raise MeasureError("OUT did not move after release")
+    return {"settle_us": settle * 1e6, "final_v": final}
+
+
+def measure_balance(path, releases, sequence_length):
+    names = ["iload", "ready"]
+    time, data = read_wrdata(path, names)
+    worst = []
+    for number, release in enumerate(releases, 1):
+        ready = first_crossing(time, data["ready"], logic_threshold(), release)
+        lsb = step_lsb(time, data["iload"], ready, 4, 12)
+        net = mean(time, data["iload"], release, release + sequence_length)
+        print(f"range {number}: lsb {lsb * 1e6:.4f} uA, net {net * 1e9:.3f} nA, {net / lsb:+.4f} LSB")
+        worst.append(net / lsb)
+    return {"net_dc_lsb": abs(worst_abs(worst))}
+
+
+def main(arguments):
+    if not arguments:
+        raise MeasureError("usage: measure.py sine|wake|balance")
+    bench = arguments[0]
+    if bench == "sine":
+        figures = measure_sine(environment_file("sine.dat"))
+    elif bench == "wake":
+        figures = measure_wake(environment_file("wake.dat"), float(arguments[1]))
+    elif bench == "balance":
+        releases = [float(value) for value in arguments[2:]]
+        figures = measure_balance(environment_file("balance.dat"), releases, float(arguments[1]))
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

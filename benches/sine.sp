@@ -1,0 +1,31 @@
+* Skomon whole sequence, range 1, 10 kOhm
+
+.include benches/chip_bench.spice
+
+* Electrode
+RLOAD EL ELM 10k
+VLOAD ELM CE 0
+
+* Power-down released at 20 us after a long power-down
+VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0)
+RPD PDS PD 1k
+
+* Range 1, sequencer running
+VRANGE2 RANGE2 0 0
+VRANGE1 RANGE1 0 0
+VRANGE0S RANGE0S 0 {vddl}
+RRANGE0 RANGE0S RANGE0 1k
+VTEST TEST_EN 0 0
+VCODE4 TEST_CODE4 0 0
+VCODE3 TEST_CODE3 0 0
+VCODE2 TEST_CODE2 0 0
+VCODE1 TEST_CODE1 0 0
+VCODE0 TEST_CODE0 0 0
+
+.control
+set num_threads=1
+save v(OUT) v(EL) v(READY) i(VLOAD)
+tran 10n 250u 0 0.2u
+wrdata sine.dat v(OUT) i(VLOAD) v(READY)
+.endc
+.end

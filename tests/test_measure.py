@@ -1,0 +1,305 @@
+"""Tests of the waveform measurements."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import measure  # noqa: E402
+
+
+def write_columns(path, time, *columns):
+    with open(path, "w") as stream:
+        for index, t in enumerate(time):
+            stream.write(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) + "\n")
+
+
+def uniform(start, stop, count):
+    return [start + (stop - start) * k / (count - 1) for k in range(count)]
+
+
+# Fourier amplitude
+
+def test_amplitude_of_known_sine():
+    time = uniform(0, 300e-6, 3001)
+    values = [1.26 + 0.3 * math.sin(2 * math.pi * 10e3 * t + 0.7) for t in time]
+    amplitude = measure.fundamental_amplitude(time, values, 10e3, 50e-6, 1)
+    assert amplitude == pytest.approx(0.3, rel=1e-4)
+
+
+def test_amplitude_ignores_harmonics_and_offset():
+    time = uniform(0, 200e-6, 4001)
+    values = [2.0 + 0.1 * math.cos(2 * math.pi * 10e3 * t) + 0.5 * math.sin(2 * math.pi * 30e3 * t) for t in time]
+    amplitude = measure.fundamental_amplitude(time, values, 10e3, 0, 2)
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+
+
+def test_amplitude_of_staircase_sine():
+    # the 16-step code table's fundamental is 1.0104 times its peak step
+    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    time, values = [], []
+    for index, code in enumerate(codes):
+        start = index * 6.25e-6
+        time += [start, start + 6.25e-6 - 1e-12]
+        values += [code - 16, code - 16]
+    time.append(100e-6)
+    values.append(0)
+    amplitude = measure.fundamental_amplitude(time, values, 10e3, 0, 1)
+    assert amplitude / 15 == pytest.approx(1.0104, abs=2e-4)
+
+
+def test_amplitude_needs_whole_periods():
+    time = uniform(0, 300e-6, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_amplitude(time, [0.0] * 301, 10e3, 0, 1.5)
+
+
+def test_amplitude_window_outside_data_fails():
+    time = uniform(0, 100e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_amplitude(time, [0.0] * 101, 10e3, 50e-6, 1)
+
+
+# Averages and settling
+
+def test_mean_of_ramp_on_uneven_grid():
+    time = [0, 1e-6, 1.5e-6, 4e-6, 10e-6]
+    values = [2 * t for t in time]
+    assert measure.mean(time, values, 1e-6, 9e-6) == pytest.approx(10e-6)
+
+
+def test_mean_sign_is_kept():
+    time = uniform(0, 1, 11)
+    assert measure.mean(time, [-3.0] * 11, 0.2, 0.8) == pytest.approx(-3.0)
+
+
+def test_settle_of_exponential():
+    tau = 0.5e-6
+    time = uniform(0, 150e-6, 30001)
+    release = 10e-6
+    values = [0 if t < release else 1.56 * (1 - math.exp(-(t - release) / tau)) for t in time]
+    settle, final = measure.settle_time(time, values, release, 3e-3, release + 110e-6, release + 120e-6)
+    assert final == pytest.approx(1.56, abs=1e-6)
+    assert settle == pytest.approx(tau * math.log(1.56 / 3e-3), rel=1e-2)
+
+
+def test_settle_sees_late_excursion():
+    time = uniform(0, 150e-6, 15001)
+    values = [1.0 + (0.01 if 40e-6 < t < 41e-6 else 0.0) for t in time]
+    settle, _ = measure.settle_time(time, values, 10e-6, 3e-3, 120e-6, 130e-6)
+    assert settle == pytest.approx(31e-6, abs=0.02e-6)
+
+
+def test_wake_needs_a_step(tmp_path):
+    path = tmp_path / "wake.dat"
+    time = uniform(0, 150e-6, 1501)
+    write_columns(path, time, [0.0] * 1501)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_wake(str(path), 20e-6)
+
+
+def test_wake_of_step(tmp_path):
+    path = tmp_path / "wake.dat"
+    time = uniform(0, 150e-6, 15001)
+    values = [0.0 if t < 20e-6 else 1.56 * (1 - math.exp(-(t - 20e-6) / 1e-6)) for t in time]
+    write_columns(path, time, values)
+    figures = measure.measure_wake(str(path), 20e-6)
+    assert figures["settle_us"] == pytest.approx(math.log(1.56 / 3e-3), rel=1e-2)
+
+
+def test_crossing_edge_direction():
+    time = uniform(0, 10, 11)
+    values = [0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0]
+    assert measure.first_crossing(time, values, 0.5, 0, rising=True) == pytest.approx(1.5)
+    assert measure.first_crossing(time, values, 0.5, 0, rising=False) == pytest.approx(3.5)
+    assert measure.first_crossing(time, values, 0.5, 4, rising=True) == pytest.approx(5.5)
+
+
+def test_crossing_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing([0, 1, 2], [0, 0.1, 0.2], 0.5, 0)
+
+
+# Worst case
+
+def test_worst_abs_both_orders():
+    assert measure.worst_abs([0.1, -0.3, 0.2]) == -0.3
+    assert measure.worst_abs([0.2, -0.3, 0.1]) == -0.3
+    assert measure.worst_abs([0.4, -0.3]) == 0.4
+    assert measure.worst_abs([-0.3, 0.4]) == 0.4
+
+
+def test_worst_abs_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs([])
+
+
+# Files
+
+def test_read_wrdata_round_trip(tmp_path):
+    path = tmp_path / "data.dat"
+    time = uniform(0, 1e-6, 5)
+    write_columns(path, time, [1, 2, 3, 4, 5], [5, 4, 3, 2, 1])
+    read_time, columns = measure.read_wrdata(str(path), ["a", "b"])
+    assert read_time == pytest.approx(time)
+    assert columns["a"] == [1, 2, 3, 4, 5]
+    assert columns["b"] == [5, 4, 3, 2, 1]
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "none.dat"), ["a"])
+
+
+def test_read_wrdata_garbled_fails(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text("0 1\n1e-6 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["a"])
+
+
+def test_read_wrdata_wrong_columns_fails(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text("0 1 0 2\n1e-6 1 1e-6 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["a"])
+
+
+def test_read_wrdata_nan_fails(tmp_path):
+    path = tmp_path / "data.dat"
+    path.write_text("0 1\n1e-6 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["a"])
+
+
+# Whole sine measurement
+
+def staircase_run(path, lsb, gain_error=0.0, swap_edge=False):
+    """OUT and load current of an ideal circuit through the sequence."""
+    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    period = measure.CLOCK_PERIOD
+    ready_at = 20e-6
+    time, out, current, ready = [], [], [], []
+
+    def add(t, code, high):
+        net = (code - 16) * lsb
+        time.append(t)
+        current.append(net)
+        out.append(1.26 + 4 * (1 + gain_error) * 10e3 * net)
+        ready.append((0.0 if high else 1.2) if swap_edge else (1.2 if high else 0.0))
+
+    add(0.0, 16, False)
+    add(ready_at - 1e-9, 16, False)
+    for phase in range(40):
+        code = codes[phase % 16] if phase < 32 else 16
+        start = ready_at + phase * period
+        add(start, code, True)
+        add(start + period - 1e-9, code, True)
+    write_columns(path, time, out, current, ready)
+
+
+def test_sine_exact_circuit(tmp_path, monkeypatch):
+    path = tmp_path / "sine.dat"
+    staircase_run(path, 0.5e-6)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.measure_sine(str(path))
+    assert figures["amplitude_v"] == pytest.approx(0.3 * 1.0104, rel=2e-3)
+    assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["amplitude_error_pct"] == pytest.approx(1.04, abs=0.05)
+
+
+def test_sine_gain_error_shows(tmp_path, monkeypatch):
+    path = tmp_path / "sine.dat"
+    staircase_run(path, 1e-6, gain_error=-0.5)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.measure_sine(str(path))
+    assert figures["lsb_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["amplitude_error_pct"] == pytest.approx(-49.5, abs=0.1)
+
+
+def test_sine_swapped_ready_edge_fails(tmp_path, monkeypatch):
+    path = tmp_path / "sine.dat"
+    staircase_run(path, 0.5e-6, swap_edge=True)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_sine(str(path))
+
+
+def test_sine_sign_of_current_matters(tmp_path, monkeypatch):
+    path = tmp_path / "sine.dat"
+    staircase_run(path, -0.5e-6)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.measure_sine(str(path))
+    assert figures["lsb_ua"] == pytest.approx(-0.5, rel=1e-6)
+    assert figures["amplitude_error_pct"] < -190
+
+
+def test_main_without_arguments_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.main([])
+
+
+# Charge balance
+
+def balance_run(path, offsets):
+    """Load current and READY of sequences on ranges 1, 2, ... with DC offsets in LSB."""
+    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    period = measure.CLOCK_PERIOD
+    time, current, ready = [0.0], [0.0], [0.0]
+    releases = []
+    for number, offset in enumerate(offsets, 1):
+        release = 20e-6 + (number - 1) * 250e-6
+        releases.append(release)
+        lsb = 0.5e-6 * number
+        ready_at = release + 8.125e-6
+        for phase in range(-1, 33):
+            start = release if phase < 0 else ready_at + phase * period
+            stop = ready_at if phase < 0 else min(start + period, release + 210e-6)
+            code = codes[phase % 16] if 0 <= phase < 32 else 16
+            for t in (start, stop - 1e-9):
+                time.append(t)
+                current.append((code - 16 + offset) * lsb)
+                ready.append(0.0 if phase < 0 else 1.2)
+        time.append(release + 210e-6)
+        current.append(0.0)
+        ready.append(0.0)
+    time.append(releases[-1] + 250e-6)
+    current.append(0.0)
+    ready.append(0.0)
+    write_columns(path, time, current, ready)
+    return releases
+
+
+def test_balance_picks_worst_range(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "balance.dat"
+    releases = balance_run(path, [0.05, -0.2, 0.1])
+    figures = measure.measure_balance(str(path), releases, 210e-6)
+    assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_balance_worst_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "balance.dat"
+    releases = balance_run(path, [-0.2, 0.05, 0.1])
+    figures = measure.measure_balance(str(path), releases, 210e-6)
+    assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_balance_zero_offset(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "balance.dat"
+    releases = balance_run(path, [0.0, 0.0])
+    figures = measure.measure_balance(str(path), releases, 210e-6)
+    assert figures["net_dc_lsb"] < 0.01
+
+
+def test_balance_missing_sequence_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "balance.dat"
+    releases = balance_run(path, [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.measure_balance(str(path), releases + [400e-6], 210e-6)
