@@ -1,7 +1,8 @@
 * Skomon whole-circuit fixture
 
 * Sequencer interface
-.model seq_input adc_bridge(in_low={0.3*vddl} in_high={0.7*vddl} rise_delay=0.1n fall_delay=0.1n)
+* Equal thresholds: an unknown between them would count as a second clock edge in Icarus.
+.model seq_input adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=0.1n fall_delay=0.1n)
 .model seq_output dac_bridge(out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n)
 .model skomon_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/skomon_seq.vvp"]
 
