@@ -4,9 +4,17 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref dac_lin balance compliance amp_loop buf_loop window wake sine supply
 
-.PHONY: all rtl test signoff $(BENCHES) corners clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners clean
 
 all: rtl
+
+# Install the test runner; the EDA tools come with the machine
+setup:
+	for tool in signoff ngspice iverilog; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	python3 -m pip install --quiet --disable-pip-version-check pytest \
+	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages pytest
 
 rtl: build/rtl/skomon_seq.vvp
 

@@ -35,6 +35,10 @@ VCODE2 TEST_CODE2 0 0
 VCODE1 TEST_CODE1 0 0
 VCODE0 TEST_CODE0 0 0
 
+* Loosen reltol for this long run and use KLU, which halves its CPU time.
+* At tt the net current moved by 0.001 LSB against reltol=1e-4.
+.option reltol=1e-3 klu
+
 .control
 set num_threads=1
 save i(VLOAD) v(READY)

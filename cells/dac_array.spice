@@ -1,0 +1,282 @@
+* Current DAC array
+
+.subckt dac_array VDDA VSS EL IM PD PDB
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
++ THB0 THB1 THB2 THB3 THB4 THB5 THB6 THB7 THB8 THB9 THB10 THB11 THB12 THB13 THB14 THB15 THB16 THB17 THB18 THB19 THB20 THB21 THB22 THB23 THB24 THB25 THB26 THB27 THB28 THB29 THB30
+
+* PMOS master
+XMPM0 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 98 um2 unit, 0.54% sigma, so a group of 16 matches to 0.14%
+XMPM1 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM2 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM3 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM4 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM5 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM6 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM7 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM8 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM9 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM10 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM11 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM12 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM13 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM14 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPM15 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+
+* Steer IM into the replica during the boost
+XMSIG GP BOOST IM VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries 56 uA on the top range with a few mV drop
+XMSIR REPLICA BOOSTB IM VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MSIG
+
+* Source units
+XMPS0 SA0 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit, same as the master
+XMPC0 SB0 VCP SA0 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, 0.15 V overdrive at 3.5 uA
+XMPE0 EL THB0 SB0 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small switch, about 2 fC a step
+XMPD0 VSS TH0 SB0 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dump switch, same as MPE
+XMPS1 SA1 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC1 SB1 VCP SA1 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE1 EL THB1 SB1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD1 VSS TH1 SB1 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS2 SA2 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC2 SB2 VCP SA2 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE2 EL THB2 SB2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD2 VSS TH2 SB2 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS3 SA3 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC3 SB3 VCP SA3 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE3 EL THB3 SB3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD3 VSS TH3 SB3 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS4 SA4 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC4 SB4 VCP SA4 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE4 EL THB4 SB4 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD4 VSS TH4 SB4 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS5 SA5 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC5 SB5 VCP SA5 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE5 EL THB5 SB5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD5 VSS TH5 SB5 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS6 SA6 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC6 SB6 VCP SA6 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE6 EL THB6 SB6 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD6 VSS TH6 SB6 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS7 SA7 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC7 SB7 VCP SA7 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE7 EL THB7 SB7 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD7 VSS TH7 SB7 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS8 SA8 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC8 SB8 VCP SA8 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE8 EL THB8 SB8 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD8 VSS TH8 SB8 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS9 SA9 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC9 SB9 VCP SA9 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE9 EL THB9 SB9 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD9 VSS TH9 SB9 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS10 SA10 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC10 SB10 VCP SA10 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE10 EL THB10 SB10 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD10 VSS TH10 SB10 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS11 SA11 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC11 SB11 VCP SA11 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE11 EL THB11 SB11 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD11 VSS TH11 SB11 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS12 SA12 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC12 SB12 VCP SA12 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE12 EL THB12 SB12 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD12 VSS TH12 SB12 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS13 SA13 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC13 SB13 VCP SA13 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE13 EL THB13 SB13 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD13 VSS TH13 SB13 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS14 SA14 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC14 SB14 VCP SA14 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE14 EL THB14 SB14 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD14 VSS TH14 SB14 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS15 SA15 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC15 SB15 VCP SA15 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE15 EL THB15 SB15 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD15 VSS TH15 SB15 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS16 SA16 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC16 SB16 VCP SA16 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE16 EL THB16 SB16 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD16 VSS TH16 SB16 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS17 SA17 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC17 SB17 VCP SA17 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE17 EL THB17 SB17 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD17 VSS TH17 SB17 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS18 SA18 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC18 SB18 VCP SA18 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE18 EL THB18 SB18 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD18 VSS TH18 SB18 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS19 SA19 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC19 SB19 VCP SA19 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE19 EL THB19 SB19 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD19 VSS TH19 SB19 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS20 SA20 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC20 SB20 VCP SA20 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE20 EL THB20 SB20 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD20 VSS TH20 SB20 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS21 SA21 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC21 SB21 VCP SA21 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE21 EL THB21 SB21 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD21 VSS TH21 SB21 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS22 SA22 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC22 SB22 VCP SA22 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE22 EL THB22 SB22 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD22 VSS TH22 SB22 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS23 SA23 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC23 SB23 VCP SA23 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE23 EL THB23 SB23 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD23 VSS TH23 SB23 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS24 SA24 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC24 SB24 VCP SA24 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE24 EL THB24 SB24 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD24 VSS TH24 SB24 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS25 SA25 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC25 SB25 VCP SA25 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE25 EL THB25 SB25 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD25 VSS TH25 SB25 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS26 SA26 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC26 SB26 VCP SA26 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE26 EL THB26 SB26 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD26 VSS TH26 SB26 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS27 SA27 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC27 SB27 VCP SA27 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE27 EL THB27 SB27 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD27 VSS TH27 SB27 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS28 SA28 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC28 SB28 VCP SA28 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE28 EL THB28 SB28 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD28 VSS TH28 SB28 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS29 SA29 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC29 SB29 VCP SA29 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE29 EL THB29 SB29 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD29 VSS TH29 SB29 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+XMPS30 SA30 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPC30 SB30 VCP SA30 VDDA sg13_hv_pmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMPE30 EL THB30 SB30 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to EL
+XMPD30 VSS TH30 SB30 VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch to dump
+
+* PMOS copy into the NMOS master
+XMPK0 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit, matched to the sources
+XMPK1 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK2 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK3 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK4 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK5 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK6 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK7 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK8 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK9 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK10 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK11 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK12 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK13 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK14 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPK15 KA GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
+XMPKC GN VCP KA VDDA sg13_hv_pmos w=64u l=0.7u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 cascodes in one, same density as the sources
+
+* NMOS master, diode-connected through its cascode
+XMNMC GN VCN NA VSS sg13_hv_nmos w=64u l=0.7u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 cascodes in one, same density as the sinks
+XMNM0 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 240 um2 unit, 0.52% sigma, so a group of 16 matches to 0.13%
+XMNM1 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM2 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM3 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM4 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM5 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM6 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM7 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM8 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM9 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM10 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM11 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM12 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM13 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM14 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNM15 NA GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+
+* Sink units
+XMNS0 NB0 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit, same as the master
+XMNC0 EL VCN NB0 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, holds the unit 0.2 V above its saturation voltage
+XMNS1 NB1 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC1 EL VCN NB1 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS2 NB2 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC2 EL VCN NB2 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS3 NB3 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC3 EL VCN NB3 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS4 NB4 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC4 EL VCN NB4 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS5 NB5 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC5 EL VCN NB5 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS6 NB6 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC6 EL VCN NB6 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS7 NB7 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC7 EL VCN NB7 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS8 NB8 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC8 EL VCN NB8 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS9 NB9 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC9 EL VCN NB9 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS10 NB10 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC10 EL VCN NB10 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS11 NB11 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC11 EL VCN NB11 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS12 NB12 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC12 EL VCN NB12 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS13 NB13 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC13 EL VCN NB13 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS14 NB14 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC14 EL VCN NB14 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMNS15 NB15 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
+XMNC15 EL VCN NB15 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+
+* Cascode bias from eight LSB of the master current
+XMPB1 VCN GP VDDA VDDA sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ eight units of W/L at a short length, for little load on GP
+XMNB1 VCN VCN VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low W/L puts VCN one saturation voltage above the cascode VGS
+XMNB2 VCP VCN VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MNB1
+XMPB2 VCP VCP VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low W/L puts VCP one saturation voltage below the cascode VSG
+
+* Wake-up timer
+* The timer runs on a copy of IM, so it starts when IM arrives and scales with the range.
+* The keeper latches TIMER at VDDA after the trip, so the NAND draws no current afterwards.
+XMTC TIMER REPLICA VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one LSB from the replica
+XCT TIMER VSS cap_cmim w=10.7u l=10.7u $ 0.17 pF, trips about 0.55 us after IM on range 1
+XMTR TIMER PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, minimum
+XMTK TIMER TIMERB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeper, minimum
+XMTP1 TIMERB TIMER VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMTP2 TIMERB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMTN1 TIMERB TIMER TX VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMTN2 TX PDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMBP1 BOOSTB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMBP2 BOOSTB TIMERB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMBN1 BOOSTB PDB BX VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMBN2 BX TIMERB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMBP3 BOOST BOOSTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the switch gates
+XMBN3 BOOST BOOSTB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the switch gates
+
+* Replica and boost currents
+* While BOOST is high, IM runs in the replica, and the replica sets K = 7 times IM into
+* GN and 8 times IM out of GP. Widths of MBPS and MBNS are trimmed for 7 and 8 at tt, range 1.
+XMREP REPLICA REPLICA VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 units of W/L at L 2u, small enough to settle in 50 ns
+XMREPU REPLICA BOOST VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the replica and its copies off
+XMBPS GN REPLICA VDDA VDDA sg13_hv_pmos w=86u l=0.6u as=29.24p ad=29.24p ps=172.7u pd=172.7u $ short, to keep the replica fast, trimmed to 7 IM
+XMBPN NBOOST REPLICA VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ same as the replica
+XMNBD NBOOST NBOOST VSS VSS sg13_hv_nmos w=19.2u l=2u as=6.528p ad=6.528p ps=39.08u pd=39.08u $ 16 NMOS units of W/L at L 2u
+XMNBO NBOOST BOOSTB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns MBNS off
+XMBNS GP NBOOST VSS VSS sg13_hv_nmos w=149u l=2u as=50.66p ad=50.66p ps=298.7u pd=298.7u $ eight times MNBD, trimmed to 8 IM
+
+* Boost diodes
+* The diodes are switched at the drain, because a gate switch kicks the line as it opens.
+XMDPB DPB GP VDDA VDDA sg13_hv_pmos w=333u l=1.75u as=113.2p ad=113.2p ps=666.7u pd=666.7u $ 112 units of W/L at quarter length, trimmed to match the master
+XMSDP GP BOOSTB DPB VDDA sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ carries 390 uA on the top range
+XMDNB DNB GN VSS VSS sg13_hv_nmos w=202u l=2.5u as=68.68p ad=68.68p ps=404.7u pd=404.7u $ 112 units of W/L at one eighth length, trimmed to match the master
+XMSDN GN BOOST DNB VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ carries 390 uA on the top range
+
+* Power-down clamps
+XMCP1 GP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMCP2 VCP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMCN1 GN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XMCN2 VCN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+
+* Wire loads
+CWGP GP VSS 200f $ wire load
+CWGN GN VSS 200f $ wire load
+CWVCP VCP VSS 100f $ wire load
+CWVCN VCN VSS 100f $ wire load
+CWEL EL VSS 100f $ wire load
+
+.ends dac_array

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The architecture was reviewed by reading and hand calculation before any
+circuit was drawn, and a second reading of the plan added cases C1 to C3. Each
+row gives the failing case, its severity, the fix taken into the circuit and
+the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
+bench runs at tt, slow_cold and fast_hot unless the row of the limits file
+names fewer corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain-of-4 network draws (V(EL) - VREF) / (5 R1) from the electrode
+       for the whole active time. With R1 = 200 kOhm this is 0.73 LSB of net DC
+       on the lowest range at fast_hot.
+     - Blocks net_dc
+     - R1 = R3 = 3.3 MOhm (three 1.1 MOhm rhigh units), R2 = R4 = 4 R1.
+     - ``balance`` carries the difference amplifier on EL and takes the
+       current in the load. The planted fault that returns R1 to 200 kOhm is
+       not built yet and stands in ``signoff/pending``.
+   * - R2
+     - A megohm network leaves a pole near 200 kHz at V-, far below the loop
+       crossover, and a floating V+ recharges slowly after power-down.
+     - Blocks wakeup_settle and amp_phase_margin
+     - cap_cmim across every resistor in the ratio, with C1 and C3 trimmed for
+       the node capacitance. Every network node rests at a defined voltage in
+       power-down.
+     - ``wake`` from a long power-down and ``amp_loop`` with the final network,
+       at every corner.
+   * - R3
+     - A fixed tap at the bare device's ZTC voltage drifts by 6 to 7% at ss and
+       ff from -10 to 85 C.
+     - Blocks iref_drift
+     - An rppd source resistor dropping 0.2 V, with the tap centred between
+       the corners' own ZTC points (1.081 V, below 1.2 V at every corner).
+     - ``ref`` at every corner. The planted fault ``ztc_wrong_tap`` moves the
+       tap back to the bare device's ZTC voltage and fails iref_drift.
+   * - R4
+     - The master gate lines carry about 30 pF each, and 8 uA on the lowest
+       range takes about 3 us to charge them, so wake-up nears 5 us and the
+       sinks lag the sources.
+     - Degrades wakeup_settle and net_dc
+     - A wake-up boost charges the master gate lines for a fixed time after
+       power-down release.
+     - ``wake`` on range 1 at slow_cold, and ``balance``.
+   * - R5
+     - Separate runs for every range and sample would exceed the CI budget.
+     - Degrades the 30-minute aim
+     - ``dac_lin`` uses an operating point per code, ``balance`` runs all seven
+       ranges in one transient, and transients take a 0.1 to 0.2 us maximum
+       step with breakpoints on the clock edges.
+     - The whole sign-off run, timed in CI.
+   * - R6
+     - The top range into 10 kOhm swings EL from 0.975 to 2.025 V, outside a
+       1.0 to 2.0 V sizing window.
+     - Degrades margin
+     - Both stacks are sized for EL from 0.95 to 2.05 V at VDDA = 3.0 V.
+     - ``compliance`` prints the error over 0.95 to 2.05 V as well as the
+       stretch row's 1.0 to 2.0 V, and ``balance`` runs range 7 at every
+       corner.
+   * - R7
+     - The plan's own active-current budget added to 280 uA against its
+       250 uA target.
+     - Minor
+     - Op-amp 80 uA, buffer 100 uA, reference and bias 50 uA.
+     - ``supply`` at tt.
+   * - C1
+     - If R4's end moves from CE to VREF at release, V+ needs a 48 mV step
+       that the capacitor ratio cannot pass flat while V+ has capacitance of
+       its own, which leaves a tail of about 12 mV at OUT 5 us after release.
+     - Blocks wakeup_settle
+     - In power-down R3's input rests at VREF and R4's end stays at VREF, so
+       V+ rests at VREF and only the compensated path from EL moves at
+       release. The op-amp output is tied to CE, so V- rests at CE.
+     - ``wake`` reads the final value 110 to 120 us after release.
+   * - C2
+     - Every row that reads OUT uses the lowest range into 10 kOhm, which
+       exercises only half of the 0.66 to 1.86 V output window. A buffer that
+       clips near 1.7 V at slow_cold would pass them all.
+     - Degrades impedance accuracy at 20 kOhm
+     - None needed: the buffer's PMOS pair keeps 0.32 V of tail headroom at
+       1.86 V and slow_cold.
+     - Project row ``linear_window`` (``window.max_dev_mv`` at most 12 mV)
+       sweeps EL over CE +/- 0.15 V at every corner.
+   * - C3
+     - Net DC, DNL and compliance are in each range's own LSB, so a swapped
+       x2 and x4 branch, or a top range that leaves saturation, passes every
+       row.
+     - Blocks impedance accuracy
+     - None needed once measured.
+     - Project row ``range_ratio`` (``dac_lin.range_ratio_err_pct`` at most
+       3%) compares each range's LSB with RANGE times the LSB of range 1.
+
+Cases not yet reviewed
+----------------------
+
+Power-down entry and release, sequencer mode changes, open and short loads,
+and the level shifters at VDDD = 1.08 V with VDDA = 3.6 V have not had a
+review of their own. The level shifter crossing was simulated once outside CI
+(6.7 ns at ss, -10 C).
