@@ -82,3 +82,50 @@ Power-down operating point did not converge
    sets ``rshunt=1e12``, a 1 TOhm resistor from every node to ground. With
    about 600 nodes at 3.6 V at most, it can add about 2 nA, 2% of the
    power-down limit, and 1.5 pA at EL, far below an LSB.
+
+DAC linearity bench
+   The level shifters are latches, so the bench reads every code from a settled
+   stretch of one transient rather than from an operating point of its own.
+   A check of the transient's end read ``time`` after ``linearize``, which
+   opens a new plot, and the missing vector voided the run. The end is now read
+   from the linearized plot. With the default solver, fast_hot mismatch samples
+   stopped at power-down release with a timestep too small at VREF, and a
+   loose truncation tolerance alone made slow_cold stop at 43 us. The bench
+   uses KLU with ``trtol=200``, which ran both cases, and its nominal figures
+   agree with a run at the default tolerance within 1e-5 LSB.
+
+Long transients
+   A balance sample, seven full sequences with the sequencer in d_cosim, took
+   12.5 minutes of CPU at ``reltol=1e-4``. XSPICE forces ``trtol=1``, so the
+   time goes to the code edges rather than to the maximum step, and a 0.5 us
+   maximum step saved nothing. The balance bench sets ``reltol=1e-3`` with KLU,
+   which halves its time and moved the worst net current by 0.001 LSB at tt.
+   Without KLU the looser tolerance stopped at power-down release.
+
+Range mirror and DAC array
+--------------------------
+
+Resistor-biased cascodes
+   Cascode biases taken from resistors could not cover the 7:1 range of
+   currents, because the resistor drop grows linearly while the saturation
+   voltage grows as a square root. They come from low-W/L diodes carrying
+   8 LSB of master current.
+
+Units in triode
+   The larger bias current pushed the NMOS units into triode, an error of
+   0.13 LSB. The bias diodes were narrowed to 4 um.
+
+Slow master lines
+   A master charged by IM alone took 3.2 us (tt) and 4.2 us (slow_cold) to
+   settle. A replica boost now drives 7 IM into the NMOS line and 8 IM out of
+   the PMOS line until a timer charged by one LSB ends it. An RC one-shot of
+   rppd and cap_cmim was tried first and spread by about 2.5 times over the
+   corners. Diodes switched at their gates kicked the PMOS line by 23 mV on
+   release and are switched at their drains.
+
+Source and sink settling gap
+   The plan's target of 0.3 us between sources and sinks settling is missed
+   at slow_cold (0.44 us) and fast_hot (0.51 us), from a scratch bench at code
+   16 on range 1, after three recorded attempts. The kick as the boost diodes
+   disconnect sets it. Both settle within 2 us at every corner, and the net
+   DC rows include its effect.

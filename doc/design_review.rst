@@ -95,7 +95,8 @@ names fewer corners.
        x2 and x4 branch, or a top range that leaves saturation, passes every
        row.
      - Blocks impedance accuracy
-     - None needed once measured.
+     - None needed: the nominal ratio error is 0.08% at tt, 0.11% at
+       slow_cold and fast_hot.
      - Project row ``range_ratio`` (``dac_lin.range_ratio_err_pct`` at most
        3%) compares each range's LSB with RANGE times the LSB of range 1.
 

@@ -31,9 +31,14 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | amplifier phase margin with the buffer (deg) | at least 55 | 85.3 | 86.0 | 84.0 | amp_loop |
 | buffer phase margin into 2 pF (deg) | at least 55 | 80.3 | 81.5 | 78.8 | buf_loop |
 | OUT deviation over EL = CE +/- 0.15 V (mV) | at most 12 | 0.95 | 0.79 | 1.19 | window |
-| top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.017 | | | compliance |
+| worst DNL over all codes and ranges (LSB) | at most 0.5 | 9e-5 | 1.9e-4 | 8e-5 | dac_lin |
+| smallest step (LSB) | at least 0 | 0.9999 | 0.9998 | 0.9999 | dac_lin |
+| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 1.3e-4 | 2.8e-4 | 1.1e-4 | dac_lin |
+| range ratio error, ranges 2 to 7 (%) | at most 3 | 0.08 | 0.11 | 0.11 | dac_lin |
+| top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.017 | 0.017 | 0.019 | compliance |
+| level shifter delay (ns) | at most 50 | 4.7 | 6.9 | 3.9 | level_shifter |
 
-The net DC row is judged on 30 mismatch samples at tt by `signoff run`. The figures above are nominal runs. Figures of the DAC linearity bench and of the CI run itself are recorded in the closing notes of each landing, and the open items stand in `signoff/pending`.
+The DNL, monotonicity and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. Of 30 dac_lin mismatch samples at tt, 25 stop with 'timestep too small' at a level-shifter edge, and the 5 that finish give a worst DNL near 0.01 LSB, so the DNL and monotonicity rows stand in `signoff/pending`. Eight balance mismatch samples at tt gave a worst net DC of 0.04 to 0.08 LSB.
 
 ## Using the repository
 
