@@ -129,3 +129,12 @@ Source and sink settling gap
    16 on range 1, after three recorded attempts. The kick as the boost diodes
    disconnect sets it. Both settle within 2 us at every corner, and the net
    DC rows include its effect.
+
+Mismatch samples stop at VREF
+   Under mismatch, 25 of 30 dac_lin samples and many balance samples at tt stop
+   with a timestep too small at node VREF, the balance samples within 1 us of
+   a power-down release, while every nominal run at every corner finishes. The
+   cause is not found yet. The DNL, monotonicity and net DC rows stand in
+   ``signoff/pending`` until it is. The next step is to give the bench's VREF
+   source the decoupling capacitance that the chip's reference output has, and
+   to look at the divider switch and the wake-up boost, which act at that time.

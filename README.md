@@ -38,7 +38,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.017 | 0.017 | 0.019 | compliance |
 | level shifter delay (ns) | at most 50 | 4.7 | 6.9 | 3.9 | level_shifter |
 
-The DNL, monotonicity and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. Of 30 dac_lin mismatch samples at tt, 25 stop with 'timestep too small' at a level-shifter edge, and the 5 that finish give a worst DNL near 0.01 LSB, so the DNL and monotonicity rows stand in `signoff/pending`. Eight balance mismatch samples at tt gave a worst net DC of 0.04 to 0.08 LSB.
+The DNL, monotonicity and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. Of 30 dac_lin mismatch samples at tt, 25 stop with 'timestep too small' at a level-shifter edge, and the 5 that finish give a worst DNL near 0.01 LSB, so the DNL and monotonicity rows stand in `signoff/pending`. Many balance mismatch samples at tt stop the same way at node VREF within 1 us of a power-down release, and those that finish give a worst net DC of 0.04 to 0.13 LSB, so the net DC row stands in `signoff/pending` too.
 
 ## Using the repository
 
