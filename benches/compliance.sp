@@ -158,11 +158,10 @@ XLT30 VDDA VDDD 0 TL30 TH30 THB30 level_shifter
 
 * Reference, range mirror and array
 XREF VDDA 0 VREF PD PDB IREF IBAMP IBBUF ztc_ref
-XRNG VDDA 0 IREF RNG0 RNG1 RNG2 RNG0B RNG1B RNG2B PD PDB IM range_mirror
-XDAC VDDA 0 EL IM PD PDB
+XDAC VDDA 0 EL IREF RNG0 RNG1 RNG2 RNG0B RNG1B RNG2B PD PDB
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
 + THB0 THB1 THB2 THB3 THB4 THB5 THB6 THB7 THB8 THB9 THB10 THB11 THB12 THB13 THB14 THB15 THB16 THB17 THB18 THB19 THB20 THB21 THB22 THB23 THB24 THB25 THB26 THB27 THB28 THB29 THB30
-+ dac_array
++ dac
 
 * Difference amplifier on the electrode, loaded by the buffer and the sampling capacitor
 XAMP VDDA 0 VREF EL CE IBAMP PD PDB AOUT diff_amp
@@ -171,9 +170,10 @@ XCS OUT 0 cap_cmim w=36.5u l=36.5u
 
 * Add wire loads between blocks
 CWIREF IREF 0 30f
-CWIM IM 0 100f
 CWEL EL 0 150f
 CWAOUT AOUT 0 50f
+
+.include cells/dac.spice
 
 .control
 set num_threads=1

@@ -1,8 +1,22 @@
-* Current DAC array
+* DAC core, the drawn array
 
-.subckt dac_array VDDA VSS EL IM PD PDB
+.subckt dac_core VDDA VSS EL IREF RG C0 C1 C2 IM GP GN VCP VCN
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
 + THB0 THB1 THB2 THB3 THB4 THB5 THB6 THB7 THB8 THB9 THB10 THB11 THB12 THB13 THB14 THB15 THB16 THB17 THB18 THB19 THB20 THB21 THB22 THB23 THB24 THB25 THB26 THB27 THB28 THB29 THB30
+
+* Range mirror reference
+* The reference diode's drain RG sits one bias-resistor drop below IREF, which is also
+* the cascode gate line.
+XMRC RG IREF RS VSS sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same density as the branch cascodes
+XMR RS RG VSS VSS sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA units, long enough to hold 1% ratios
+
+* Range branches of 4, 8 and 16 units
+XM0 S0 RG VSS VSS sg13_hv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 units
+XM0C IM C0 S0 VSS sg13_hv_nmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, also the range switch
+XM1 S1 RG VSS VSS sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units
+XM1C IM C1 S1 VSS sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, also the range switch
+XM2 S2 RG VSS VSS sg13_hv_nmos w=4u l=4u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 units
+XM2C IM C2 S2 VSS sg13_hv_nmos w=4u l=1u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, also the range switch
 
 * PMOS master
 XMPM0 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 98 um2 unit, 0.54% sigma, so a group of 16 matches to 0.14%
@@ -21,10 +35,6 @@ XMPM12 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28
 XMPM13 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
 XMPM14 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
 XMPM15 GP GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit
-
-* Steer IM into the replica during the boost
-XMSIG GP BOOST IM VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries 56 uA on the top range with a few mV drop
-XMSIR REPLICA BOOSTB IM VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MSIG
 
 * Source units
 XMPS0 SA0 GP VDDA VDDA sg13_hv_pmos w=14u l=7u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ unit, same as the master
@@ -224,59 +234,4 @@ XMNC14 EL VCN NB14 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMNS15 NB15 GN VSS VSS sg13_hv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit
 XMNC15 EL VCN NB15 VSS sg13_hv_nmos w=4u l=0.7u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
 
-* Cascode bias from eight LSB of the master current
-XMPB1 VCN GP VDDA VDDA sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ eight units of W/L at a short length, for little load on GP
-XMNB1 VCN VCN VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low W/L puts VCN one saturation voltage above the cascode VGS
-XMNB2 VCP VCN VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MNB1
-XMPB2 VCP VCP VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low W/L puts VCP one saturation voltage below the cascode VSG
-
-* Wake-up timer
-* The timer runs on a copy of IM, so it starts when IM arrives and scales with the range.
-* The keeper latches TIMER at VDDA after the trip, so the NAND draws no current afterwards.
-XMTC TIMER REPLICA VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one LSB from the replica
-XCT TIMER VSS cap_cmim w=10.7u l=10.7u $ 0.17 pF, trips about 0.55 us after IM on range 1
-XMTR TIMER PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, minimum
-XMTK TIMER TIMERB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeper, minimum
-XMTP1 TIMERB TIMER VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMTP2 TIMERB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMTN1 TIMERB TIMER TX VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMTN2 TX PDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMBP1 BOOSTB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMBP2 BOOSTB TIMERB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMBN1 BOOSTB PDB BX VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMBN2 BX TIMERB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMBP3 BOOST BOOSTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the switch gates
-XMBN3 BOOST BOOSTB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the switch gates
-
-* Replica and boost currents
-* While BOOST is high, IM runs in the replica, and the replica sets K = 7 times IM into
-* GN and 8 times IM out of GP. Widths of MBPS and MBNS are trimmed for 7 and 8 at tt, range 1.
-XMREP REPLICA REPLICA VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 units of W/L at L 2u, small enough to settle in 50 ns
-XMREPU REPLICA BOOST VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the replica and its copies off
-XMBPS GN REPLICA VDDA VDDA sg13_hv_pmos w=86u l=0.6u as=29.24p ad=29.24p ps=172.7u pd=172.7u $ short, to keep the replica fast, trimmed to 7 IM
-XMBPN NBOOST REPLICA VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ same as the replica
-XMNBD NBOOST NBOOST VSS VSS sg13_hv_nmos w=19.2u l=2u as=6.528p ad=6.528p ps=39.08u pd=39.08u $ 16 NMOS units of W/L at L 2u
-XMNBO NBOOST BOOSTB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns MBNS off
-XMBNS GP NBOOST VSS VSS sg13_hv_nmos w=149u l=2u as=50.66p ad=50.66p ps=298.7u pd=298.7u $ eight times MNBD, trimmed to 8 IM
-
-* Boost diodes
-* The diodes are switched at the drain, because a gate switch kicks the line as it opens.
-XMDPB DPB GP VDDA VDDA sg13_hv_pmos w=333u l=1.75u as=113.2p ad=113.2p ps=666.7u pd=666.7u $ 112 units of W/L at quarter length, trimmed to match the master
-XMSDP GP BOOSTB DPB VDDA sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ carries 390 uA on the top range
-XMDNB DNB GN VSS VSS sg13_hv_nmos w=202u l=2.5u as=68.68p ad=68.68p ps=404.7u pd=404.7u $ 112 units of W/L at one eighth length, trimmed to match the master
-XMSDN GN BOOST DNB VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ carries 390 uA on the top range
-
-* Power-down clamps
-XMCP1 GP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMCP2 VCP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMCN1 GN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XMCN2 VCN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-
-* Wire loads
-CWGP GP VSS 200f $ wire load
-CWGN GN VSS 200f $ wire load
-CWVCP VCP VSS 100f $ wire load
-CWVCN VCN VSS 100f $ wire load
-CWEL EL VSS 100f $ wire load
-
-.ends dac_array
+.ends dac_core
