@@ -90,6 +90,10 @@ end
 
 * time the output between 20% and 80% of each step
 tran 1n 5u 0 5n
+
+* refuse a transient that stopped before its end
+let finish = time[length(time) - 1]
+let complete = finish > 4.99999u
 let y = v(out)
 let t = time
 let n = length(y)
@@ -115,17 +119,21 @@ while k < n - 1
 end
 let tfall = tf2 - tf1
 let trise = tr2 - tr1
-if tfall > 0 & trise > 0
-  let sfall = 0.456/tfall/1e6
-  let srise = 0.6/trise/1e6
-  echo "falling slew $&sfall V/us, rising slew $&srise V/us"
-  let slew = sfall
-  if srise < sfall
-    let slew = srise
+if complete
+  if tfall > 0 & trise > 0
+    let sfall = 0.456/tfall/1e6
+    let srise = 0.6/trise/1e6
+    echo "falling slew $&sfall V/us, rising slew $&srise V/us"
+    let slew = sfall
+    if srise < sfall
+      let slew = srise
+    end
+    echo "slew_v_per_us = $&slew"
+  else
+    echo "output steps not found"
   end
-  echo "slew_v_per_us = $&slew"
 else
-  echo "output steps not found"
+  echo "error: the transient stopped at $&finish s, before its end"
 end
 .endc
 .end

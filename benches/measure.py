@@ -17,8 +17,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file of len(names) vectors against time."""
+def read_wrdata(path, names, end):
+    """Read an ngspice wrdata file of len(names) vectors against time, run to end."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: missing")
     columns = {name: [] for name in names}
@@ -43,6 +43,10 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: fewer than two points")
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
+
+    # refuse a transient that stopped before its end
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"{path}: the transient stopped at {time[-1]:.6g} s, before its end at {end:.6g} s")
     return time, columns
 
 
@@ -160,8 +164,8 @@ def logic_threshold():
 # Sequence phase p runs from READY's edge plus p clock periods.
 # Second sine period: phases 16 to 31, codes 31 and 1 at phases 20 and 28.
 
-def measure_sine(path):
-    time, data = read_wrdata(path, ["out", "iload", "ready"])
+def measure_sine(path, end):
+    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
     ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
     start = ready + 16 * CLOCK_PERIOD
     amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY, start, 1)
@@ -174,17 +178,17 @@ def measure_sine(path):
     }
 
 
-def measure_wake(path, release):
-    time, data = read_wrdata(path, ["out"])
+def measure_wake(path, end, release):
+    time, data = read_wrdata(path, ["out"], end)
     settle, final = settle_time(time, data["out"], release, 3e-3, release + 110e-6, release + 120e-6)
     if abs(final - _interpolate(time, data["out"], release)) < 3e-3:
         raise MeasureError("OUT did not move after release")
     return {"settle_us": settle * 1e6, "final_v": final}
 
 
-def measure_balance(path, releases, sequence_length):
+def measure_balance(path, end, releases, sequence_length):
     names = ["iload", "ready"]
-    time, data = read_wrdata(path, names)
+    time, data = read_wrdata(path, names, end)
     worst = []
     for number, release in enumerate(releases, 1):
         ready = first_crossing(time, data["ready"], logic_threshold(), release)
@@ -196,16 +200,24 @@ def measure_balance(path, releases, sequence_length):
 
 
 def main(arguments):
-    if not arguments:
-        raise MeasureError("usage: measure.py sine|wake|balance")
+    if len(arguments) < 2:
+        raise MeasureError("usage: measure.py sine|wake|balance END [ARGUMENTS]")
     bench = arguments[0]
+    try:
+        numbers = [float(value) for value in arguments[1:]]
+    except ValueError:
+        raise MeasureError(f"not a number in {arguments[1:]}") from None
+    end = numbers[0]
     if bench == "sine":
-        figures = measure_sine(environment_file("sine.dat"))
+        figures = measure_sine(environment_file("sine.dat"), end)
     elif bench == "wake":
-        figures = measure_wake(environment_file("wake.dat"), float(arguments[1]))
+        if len(numbers) != 2:
+            raise MeasureError("usage: measure.py wake END RELEASE")
+        figures = measure_wake(environment_file("wake.dat"), end, numbers[1])
     elif bench == "balance":
-        releases = [float(value) for value in arguments[2:]]
-        figures = measure_balance(environment_file("balance.dat"), releases, float(arguments[1]))
+        if len(numbers) < 3:
+            raise MeasureError("usage: measure.py balance END LENGTH RELEASE [RELEASE ...]")
+        figures = measure_balance(environment_file("balance.dat"), end, numbers[2:], numbers[1])
     else:
         raise MeasureError(f"unknown bench {bench}")
     for name, value in figures.items():

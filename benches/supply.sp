@@ -29,6 +29,10 @@ set num_threads=1
 save i(VVDDA) i(VREFS) i(VLOAD)
 tran 10n 150u 0 0.2u
 
+* refuse a transient that stopped before its end
+let finish = time[length(time) - 1]
+let complete = finish > 149.999u
+
 * Power-down current, from the transient
 meas tran pd_vdda avg i(VVDDA) from=20u to=30u
 meas tran pd_vref avg i(VREFS) from=20u to=30u
@@ -41,11 +45,15 @@ meas tran load_top avg i(VLOAD) from=70u to=89u
 meas tran load_bottom avg i(VLOAD) from=130u to=149u
 let lsb = (load_top - load_bottom) / 30
 let active = (abs(act_vdda) + abs(act_vref) - 31 * lsb) * 1e6
-echo "powerdown_na = $&powerdown"
-echo "active_ua = $&active"
-let lsb_ua = lsb * 1e6
-let vref_pd_na = pd_vref * 1e9
-echo "lsb_ua = $&lsb_ua"
-echo "vref_pd_na = $&vref_pd_na"
+if complete
+  echo "powerdown_na = $&powerdown"
+  echo "active_ua = $&active"
+  let lsb_ua = lsb * 1e6
+  let vref_pd_na = pd_vref * 1e9
+  echo "lsb_ua = $&lsb_ua"
+  echo "vref_pd_na = $&vref_pd_na"
+else
+  echo "error: the transient stopped at $&finish s, before its end"
+end
 .endc
 .end

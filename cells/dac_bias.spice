@@ -26,10 +26,12 @@ XMPB2 VCP VCP VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * Wake-up timer
 * The timer runs on a copy of IM, so it starts when IM arrives and scales with the range.
 * The keeper latches TIMER at VDDA after the trip, so the NAND draws no current afterwards.
+* A strong keeper snapped TIMER within a few ns, and mismatch samples stopped there
+* with a timestep too small.
 XMTC TIMER REPLICA VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one LSB from the replica
 XCT TIMER VSS cap_cmim w=10.7u l=10.7u $ 0.17 pF, trips about 0.55 us after IM on range 1
 XMTR TIMER PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, minimum
-XMTK TIMER TIMERB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeper, minimum
+XMTK TIMER TIMERB VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak keeper, so the trip takes about 0.2 us rather than 2 ns
 XMTP1 TIMERB TIMER VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XMTP2 TIMERB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XMTN1 TIMERB TIMER TX VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum

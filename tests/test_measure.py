@@ -98,7 +98,7 @@ def test_wake_needs_a_step(tmp_path):
     time = uniform(0, 150e-6, 1501)
     write_columns(path, time, [0.0] * 1501)
     with pytest.raises(measure.MeasureError):
-        measure.measure_wake(str(path), 20e-6)
+        measure.measure_wake(str(path), 150e-6, 20e-6)
 
 
 def test_wake_of_step(tmp_path):
@@ -106,7 +106,7 @@ def test_wake_of_step(tmp_path):
     time = uniform(0, 150e-6, 15001)
     values = [0.0 if t < 20e-6 else 1.56 * (1 - math.exp(-(t - 20e-6) / 1e-6)) for t in time]
     write_columns(path, time, values)
-    figures = measure.measure_wake(str(path), 20e-6)
+    figures = measure.measure_wake(str(path), 150e-6, 20e-6)
     assert figures["settle_us"] == pytest.approx(math.log(1.56 / 3e-3), rel=1e-2)
 
 
@@ -143,7 +143,7 @@ def test_read_wrdata_round_trip(tmp_path):
     path = tmp_path / "data.dat"
     time = uniform(0, 1e-6, 5)
     write_columns(path, time, [1, 2, 3, 4, 5], [5, 4, 3, 2, 1])
-    read_time, columns = measure.read_wrdata(str(path), ["a", "b"])
+    read_time, columns = measure.read_wrdata(str(path), ["a", "b"], 1e-6)
     assert read_time == pytest.approx(time)
     assert columns["a"] == [1, 2, 3, 4, 5]
     assert columns["b"] == [5, 4, 3, 2, 1]
@@ -151,28 +151,28 @@ def test_read_wrdata_round_trip(tmp_path):
 
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(str(tmp_path / "none.dat"), ["a"])
+        measure.read_wrdata(str(tmp_path / "none.dat"), ["a"], 0)
 
 
 def test_read_wrdata_garbled_fails(tmp_path):
     path = tmp_path / "data.dat"
     path.write_text("0 1\n1e-6 x\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(str(path), ["a"])
+        measure.read_wrdata(str(path), ["a"], 0)
 
 
 def test_read_wrdata_wrong_columns_fails(tmp_path):
     path = tmp_path / "data.dat"
     path.write_text("0 1 0 2\n1e-6 1 1e-6 2\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(str(path), ["a"])
+        measure.read_wrdata(str(path), ["a"], 0)
 
 
 def test_read_wrdata_nan_fails(tmp_path):
     path = tmp_path / "data.dat"
     path.write_text("0 1\n1e-6 nan\n")
     with pytest.raises(measure.MeasureError):
-        measure.read_wrdata(str(path), ["a"])
+        measure.read_wrdata(str(path), ["a"], 0)
 
 
 # Whole sine measurement
@@ -205,7 +205,7 @@ def test_sine_exact_circuit(tmp_path, monkeypatch):
     path = tmp_path / "sine.dat"
     staircase_run(path, 0.5e-6)
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    figures = measure.measure_sine(str(path))
+    figures = measure.measure_sine(str(path), 265e-6)
     assert figures["amplitude_v"] == pytest.approx(0.3 * 1.0104, rel=2e-3)
     assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
     assert figures["amplitude_error_pct"] == pytest.approx(1.04, abs=0.05)
@@ -215,7 +215,7 @@ def test_sine_gain_error_shows(tmp_path, monkeypatch):
     path = tmp_path / "sine.dat"
     staircase_run(path, 1e-6, gain_error=-0.5)
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    figures = measure.measure_sine(str(path))
+    figures = measure.measure_sine(str(path), 265e-6)
     assert figures["lsb_ua"] == pytest.approx(1.0, rel=1e-6)
     assert figures["amplitude_error_pct"] == pytest.approx(-49.5, abs=0.1)
 
@@ -225,14 +225,14 @@ def test_sine_swapped_ready_edge_fails(tmp_path, monkeypatch):
     staircase_run(path, 0.5e-6, swap_edge=True)
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     with pytest.raises(measure.MeasureError):
-        measure.measure_sine(str(path))
+        measure.measure_sine(str(path), 265e-6)
 
 
 def test_sine_sign_of_current_matters(tmp_path, monkeypatch):
     path = tmp_path / "sine.dat"
     staircase_run(path, -0.5e-6)
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    figures = measure.measure_sine(str(path))
+    figures = measure.measure_sine(str(path), 265e-6)
     assert figures["lsb_ua"] == pytest.approx(-0.5, rel=1e-6)
     assert figures["amplitude_error_pct"] < -190
 
@@ -277,7 +277,7 @@ def test_balance_picks_worst_range(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "balance.dat"
     releases = balance_run(path, [0.05, -0.2, 0.1])
-    figures = measure.measure_balance(str(path), releases, 210e-6)
+    figures = measure.measure_balance(str(path), releases[-1] + 250e-6, releases, 210e-6)
     assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.01)
 
 
@@ -285,7 +285,7 @@ def test_balance_worst_in_either_order(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "balance.dat"
     releases = balance_run(path, [-0.2, 0.05, 0.1])
-    figures = measure.measure_balance(str(path), releases, 210e-6)
+    figures = measure.measure_balance(str(path), releases[-1] + 250e-6, releases, 210e-6)
     assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.01)
 
 
@@ -293,7 +293,7 @@ def test_balance_zero_offset(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "balance.dat"
     releases = balance_run(path, [0.0, 0.0])
-    figures = measure.measure_balance(str(path), releases, 210e-6)
+    figures = measure.measure_balance(str(path), releases[-1] + 250e-6, releases, 210e-6)
     assert figures["net_dc_lsb"] < 0.01
 
 
@@ -302,4 +302,46 @@ def test_balance_missing_sequence_fails(tmp_path, monkeypatch):
     path = tmp_path / "balance.dat"
     releases = balance_run(path, [0.0])
     with pytest.raises(measure.MeasureError):
-        measure.measure_balance(str(path), releases + [400e-6], 210e-6)
+        measure.measure_balance(str(path), releases[-1] + 250e-6, releases + [400e-6], 210e-6)
+
+
+# Runs that stopped early
+
+def test_read_wrdata_stopped_early_fails(tmp_path):
+    path = tmp_path / "data.dat"
+    write_columns(path, uniform(0, 1e-6, 5), [1, 2, 3, 4, 5])
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.read_wrdata(str(path), ["a"], 2e-6)
+
+
+def test_wake_stopped_after_settling_fails(tmp_path):
+    # settled within 10 us, but the transient ended at 140 of 145 us
+    path = tmp_path / "wake.dat"
+    time = uniform(0, 140e-6, 14001)
+    values = [0.0 if t < 20e-6 else 1.56 * (1 - math.exp(-(t - 20e-6) / 1e-6)) for t in time]
+    write_columns(path, time, values)
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.measure_wake(str(path), 145e-6, 20e-6)
+
+
+def test_balance_stopped_after_last_sequence_fails(tmp_path, monkeypatch):
+    # every sequence is complete, but the transient ended short of its end
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "balance.dat"
+    releases = balance_run(path, [0.05, -0.2])
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.measure_balance(str(path), releases[-1] + 260e-6, releases, 210e-6)
+
+
+def test_main_prints_no_figure_from_a_stopped_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    staircase_run(tmp_path / "sine.dat", 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["sine", "400e-6"])
+    assert "=" not in capsys.readouterr().out
+
+
+def test_main_garbled_end_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.main(["wake", "soon", "20e-6"])
