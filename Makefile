@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners layout layout-png clean
 
 all: rtl
 
@@ -17,6 +17,17 @@ setup:
 	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages pytest
 
 rtl: build/rtl/skomon_seq.vvp
+
+# Draw the DAC core; PYTHON_EXE is a Python with the klayout module
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dac_core.py build/gds/dac_core.gds
+
+# Plot the DAC core: make layout-png (writes doc/dac_core_layout.png)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/dac_core.gds doc/dac_core_layout.png
 
 build/rtl/skomon_seq.vvp: rtl/skomon_seq.sv
 	mkdir -p build/rtl
