@@ -18,14 +18,14 @@ setup:
 
 rtl: build/rtl/skomon_seq.vvp
 
-# Draw the DAC core; PYTHON_EXE is a Python with the klayout module
+# Draw the DAC core with a Python that has the klayout module
 PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dac_core.py build/gds/dac_core.gds
 
-# Plot the DAC core: make layout-png (writes doc/dac_core_layout.png)
+# Plot the DAC core into doc/dac_core_layout.png with make layout-png
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/dac_core.gds doc/dac_core_layout.png
 

@@ -87,6 +87,7 @@ def device(kind, size):
     if key not in variants:
         cell = layout.create_cell("pmosHV" if kind == "p" else "nmosHV", "SG13_dev",
                                   {"w": size["w"], "l": size["l"], "ng": str(size["ng"])})
+
         def shapes(layer):
             region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
             return sorted((p.bbox().to_dtype(layout.dbu) for p in region.each()), key=lambda b: b.left)
@@ -138,10 +139,13 @@ def draw_row(kind, devices, y0, x0=0.0):
         for index, (sx, stop) in enumerate(strips):
             net = source if index % 2 == 0 else drain
             ty = strip_y[net]
+
+            # Extend a short strip up to its track
             if ty + PAD / 2 > y_activ + stop:
                 box(METAL1, x + sx - 0.08, y_activ + stop - 0.1, x + sx + 0.08, ty)
             via1(x + sx, ty)
             track(net, ty, x + sx)
+        # Contact each gate below its Activ, 0.24 um clear of it (Cnt.e asks 0.14)
         for gx in gates:
             gy = gate_y[gate]
             box(POLY, x + gx - 0.15, y_activ - 0.47, x + gx + 0.15, y_activ - 0.1)
@@ -240,7 +244,7 @@ for r in range(-1, len(nmos_grid) + 1):
             extras.append((NMOS_CASCODE, "NB%d" % k, "VCN", "EL"))
     y = draw_row("n", units + [dummy] + extras, y)
 y = draw_row("n", [(MASTER_CASCODE, "NA", "VCN", "GN")], y)
-y_nmos_top = y
+print("dac_core: range mirror and sink rows drawn, top at %.1f um" % y)
 
 # PMOS: copy cascode, source array with its cascodes and switches
 y += 2.0
@@ -265,6 +269,8 @@ for r in range(-1, len(pmos_grid) + 1):
                        (PMOS_SWITCH, "SB%d" % k, "THB%d" % k, "EL"),
                        (PMOS_SWITCH, "SB%d" % k, "TH%d" % k, "VSS")]
     y = draw_row("p", units + [dummy] + extras, y)
+
+print("dac_core: source rows drawn, top at %.1f um" % (y - ROW_SPACE))
 
 # Wells, implants and thick oxide
 pmos_rows = [r for r in rows if r[0] == "p"]
