@@ -52,6 +52,11 @@ Set up the test runner and pass the tests:
 
 The project needs `signoff`, the project's sign-off command, which is installed on every machine with ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run signoff/skomon.toml` whose last line is `SIGNOFF PASS` is signed off. Until every row and part is built and met, the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists what is still open.
 
+The DAC core (cells/dac_core.spice) is drawn by a KLayout script. Draw it into build/gds/dac_core.gds and judge it alone (DRC, LVS and its offset row at every corner) with:
+
+    make layout
+    signoff run signoff/dac_core.toml
+
 While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`.
 
 ## Layout of the repository
@@ -61,6 +66,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` 
 | cells/ | one SPICE subcircuit a block, and skomon_top.spice, which wires them |
 | rtl/ | the sequencer, skomon_seq.sv |
 | benches/ | ngspice benches, the whole-circuit fixture and measure.py, which reads the whole-circuit waveforms |
+| layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | tests of measure.py, and planted faults under tests/faults |
 | doc/ | the design review table and the design notes |
