@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners layout layout-png clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png clean
 
 all: rtl
 
@@ -36,15 +36,18 @@ build/rtl/skomon_seq.vvp: rtl/skomon_seq.sv
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 # One bench at one corner: make sine CORNER=slow_cold
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Every bench at every corner, one after another
-corners: rtl
+corners: rtl layout
 	for corner in tt slow_cold fast_hot; do \
 	  for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -53,3 +56,14 @@ corners: rtl
 
 clean:
 	rm -rf build
+
+# Shortest benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs vddl_1v08_vdd_3v6 vddl_1v32_vdd_3v0
+CROSSING_BENCHES := ref level_shifter dac_lin amp_loop buf_loop window wake
+
+crossings: rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --out build/crossings/$$corner -j 4 | tee build/crossings/$$corner.log || exit 1; \
+	done

@@ -70,9 +70,4 @@ XMCN2 VCN PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XPD1 IREF PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XPD2 RG PD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 
-* Wire loads of the core's lines
-CWGP GP VSS 200f $ wire load
-CWGN GN VSS 200f $ wire load
-CWVCP VCP VSS 100f $ wire load
-CWVCN VCN VSS 100f $ wire load
 .ends dac_bias
