@@ -2,7 +2,7 @@
 
 CONFIG := signoff/skomon.toml
 CORNER ?= tt
-BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply
+BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe
 
 .PHONY: all setup rtl test signoff $(BENCHES) corners clean
 

@@ -4,7 +4,7 @@
 + THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30
 
 * Level shifters
-XLSPD VDDA VDDD VSS PDL PD PDB level_shifter
+XLSPD VDDA VDDD VSS PDL PD PDB level_shifter_pd
 XLSR0 VDDA VDDD VSS RNGL0 RNG0 RNG0B level_shifter
 XLSR1 VDDA VDDD VSS RNGL1 RNG1 RNG1B level_shifter
 XLSR2 VDDA VDDD VSS RNGL2 RNG2 RNG2B level_shifter

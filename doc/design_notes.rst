@@ -102,6 +102,32 @@ Long transients
    which halves its time and moved the worst net current by 0.001 LSB at tt.
    Without KLU the looser tolerance stopped at power-down release.
 
+Level shifters
+--------------
+
+PD undefined without VDDD
+   The latch has its pull-downs on the VDDD side only, so without VDDD the PD
+   shifter kept whatever state it had, and VDDA powered first left it active.
+   The PD instance is now ``level_shifter_pd``, with a 0.3 um by 40 um PMOS
+   stack from VDDA to PD and an NMOS from PDB to VSS gated by PD. The stack's
+   gate is on VDDD rather than VSS, which cuts its current while active from
+   0.64 to 0.83 uA down to 0.19 to 0.29 uA at the three corners and
+   strengthens it as VDDD falls. PD is forced when VDDD falls below 0.41 V
+   (fast_hot) to 0.60 V (slow_cold) and released above 0.71 to 0.85 V.
+
+Thermometer shifters crossing together
+   With VDDD rising in 5 us under logic-high code lines, the 31 thermometer
+   shifters draw up to 270 uA from VDDA while their inputs sit near the trip
+   point, then flip together near VDDD = 0.76 V. At ss, -10 C and VDDA =
+   3.6 V the default solver stopped there with a timestep too small at node
+   VREF, which has no part in it. ``failsafe`` uses KLU, as ``balance`` and
+   ``dac_lin`` do, and runs through.
+
+Comparisons in ``let``
+   ngspice reads ``<`` and ``>`` in a ``let`` line as output redirection, so
+   a flag computed that way wrote a file and kept no value. Comparisons stay
+   in ``if`` lines.
+
 Range mirror and DAC array
 --------------------------
 

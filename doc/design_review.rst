@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture was reviewed by reading and hand calculation before any
-circuit was drawn, and a second reading of the plan added cases C1 to C3. Each
+circuit was drawn, and a second reading of the plan added cases C1 to C3. A
+review of the first circuit at its limits and mode changes added F1. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -99,6 +100,24 @@ names fewer corners.
        slow_cold and fast_hot.
      - Project row ``range_ratio`` (``dac_lin.range_ratio_err_pct`` at most
        3%) compares each range's LSB with RANGE times the LSB of range 1.
+   * - F1
+     - Without VDDD the PD level shifter has no pull-down, so PD stays low.
+       At ss, -10 C and VDDA = 3.6 V, with VDDD lost while active on test
+       code 31 into 10 kOhm, the electrode keeps 6.06 uA of DC (52.5 uA on
+       range 7) and VDDA draws 124 uA. With VDDA powered before VDDD the PD
+       shifter settles active and VDDA draws 104 uA.
+     - Breaks the product in use
+     - The PD instance is its own leaf, ``level_shifter_pd``. A long PMOS
+       from VDDA, gated by VDDD, pulls PD up whenever MN2 cannot hold it, and
+       an NMOS gated by PD pulls PDB down. PD is forced below VDDD = 0.41 to
+       0.60 V. The pull-up costs 0.19 to 0.29 uA while active and nothing in
+       power-down. The other 34 shifters are unchanged, because PD high clamps
+       every line.
+     - ``failsafe`` at every corner, project rows ``failsafe_electrode``
+       (``failsafe.el_na`` at most 1 nA) and ``failsafe_supply``
+       (``failsafe.vdda_na`` at most 100 nA). ``level_shifter`` prints the
+       VDDD level where PD is forced and the PD shifter's delay, which counts
+       in ``level_shifter_delay``.
 
 Cases not yet reviewed
 ----------------------
@@ -107,3 +126,9 @@ Power-down entry and release, sequencer mode changes, open and short loads,
 and the level shifters at VDDD = 1.08 V with VDDA = 3.6 V have not had a
 review of their own. The level shifter crossing was simulated once outside CI
 (6.7 ns at ss, -10 C).
+
+``failsafe`` was run once outside CI at F1's own case, ss, -10 C and
+VDDA = 3.6 V (``--corner slow_cold --at vdd=3.6``). Without VDDD the
+electrode carried 0.038 nA and VDDA with VREF drew 5.5 nA, and after VDDD
+returned the electrode took 6.06 uA on range 1 and 7.02 times that on
+range 7.

@@ -14,9 +14,11 @@ Skomon is an electrode-contact monitor, an analog hard macro on IHP SG13G2 for a
 
 The electrode receives (code - 16) LSB, with LSB = 0.5 uA x RANGE, and OUT = VREF + 4 (V(EL) - V(CE)).
 
+The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays powered down when VDDA comes up first or VDDD is lost while it runs.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/skomon.toml BENCH --corner CORNER` in ngspice with the kit's corner models, nominal devices unless a row says otherwise. The whole-circuit rows (wake, sine, supply, balance) ran the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/skomon.toml BENCH --corner CORNER` in ngspice with the kit's corner models, nominal devices unless a row says otherwise. The whole-circuit rows (wake, sine, supply, balance, failsafe) ran the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -36,7 +38,10 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | worst INL, end-point line (LSB) | at most 0.5 (stretch) | 1.3e-4 | 2.8e-4 | 1.1e-4 | dac_lin |
 | range ratio error, ranges 2 to 7 (%) | at most 3 | 0.08 | 0.11 | 0.11 | dac_lin |
 | top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.017 | 0.017 | 0.019 | compliance |
-| level shifter delay (ns) | at most 50 | 4.7 | 6.9 | 3.9 | level_shifter |
+| level shifter delay, PD shifter included (ns) | at most 50 | 5.4 | 7.8 | 4.6 | level_shifter |
+| VDDD below which PD is forced (V) | reported | 0.52 | 0.60 | 0.41 | level_shifter |
+| electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.052 | 0.044 | 0.19 | failsafe |
+| VDDA and VREF current without VDDD (nA) | at most 100 | 5.1 | 4.7 | 13.4 | failsafe |
 
 The DNL, monotonicity and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. Of 30 dac_lin mismatch samples at tt, 25 stop with 'timestep too small' at a level-shifter edge, and the 5 that finish give a worst DNL near 0.01 LSB, so the DNL and monotonicity rows stand in `signoff/pending`. Many balance mismatch samples at tt stop the same way at node VREF within 1 us of a power-down release, and those that finish give a worst net DC of 0.04 to 0.13 LSB, so the net DC row stands in `signoff/pending` too.
 
