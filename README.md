@@ -26,7 +26,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | 10 kHz output amplitude, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.302 | 0.244 | 0.373 | sine |
 | amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.90 | 0.81 | 0.95 | sine |
 | active current less the DAC sources (uA) | at most 400 at tt | 142 | 115 | 175 | supply |
-| power-down current, VDDA and VREF (nA) | at most 100 at fast_hot | 4.6 | 4.1 | 12.9 | supply |
+| power-down current, VDDA and VREF (nA) | at most 100 at fast_hot | 4.6 | 4.1 | 13.0 | supply |
 | net DC current, full sequence, worst range (LSB) | at most 0.25 | 0.052 | 0.056 | 0.054 | balance |
 | IREF drift, -10 to 85 C (%) | at most 5 | 0.72 | 2.02 | 2.01 | ref |
 | IREF at 27 C (uA), untrimmed | reported | 4.00 | 3.24 | 4.94 | ref |
