@@ -117,7 +117,9 @@ names fewer corners.
        (``failsafe.el_na`` at most 1 nA) and ``failsafe_supply``
        (``failsafe.vdda_na`` at most 100 nA). ``level_shifter`` prints the
        VDDD level where PD is forced and the PD shifter's delay, which counts
-       in ``level_shifter_delay``.
+       in ``level_shifter_delay``. With the old PD shifter, the first 140 us
+       of ``failsafe`` at tt read 7.46 uA in the electrode after VDDD was
+       lost and 107 uA from VDDA and VREF with VDDA powered first.
 
 Cases not yet reviewed
 ----------------------
