@@ -15,12 +15,8 @@ VCES CES 0 1.5
 RCE CES CE 100
 
 * 160 kHz clock, first rising edge at 3.125 us
-* The clock only feeds the sequencer's digital model, so it is a digital source. An
-* analog clock through the input bridge more than doubled the transient's timepoints.
-VOSC OSCCTL 0 1
-AOSC OSCCTL CLK clock_source
-.model clock_source d_osc(cntl_array=[0 2] freq_array=[160e3 160e3] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n)
+VCLKS CLKS 0 pulse(0 {vddl} 3.125u 5n 5n 3.12u 6.25u)
+RCLK CLKS CLK 1k
 
 * ADC sampling capacitor
 XCSAMPLE OUT 0 cap_cmim w=36.5u l=36.5u
