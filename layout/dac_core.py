@@ -13,13 +13,13 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/dac_core.gds"
 
 # Unit sizes
-PMOS_UNIT = {"w": "14u", "l": "7u", "ng": 2}
+PMOS_UNIT = {"w": "14u", "l": "7u", "ng": 1}
 PMOS_CASCODE = {"w": "4u", "l": "0.7u", "ng": 1}
 PMOS_SWITCH = {"w": "1u", "l": "0.4u", "ng": 1}
-COPY_CASCODE = {"w": "64u", "l": "0.7u", "ng": 16}
+COPY_CASCODE = {"w": "64u", "l": "0.7u", "ng": 4}
 NMOS_UNIT = {"w": "12u", "l": "20u", "ng": 1}
 NMOS_CASCODE = {"w": "4u", "l": "0.7u", "ng": 1}
-MASTER_CASCODE = {"w": "64u", "l": "0.7u", "ng": 16}
+MASTER_CASCODE = {"w": "64u", "l": "0.7u", "ng": 4}
 RANGE_UNIT = {"w": "4u", "l": "4u", "ng": 1}
 RANGE_CASCODE = {"w": "4u", "l": "1u", "ng": 1}
 
