@@ -45,6 +45,10 @@ set num_threads=1
 save v(in) v(inpd) v(out) v(outb) v(pdout) v(pdoutb) i(VDDA) i(VDDAPD) v(vdda) v(vddd) v(vdddr) v(fsout) v(fsoutb)
 tran 0.1n 1000n
 
+* refuse a transient that stopped before its end
+let finish = time[length(time) - 1]
+let complete = finish > 999.999n
+
 * set thresholds from the supplies
 let logic_half = v(vddd)[0] / 2
 let analog_half = v(vdda)[0] / 2
@@ -82,7 +86,7 @@ let delay_worst = max(max(out_rise, out_fall), max(outb_rise, outb_fall))
 let delay_least = min(min(out_rise, out_fall), min(outb_rise, outb_fall))
 let pd_worst = max(max(pd_rise, pd_fall), max(pdb_rise, pdb_fall))
 let pd_least = min(min(pd_rise, pd_fall), min(pdb_rise, pdb_fall))
-if delay_least > 0 and pd_least > 0
+if complete and delay_least > 0 and pd_least > 0
   let delay_ns = max(delay_worst, pd_worst) * 1e9
   let pd_delay_ns = pd_worst * 1e9
   echo "delay_ns = $&delay_ns"
@@ -90,7 +94,7 @@ if delay_least > 0 and pd_least > 0
 else
   echo "error: an output edge was not found"
 end
-if static_low < 1 and static_high < 1 and pd_static_low < 1 and pd_static_high < 1
+if complete and static_low < 1 and static_high < 1 and pd_static_low < 1 and pd_static_high < 1
   let static_na = max(abs(static_low), abs(static_high)) * 1e9
   let pd_active_na = abs(pd_static_low) * 1e9
   let pd_powerdown_na = abs(pd_static_high) * 1e9
@@ -103,6 +107,8 @@ end
 
 * ramp the logic supply
 tran 1n 25u 0 20n
+let finish = time[length(time) - 1]
+let complete = finish > 24.99999u
 
 * find the logic supply where PD is forced and where it is released
 let analog_half = v(vdda)[0] / 2
@@ -110,7 +116,7 @@ let forced_v = -1
 let released_v = -1
 meas tran forced_v find v(vdddr) when v(fsout)=$&analog_half rise=1
 meas tran released_v find v(vdddr) when v(fsout)=$&analog_half fall=1 from=11u
-if forced_v > 0 and released_v > 0
+if complete and forced_v > 0 and released_v > 0
   echo "pd_forced_v = $&forced_v"
   echo "pd_released_v = $&released_v"
 else

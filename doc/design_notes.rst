@@ -156,11 +156,27 @@ Source and sink settling gap
    disconnect sets it. Both settle within 2 us at every corner, and the net
    DC rows include its effect.
 
-Mismatch samples stop at VREF
-   Under mismatch, 25 of 30 dac_lin samples and many balance samples at tt stop
-   with a timestep too small at node VREF, the balance samples within 1 us of
-   a power-down release, while every nominal run at every corner finishes. The
-   cause is not found yet. The DNL, monotonicity and net DC rows stand in
-   ``signoff/pending`` until it is. The next step is to give the bench's VREF
-   source the decoupling capacitance that the chip's reference output has, and
-   to look at the divider switch and the wake-up boost, which act at that time.
+Mismatch samples stopped at the end of the boost
+   Under mismatch, tt samples of ``balance`` and ``dac_lin`` stopped with a
+   timestep of 2.5e-19 s and "trouble with node vref". Seed 1 of ``balance``
+   stopped 0.81 us after the first power-down release and was rerun by hand
+   from its run folder (21 s to the stop). Taking the mismatch off the timer
+   and boost logic did not cure it, a 10 ns maximum step or reltol=1e-4 ran
+   past it, and 0.2 pF on BOOST and BOOSTB still stopped at the same time,
+   with TIMER at 1.3 V and before either boost line moved. The stop was in the
+   timer's own trip: the 1 um by 0.4 um keeper closed a regenerative loop
+   through the NAND and snapped TIMER to VDDA in a few ns. The keeper is now
+   0.5 um by 10 um, so TIMER takes 0.26 us from 1 to 3 V instead of 0.11 us,
+   and the master lines settle as before (within 0.1 mV of the old run 1 us
+   after the trip). A slow BOOSTB (0.5 pF and a 10 um long pull-up) was tried
+   first. It ran, but it cut the boost currents before the boost diodes let
+   go, which pulled GP up by 184 mV and GN down by 127 mV. With the new keeper
+   eight tt samples of ``balance`` on the schematic ran to their end, with a
+   worst net DC of 0.11 LSB.
+
+A digital clock could not step back
+   The sequencer's clock was fed from an XSPICE digital oscillator to save the
+   analog edges' timepoints (12% of a sequence). ``failsafe`` then stopped with
+   "time reversal in Icarus Shim VPI", because the analog solver rejected a
+   step after a clock event that Icarus had already taken. The clock is again
+   an analog pulse through 1 kOhm into the input bridge.

@@ -120,6 +120,54 @@ names fewer corners.
        in ``level_shifter_delay``. With the old PD shifter, the first 140 us
        of ``failsafe`` at tt read 7.46 uA in the electrode after VDDD was
        lost and 107 uA from VDDA and VREF with VDDA powered first.
+   * - S1
+     - Mismatch runs died numerically: 25 of 30 ``dac_lin`` and 16 of 30
+       ``balance`` samples at tt stopped with a timestep too small, named at
+       VREF or CE, at the end of the wake-up boost or just after a code edge.
+     - Blocks dnl, monotonic and net_dc
+     - The timer's keeper is weak and long, so the trip that ends the boost
+       takes 0.26 us instead of a few ns. ``dac_lin`` takes an operating
+       point for each code with the control lines at VDDA level, so it has no
+       latch and no transient.
+     - ``balance`` and ``dac_lin`` under 30 tt samples in ``signoff run``,
+       where every sample must reach its end.
+   * - S2
+     - ``dac_lin``'s completeness check could not fail: a transient that
+       stopped at 49.6 us printed dnl_lsb = 24.3, because ``linearize``
+       interpolates up to the analysis' stop time.
+     - Voids dnl and monotonic
+     - ``dac_lin`` prints its figures only when every operating point
+       converged and the circuit is in its settled state. The whole-circuit
+       scripts refuse a waveform whose last point falls short of the
+       transient's end, and ``supply``, ``buf_loop`` and ``level_shifter``
+       print nothing from a transient that stopped early.
+     - ``tests/test_measure.py`` (stopped wake, balance and sine waveforms)
+       and the ``dac_lin`` test of a run cut short.
+   * - S3
+     - ``compliance`` converged only through ngspice's transient fallback
+       from a failed operating point, which can leave a latch unsettled.
+     - Voids top_range_compliance
+     - The control lines are fed at VDDA level, so the bench has no latch
+       and converges as a plain operating point, which it checks.
+     - ``compliance`` at every corner.
+   * - S4
+     - One of four tt mismatch samples gave a range-ratio error of 2.49%
+       against the project's 3% row, which was judged on nominal devices
+       only.
+     - Degrades impedance accuracy
+     - The range mirror's units were enlarged (see the design notes), and the
+       row is judged under mismatch.
+     - Project row ``range_ratio`` with 30 tt samples.
+   * - S5
+     - CI took 23 minutes while most mismatch samples stopped early. A
+       ``balance`` sample took about 6 CPU-minutes on the schematic and 12
+       with the first extracted core, so 30 finishing samples alone would
+       have taken 180 to 360 CPU-minutes.
+     - Degrades the 30-minute aim
+     - The extracted core is drawn with one finger a unit and four a wide
+       cascode (341 devices instead of 465), and ``balance`` takes a 0.5 us
+       maximum step, which moved no range's net DC by more than 1e-5 LSB.
+     - The whole sign-off run, timed in CI (README).
 
 Cases not yet reviewed
 ----------------------
