@@ -6,16 +6,43 @@
 
 * Range mirror reference
 * The reference diode's drain RG sits one bias-resistor drop below IREF, which is also
-* the cascode gate line.
+* the cascode gate line. The units are repeated instances rather than m copies, because
+* the copies of one instance share a single width draw.
 XMRC RG IREF RS VSS sg13_hv_nmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same density as the branch cascodes
-XMR RS RG VSS VSS sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA units, long enough to hold 1% ratios
+XMR_0 RS RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2 uA unit, narrow and long for a high overdrive
+XMR_1 RS RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
 
 * Range branches of 4, 8 and 16 units
-XM0 S0 RG VSS VSS sg13_hv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 units
+XM0_0 S0 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM0_1 S0 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM0_2 S0 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM0_3 S0 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
 XM0C IM C0 S0 VSS sg13_hv_nmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, also the range switch
-XM1 S1 RG VSS VSS sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units
+XM1_0 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_1 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_2 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_3 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_4 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_5 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_6 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM1_7 S1 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
 XM1C IM C1 S1 VSS sg13_hv_nmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, also the range switch
-XM2 S2 RG VSS VSS sg13_hv_nmos w=4u l=4u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 units
+XM2_0 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_1 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_2 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_3 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_4 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_5 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_6 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_7 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_8 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_9 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_10 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_11 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_12 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_13 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_14 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
+XM2_15 S2 RG VSS VSS sg13_hv_nmos w=1.5u l=8u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ unit
 XM2C IM C2 S2 VSS sg13_hv_nmos w=4u l=1u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, also the range switch
 
 * PMOS master
