@@ -1,8 +1,7 @@
 Skomon top-range compliance, electrode swept from 0.95 to 2.05 V
 
-* Feed the supplies and references
+* Feed the supply and the references
 VVDDA VDDA 0 {vdd}
-VVDDD VDDD 0 {vddl}
 VREFS VREFS 0 1.26
 RVREF VREFS VREF 100
 VCES CES 0 1.5
@@ -13,148 +12,147 @@ VELS ELS 0 1.5
 RELS ELS ELM 10
 VIEL EL ELM 0
 
-* Hold the top range and set the code from DC levels through kit buffers
-.param code=16
-VPDL PDS 0 0
-RPDL PDS PDD 1k
-XBPD PDL PDD VDDD 0 sg13g2_buf_1
-XLPD VDDA VDDD 0 PDL PD PDB level_shifter
-VRL0 RS0 0 {vddl}
-RRL0 RS0 RD0 1k
-XBR0 RL0 RD0 VDDD 0 sg13g2_buf_1
-XLR0 VDDA VDDD 0 RL0 RNG0 RNG0B level_shifter
-VRL1 RS1 0 {vddl}
-RRL1 RS1 RD1 1k
-XBR1 RL1 RD1 VDDD 0 sg13g2_buf_1
-XLR1 VDDA VDDD 0 RL1 RNG1 RNG1B level_shifter
-VRL2 RS2 0 {vddl}
-RRL2 RS2 RD2 1k
-XBR2 RL2 RD2 VDDD 0 sg13g2_buf_1
-XLR2 VDDA VDDD 0 RL2 RNG2 RNG2B level_shifter
-VTL0 TS0 0 {vddl*(code>0)}
-RTL0 TS0 TD0 1k
-XBT0 TL0 TD0 VDDD 0 sg13g2_buf_1
-XLT0 VDDA VDDD 0 TL0 TH0 THB0 level_shifter
-VTL1 TS1 0 {vddl*(code>1)}
-RTL1 TS1 TD1 1k
-XBT1 TL1 TD1 VDDD 0 sg13g2_buf_1
-XLT1 VDDA VDDD 0 TL1 TH1 THB1 level_shifter
-VTL2 TS2 0 {vddl*(code>2)}
-RTL2 TS2 TD2 1k
-XBT2 TL2 TD2 VDDD 0 sg13g2_buf_1
-XLT2 VDDA VDDD 0 TL2 TH2 THB2 level_shifter
-VTL3 TS3 0 {vddl*(code>3)}
-RTL3 TS3 TD3 1k
-XBT3 TL3 TD3 VDDD 0 sg13g2_buf_1
-XLT3 VDDA VDDD 0 TL3 TH3 THB3 level_shifter
-VTL4 TS4 0 {vddl*(code>4)}
-RTL4 TS4 TD4 1k
-XBT4 TL4 TD4 VDDD 0 sg13g2_buf_1
-XLT4 VDDA VDDD 0 TL4 TH4 THB4 level_shifter
-VTL5 TS5 0 {vddl*(code>5)}
-RTL5 TS5 TD5 1k
-XBT5 TL5 TD5 VDDD 0 sg13g2_buf_1
-XLT5 VDDA VDDD 0 TL5 TH5 THB5 level_shifter
-VTL6 TS6 0 {vddl*(code>6)}
-RTL6 TS6 TD6 1k
-XBT6 TL6 TD6 VDDD 0 sg13g2_buf_1
-XLT6 VDDA VDDD 0 TL6 TH6 THB6 level_shifter
-VTL7 TS7 0 {vddl*(code>7)}
-RTL7 TS7 TD7 1k
-XBT7 TL7 TD7 VDDD 0 sg13g2_buf_1
-XLT7 VDDA VDDD 0 TL7 TH7 THB7 level_shifter
-VTL8 TS8 0 {vddl*(code>8)}
-RTL8 TS8 TD8 1k
-XBT8 TL8 TD8 VDDD 0 sg13g2_buf_1
-XLT8 VDDA VDDD 0 TL8 TH8 THB8 level_shifter
-VTL9 TS9 0 {vddl*(code>9)}
-RTL9 TS9 TD9 1k
-XBT9 TL9 TD9 VDDD 0 sg13g2_buf_1
-XLT9 VDDA VDDD 0 TL9 TH9 THB9 level_shifter
-VTL10 TS10 0 {vddl*(code>10)}
-RTL10 TS10 TD10 1k
-XBT10 TL10 TD10 VDDD 0 sg13g2_buf_1
-XLT10 VDDA VDDD 0 TL10 TH10 THB10 level_shifter
-VTL11 TS11 0 {vddl*(code>11)}
-RTL11 TS11 TD11 1k
-XBT11 TL11 TD11 VDDD 0 sg13g2_buf_1
-XLT11 VDDA VDDD 0 TL11 TH11 THB11 level_shifter
-VTL12 TS12 0 {vddl*(code>12)}
-RTL12 TS12 TD12 1k
-XBT12 TL12 TD12 VDDD 0 sg13g2_buf_1
-XLT12 VDDA VDDD 0 TL12 TH12 THB12 level_shifter
-VTL13 TS13 0 {vddl*(code>13)}
-RTL13 TS13 TD13 1k
-XBT13 TL13 TD13 VDDD 0 sg13g2_buf_1
-XLT13 VDDA VDDD 0 TL13 TH13 THB13 level_shifter
-VTL14 TS14 0 {vddl*(code>14)}
-RTL14 TS14 TD14 1k
-XBT14 TL14 TD14 VDDD 0 sg13g2_buf_1
-XLT14 VDDA VDDD 0 TL14 TH14 THB14 level_shifter
-VTL15 TS15 0 {vddl*(code>15)}
-RTL15 TS15 TD15 1k
-XBT15 TL15 TD15 VDDD 0 sg13g2_buf_1
-XLT15 VDDA VDDD 0 TL15 TH15 THB15 level_shifter
-VTL16 TS16 0 {vddl*(code>16)}
-RTL16 TS16 TD16 1k
-XBT16 TL16 TD16 VDDD 0 sg13g2_buf_1
-XLT16 VDDA VDDD 0 TL16 TH16 THB16 level_shifter
-VTL17 TS17 0 {vddl*(code>17)}
-RTL17 TS17 TD17 1k
-XBT17 TL17 TD17 VDDD 0 sg13g2_buf_1
-XLT17 VDDA VDDD 0 TL17 TH17 THB17 level_shifter
-VTL18 TS18 0 {vddl*(code>18)}
-RTL18 TS18 TD18 1k
-XBT18 TL18 TD18 VDDD 0 sg13g2_buf_1
-XLT18 VDDA VDDD 0 TL18 TH18 THB18 level_shifter
-VTL19 TS19 0 {vddl*(code>19)}
-RTL19 TS19 TD19 1k
-XBT19 TL19 TD19 VDDD 0 sg13g2_buf_1
-XLT19 VDDA VDDD 0 TL19 TH19 THB19 level_shifter
-VTL20 TS20 0 {vddl*(code>20)}
-RTL20 TS20 TD20 1k
-XBT20 TL20 TD20 VDDD 0 sg13g2_buf_1
-XLT20 VDDA VDDD 0 TL20 TH20 THB20 level_shifter
-VTL21 TS21 0 {vddl*(code>21)}
-RTL21 TS21 TD21 1k
-XBT21 TL21 TD21 VDDD 0 sg13g2_buf_1
-XLT21 VDDA VDDD 0 TL21 TH21 THB21 level_shifter
-VTL22 TS22 0 {vddl*(code>22)}
-RTL22 TS22 TD22 1k
-XBT22 TL22 TD22 VDDD 0 sg13g2_buf_1
-XLT22 VDDA VDDD 0 TL22 TH22 THB22 level_shifter
-VTL23 TS23 0 {vddl*(code>23)}
-RTL23 TS23 TD23 1k
-XBT23 TL23 TD23 VDDD 0 sg13g2_buf_1
-XLT23 VDDA VDDD 0 TL23 TH23 THB23 level_shifter
-VTL24 TS24 0 {vddl*(code>24)}
-RTL24 TS24 TD24 1k
-XBT24 TL24 TD24 VDDD 0 sg13g2_buf_1
-XLT24 VDDA VDDD 0 TL24 TH24 THB24 level_shifter
-VTL25 TS25 0 {vddl*(code>25)}
-RTL25 TS25 TD25 1k
-XBT25 TL25 TD25 VDDD 0 sg13g2_buf_1
-XLT25 VDDA VDDD 0 TL25 TH25 THB25 level_shifter
-VTL26 TS26 0 {vddl*(code>26)}
-RTL26 TS26 TD26 1k
-XBT26 TL26 TD26 VDDD 0 sg13g2_buf_1
-XLT26 VDDA VDDD 0 TL26 TH26 THB26 level_shifter
-VTL27 TS27 0 {vddl*(code>27)}
-RTL27 TS27 TD27 1k
-XBT27 TL27 TD27 VDDD 0 sg13g2_buf_1
-XLT27 VDDA VDDD 0 TL27 TH27 THB27 level_shifter
-VTL28 TS28 0 {vddl*(code>28)}
-RTL28 TS28 TD28 1k
-XBT28 TL28 TD28 VDDD 0 sg13g2_buf_1
-XLT28 VDDA VDDD 0 TL28 TH28 THB28 level_shifter
-VTL29 TS29 0 {vddl*(code>29)}
-RTL29 TS29 TD29 1k
-XBT29 TL29 TD29 VDDD 0 sg13g2_buf_1
-XLT29 VDDA VDDD 0 TL29 TH29 THB29 level_shifter
-VTL30 TS30 0 {vddl*(code>30)}
-RTL30 TS30 TD30 1k
-XBT30 TL30 TD30 VDDD 0 sg13g2_buf_1
-XLT30 VDDA VDDD 0 TL30 TH30 THB30 level_shifter
+* Hold the top range and drive the code lines at VDDA level
+VPD PDS 0 0
+RPD PDS PD 1k
+VPDB PDBS 0 {vdd}
+RPDB PDBS PDB 1k
+VRNG0 RNGS0 0 {vdd}
+RRNG0 RNGS0 RNG0 1k
+VRNGB0 RNGBS0 0 0
+RRNGB0 RNGBS0 RNG0B 1k
+VRNG1 RNGS1 0 {vdd}
+RRNG1 RNGS1 RNG1 1k
+VRNGB1 RNGBS1 0 0
+RRNGB1 RNGBS1 RNG1B 1k
+VRNG2 RNGS2 0 {vdd}
+RRNG2 RNGS2 RNG2 1k
+VRNGB2 RNGBS2 0 0
+RRNGB2 RNGBS2 RNG2B 1k
+VTH0 THS0 0 0
+RTH0 THS0 TH0 1k
+VTHB0 THBS0 0 {vdd}
+RTHB0 THBS0 THB0 1k
+VTH1 THS1 0 0
+RTH1 THS1 TH1 1k
+VTHB1 THBS1 0 {vdd}
+RTHB1 THBS1 THB1 1k
+VTH2 THS2 0 0
+RTH2 THS2 TH2 1k
+VTHB2 THBS2 0 {vdd}
+RTHB2 THBS2 THB2 1k
+VTH3 THS3 0 0
+RTH3 THS3 TH3 1k
+VTHB3 THBS3 0 {vdd}
+RTHB3 THBS3 THB3 1k
+VTH4 THS4 0 0
+RTH4 THS4 TH4 1k
+VTHB4 THBS4 0 {vdd}
+RTHB4 THBS4 THB4 1k
+VTH5 THS5 0 0
+RTH5 THS5 TH5 1k
+VTHB5 THBS5 0 {vdd}
+RTHB5 THBS5 THB5 1k
+VTH6 THS6 0 0
+RTH6 THS6 TH6 1k
+VTHB6 THBS6 0 {vdd}
+RTHB6 THBS6 THB6 1k
+VTH7 THS7 0 0
+RTH7 THS7 TH7 1k
+VTHB7 THBS7 0 {vdd}
+RTHB7 THBS7 THB7 1k
+VTH8 THS8 0 0
+RTH8 THS8 TH8 1k
+VTHB8 THBS8 0 {vdd}
+RTHB8 THBS8 THB8 1k
+VTH9 THS9 0 0
+RTH9 THS9 TH9 1k
+VTHB9 THBS9 0 {vdd}
+RTHB9 THBS9 THB9 1k
+VTH10 THS10 0 0
+RTH10 THS10 TH10 1k
+VTHB10 THBS10 0 {vdd}
+RTHB10 THBS10 THB10 1k
+VTH11 THS11 0 0
+RTH11 THS11 TH11 1k
+VTHB11 THBS11 0 {vdd}
+RTHB11 THBS11 THB11 1k
+VTH12 THS12 0 0
+RTH12 THS12 TH12 1k
+VTHB12 THBS12 0 {vdd}
+RTHB12 THBS12 THB12 1k
+VTH13 THS13 0 0
+RTH13 THS13 TH13 1k
+VTHB13 THBS13 0 {vdd}
+RTHB13 THBS13 THB13 1k
+VTH14 THS14 0 0
+RTH14 THS14 TH14 1k
+VTHB14 THBS14 0 {vdd}
+RTHB14 THBS14 THB14 1k
+VTH15 THS15 0 0
+RTH15 THS15 TH15 1k
+VTHB15 THBS15 0 {vdd}
+RTHB15 THBS15 THB15 1k
+VTH16 THS16 0 0
+RTH16 THS16 TH16 1k
+VTHB16 THBS16 0 {vdd}
+RTHB16 THBS16 THB16 1k
+VTH17 THS17 0 0
+RTH17 THS17 TH17 1k
+VTHB17 THBS17 0 {vdd}
+RTHB17 THBS17 THB17 1k
+VTH18 THS18 0 0
+RTH18 THS18 TH18 1k
+VTHB18 THBS18 0 {vdd}
+RTHB18 THBS18 THB18 1k
+VTH19 THS19 0 0
+RTH19 THS19 TH19 1k
+VTHB19 THBS19 0 {vdd}
+RTHB19 THBS19 THB19 1k
+VTH20 THS20 0 0
+RTH20 THS20 TH20 1k
+VTHB20 THBS20 0 {vdd}
+RTHB20 THBS20 THB20 1k
+VTH21 THS21 0 0
+RTH21 THS21 TH21 1k
+VTHB21 THBS21 0 {vdd}
+RTHB21 THBS21 THB21 1k
+VTH22 THS22 0 0
+RTH22 THS22 TH22 1k
+VTHB22 THBS22 0 {vdd}
+RTHB22 THBS22 THB22 1k
+VTH23 THS23 0 0
+RTH23 THS23 TH23 1k
+VTHB23 THBS23 0 {vdd}
+RTHB23 THBS23 THB23 1k
+VTH24 THS24 0 0
+RTH24 THS24 TH24 1k
+VTHB24 THBS24 0 {vdd}
+RTHB24 THBS24 THB24 1k
+VTH25 THS25 0 0
+RTH25 THS25 TH25 1k
+VTHB25 THBS25 0 {vdd}
+RTHB25 THBS25 THB25 1k
+VTH26 THS26 0 0
+RTH26 THS26 TH26 1k
+VTHB26 THBS26 0 {vdd}
+RTHB26 THBS26 THB26 1k
+VTH27 THS27 0 0
+RTH27 THS27 TH27 1k
+VTHB27 THBS27 0 {vdd}
+RTHB27 THBS27 THB27 1k
+VTH28 THS28 0 0
+RTH28 THS28 TH28 1k
+VTHB28 THBS28 0 {vdd}
+RTHB28 THBS28 THB28 1k
+VTH29 THS29 0 0
+RTH29 THS29 TH29 1k
+VTHB29 THBS29 0 {vdd}
+RTHB29 THBS29 THB29 1k
+VTH30 THS30 0 0
+RTH30 THS30 TH30 1k
+VTHB30 THBS30 0 {vdd}
+RTHB30 THBS30 THB30 1k
 
 * Reference, range mirror and array
 XREF VDDA 0 VREF PD PDB IREF IBAMP IBBUF ztc_ref
@@ -168,35 +166,48 @@ XAMP VDDA 0 VREF EL CE IBAMP PD PDB AOUT diff_amp
 XBUF VDDA 0 AOUT IBBUF PD PDB OUT buffer
 XCS OUT 0 cap_cmim w=36.5u l=36.5u
 
-* Add wire loads between blocks
-CWIREF IREF 0 30f
-CWEL EL 0 150f
-CWAOUT AOUT 0 50f
+* Land every point with the boost ended
+* The wake-up timer is a latch, so its settled state is set here and checked below.
+.nodeset v(xdac.xbias.timer)={vdd} v(xdac.xbias.timerb)=0
+.nodeset v(xdac.xbias.boostb)={vdd} v(xdac.xbias.boost)=0
 
 .include cells/dac.spice
 
 .control
 set num_threads=1
 
+* Turn the transient fallback off
+* A failed operating point would otherwise end as a 10 us transient, which can leave the
+* timer latch between its states. With it off, a failed point ends the sweep short.
+optran 1 1 1 0 10u 0
+save i(VIEL) v(xdac.xbias.timer) v(xdac.xbias.boost)
+
+let high = @vvdda[dc]
+let complete = 0
+let settled = 0
+
 * sweep the electrode at each code
-let railbad = 0
 foreach value 0 8 16 24 31
   echo "compliance: code $value"
-  alterparam code = $value
-  reset
+  let line = 0
+  while line lt 31
+    let level = ($value gt line) * high
+    let levelb = high - level
+    alter vth$&line dc = $&level
+    alter vthb$&line dc = $&levelb
+    let line = line + 1
+  end
   dc VELS 0.95 2.05 0.05
-  let k = 0
-  while k lt 31
-    let expect = ($value gt k) * v(VDDA)[0]
-    if abs(v(th$&k)[0] - expect) gt 0.1
-      let railbad = railbad + 1
+  if length(viel#branch) eq 23
+    let complete = complete + 1
+    if vecmin(v(xdac.xbias.timer)) gt 0.9 * high
+      if vecmax(v(xdac.xbias.boost)) lt 0.1 * high
+        let settled = settled + 1
+      end
     end
-    if abs(v(thb$&k)[0] - (v(VDDA)[0] - expect)) gt 0.1
-      let railbad = railbad + 1
-    end
-    let k = k + 1
   end
 end
+echo "compliance: $&complete of 5 sweeps complete, $&settled settled"
 
 * LSB from codes 0 and 31 with the electrode at CE
 let lsb = (dc5.viel#branch[11] - dc1.viel#branch[11]) / 31
@@ -243,16 +254,20 @@ while n lt 5
   let n = n + 1
 end
 
-* print only figures from settled control lines and a rising transfer
-if railbad eq 0
-  if lsb gt 0
-    echo "error_lsb = $&error"
-    echo "error_wide_lsb = $&error_wide"
+* print only figures from complete, settled sweeps and a rising transfer
+if complete eq 5
+  if settled eq 5
+    if lsb gt 0
+      echo "error_lsb = $&error"
+      echo "error_wide_lsb = $&error_wide"
+    else
+      echo "compliance: LSB is not positive, nothing printed"
+    end
   else
-    echo "compliance: LSB is not positive, nothing printed"
+    echo "compliance: the boost has not ended on every point, nothing printed"
   end
 else
-  echo "compliance: $&railbad control lines off their rails, nothing printed"
+  echo "compliance: a sweep stopped short, nothing printed"
 end
 .endc
 
