@@ -84,15 +84,33 @@ Power-down operating point did not converge
    power-down limit, and 1.5 pA at EL, far below an LSB.
 
 DAC linearity bench
-   The level shifters are latches, so the bench reads every code from a settled
-   stretch of one transient rather than from an operating point of its own.
-   A check of the transient's end read ``time`` after ``linearize``, which
-   opens a new plot, and the missing vector voided the run. The end is now read
-   from the linearized plot. With the default solver, fast_hot mismatch samples
-   stopped at power-down release with a timestep too small at VREF, and a
-   loose truncation tolerance alone made slow_cold stop at 43 us. The bench
-   uses KLU with ``trtol=200``, which ran both cases, and its nominal figures
-   agree with a run at the default tolerance within 1e-5 LSB.
+   The first bench stepped every code through the 35 level shifters in one
+   transient, and 25 of 30 tt mismatch samples stopped with a timestep too
+   small about 1.5 ns after a code edge or at the end of the wake-up boost.
+   Its completeness check could not fail, because ``linearize`` interpolates
+   up to the analysis' stop time, and a run that stopped at 49.6 us printed a
+   DNL of 24.3 LSB. The bench now drives the array's lines at VDDA level
+   through 1 kOhm and takes one operating point for each code on each range.
+   It prints no figure unless all 224 operating points converged with the
+   boost ended.
+
+Transient fallback of a failed operating point
+   When Newton, gmin stepping and source stepping all fail, ngspice runs a
+   10 us transient and reports its end as the operating point, which can leave
+   the wake-up timer latch between its states. The old compliance bench
+   converged only this way. The DC benches run ``optran 1 1 1 0 10u 0`` in
+   their control block, which turns the fallback off, so a failed point
+   leaves empty vectors that the bench counts. The option spelled as
+   ``.options optran`` is accepted and does nothing.
+
+Newton lost from zero
+   Started from zero, Newton drove the source cascode nodes tens of volts
+   below ground, and every operating point of the DAC needed gmin and then
+   source stepping, about 6 s each. Nodesets on the bias lines and the unit
+   nodes let plain Newton converge at every code at tt, in about 0.25 s. At
+   slow_cold 64 of the 224 points still go through gmin stepping, which
+   converges. The nodesets on the timer latch also place it in the settled
+   state, which the bench checks.
 
 Long transients
    A balance sample, seven full sequences with the sequencer in d_cosim, took
@@ -131,10 +149,23 @@ Source and sink settling gap
    DC rows include its effect.
 
 Mismatch samples stop at VREF
-   Under mismatch, 25 of 30 dac_lin samples and many balance samples at tt stop
-   with a timestep too small at node VREF, the balance samples within 1 us of
-   a power-down release, while every nominal run at every corner finishes. The
-   cause is not found yet. The DNL, monotonicity and net DC rows stand in
-   ``signoff/pending`` until it is. The next step is to give the bench's VREF
-   source the decoupling capacitance that the chip's reference output has, and
-   to look at the divider switch and the wake-up boost, which act at that time.
+   Under mismatch, many balance samples at tt stop with a timestep too small
+   at node VREF within 1 us of a power-down release, while every nominal run
+   at every corner finishes. The cause is not found yet, and the net DC row
+   stands in ``signoff/pending`` until it is. The next step is to give the
+   bench's VREF source the decoupling capacitance that the chip's reference
+   output has, and to look at the divider switch and the wake-up boost, which
+   act at that time. The DAC linearity bench no longer runs a transient.
+
+Range ratio under mismatch
+   With 4 um by 4 um range mirror units in moderate inversion, the range ratio
+   error reached 2.49% on one of four tt samples, and 1.8 to 2.2% on the worst
+   of 30 samples in scratch runs. The current mismatch of a unit is its
+   threshold mismatch times gm/ID, so the units were made narrow and long (1.5
+   um by 8 um) for a higher overdrive, which gives 1.14% on the worst of 30
+   samples. Larger units (2 um by 12 um, worst 1.0%) delayed the wake-up by
+   0.46 us, because IREF alone charges the mirror's gate line. The present
+   units raise the gate line from 0.79 to 1.08 V and delay the wake-up by 0.07
+   us (1.18 us at tt). The units are repeated instances, because the copies of
+   an instance with m share one width draw, which made narrow units look worse
+   than a drawn array would be.

@@ -20,7 +20,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| wake-up to 3 mV, code 31, range 1, 10 kOhm (us) | at most 5 | 1.12 | 1.42 | 1.03 | wake |
+| wake-up to 3 mV, code 31, range 1, 10 kOhm (us) | at most 5 | 1.18 | 1.42 | 1.03 | wake |
 | 10 kHz output amplitude, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.302 | 0.244 | 0.373 | sine |
 | amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.90 | 0.81 | 0.95 | sine |
 | active current less the DAC sources (uA) | at most 400 at tt | 142 | 115 | 175 | supply |
@@ -31,14 +31,14 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | amplifier phase margin with the buffer (deg) | at least 55 | 85.3 | 86.0 | 84.0 | amp_loop |
 | buffer phase margin into 2 pF (deg) | at least 55 | 80.3 | 81.5 | 78.8 | buf_loop |
 | OUT deviation over EL = CE +/- 0.15 V (mV) | at most 12 | 0.95 | 0.79 | 1.19 | window |
-| worst DNL over all codes and ranges (LSB) | at most 0.5 | 9e-5 | 1.9e-4 | 8e-5 | dac_lin |
-| smallest step (LSB) | at least 0 | 0.9999 | 0.9998 | 0.9999 | dac_lin |
-| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 1.3e-4 | 2.8e-4 | 1.1e-4 | dac_lin |
-| range ratio error, ranges 2 to 7 (%) | at most 3 | 0.08 | 0.11 | 0.11 | dac_lin |
+| worst DNL over all codes and ranges (LSB) | at most 0.5 | 9e-9 | 5.3e-6 | 2.0e-6 | dac_lin |
+| smallest step (LSB) | at least 0 | 1.0000 | 1.0000 | 1.0000 | dac_lin |
+| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | 5.3e-6 | 2.0e-6 | dac_lin |
+| range ratio error, ranges 2 to 7 (%) | at most 3 | 0.11 | 0.12 | 0.05 | dac_lin |
 | top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.017 | 0.017 | 0.019 | compliance |
 | level shifter delay (ns) | at most 50 | 4.7 | 6.9 | 3.9 | level_shifter |
 
-The DNL, monotonicity and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. Of 30 dac_lin mismatch samples at tt, 25 stop with 'timestep too small' at a level-shifter edge, and the 5 that finish give a worst DNL near 0.01 LSB, so the DNL and monotonicity rows stand in `signoff/pending`. Many balance mismatch samples at tt stop the same way at node VREF within 1 us of a power-down release, and those that finish give a worst net DC of 0.04 to 0.13 LSB, so the net DC row stands in `signoff/pending` too.
+The DNL, monotonicity, range ratio and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. The dac_lin and compliance benches drive the array's lines at VDDA level without the level shifters and take one operating point for each code. Of 30 dac_lin mismatch samples at tt (seed 1), all finish, with a worst DNL of 0.016 LSB, a smallest step of 0.984 LSB and a worst range ratio error of 1.14%. The wake-up figure at slow_cold and fast_hot was taken before the range mirror units changed from 4 um by 4 um to 1.5 um by 8 um, which moved it from 1.10 to 1.18 us at tt. Many balance mismatch samples at tt stop with 'timestep too small' at node VREF within 1 us of a power-down release, and those that finish give a worst net DC of 0.04 to 0.13 LSB, so the net DC row stands in `signoff/pending`.
 
 ## Using the repository
 
