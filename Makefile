@@ -59,11 +59,11 @@ clean:
 
 # Shortest benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_bcs ff_wcs vddl_1v08_vdd_3v6 vddl_1v32_vdd_3v0
-CROSSING_BENCHES := ref level_shifter dac_lin amp_loop buf_loop window wake
+CROSSING_BENCHES := ref level_shifter dac_lin amp_loop buf_loop window wake failsafe
 
 crossings: rtl layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
-	    --out build/crossings/$$corner -j 4 | tee build/crossings/$$corner.log || exit 1; \
+	    --out build/crossings/$$corner --samples 0 -j 4 | tee build/crossings/$$corner.log || exit 1; \
 	done

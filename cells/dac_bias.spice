@@ -40,6 +40,8 @@ XMBP1 BOOSTB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u p
 XMBP2 BOOSTB TIMERB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XMBN1 BOOSTB PDB BX VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
 XMBN2 BX TIMERB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XCBB BOOSTB VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF softens the boost's end to a few ns, which the solver needed at slow_cold
+XCB BOOST VSS cap_cmim w=8.2u l=8.2u $ same as CBB, so both boost lines move together
 XMBP3 BOOST BOOSTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the switch gates
 XMBN3 BOOST BOOSTB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the switch gates
 

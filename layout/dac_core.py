@@ -20,7 +20,7 @@ COPY_CASCODE = {"w": "64u", "l": "0.7u", "ng": 4}
 NMOS_UNIT = {"w": "12u", "l": "20u", "ng": 1}
 NMOS_CASCODE = {"w": "4u", "l": "0.7u", "ng": 1}
 MASTER_CASCODE = {"w": "64u", "l": "0.7u", "ng": 4}
-RANGE_UNIT = {"w": "4u", "l": "4u", "ng": 1}
+RANGE_UNIT = {"w": "1.5u", "l": "8u", "ng": 1}
 RANGE_CASCODE = {"w": "4u", "l": "1u", "ng": 1}
 
 # Range mirror units for each branch
