@@ -176,10 +176,11 @@ XCS OUT 0 cap_cmim w=36.5u l=36.5u
 .control
 set num_threads=1
 
-* Turn the transient fallback off
-* A failed operating point would otherwise end as a 10 us transient, which can leave the
-* timer latch between its states. With it off, a failed point ends the sweep short.
-optran 1 1 1 0 10u 0
+* Step gmin and the sources, then ramp through a 10 us pseudo-transient
+* On the top range with the extracted core both steppings failed, and only the ramp
+* converged. A ramp can leave the timer latch between its states, so the latch is
+* checked at every point below. A failed point ends the sweep short.
+optran 1 1 1 100n 10u 0
 save i(VIEL) v(xdac.xbias.timer) v(xdac.xbias.boost)
 
 let high = @vvdda[dc]

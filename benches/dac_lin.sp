@@ -185,10 +185,11 @@ XDB IBBUF IBBUF 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .control
 set num_threads=1
 
-* Turn the transient fallback off
-* A failed operating point would otherwise end as a 10 us transient, which can leave the
-* timer latch between its states. With it off, a failure leaves empty vectors.
-optran 1 1 1 0 10u 0
+* Step gmin and the sources, then ramp through a 10 us pseudo-transient
+* At ss with bcs passives both steppings failed on ranges 5 to 7, and only the ramp
+* converged. A ramp can leave the timer latch between its states, so every point
+* is also checked to be settled below. A failure leaves empty vectors.
+optran 1 1 1 100n 10u 0
 save i(VIEL) v(VDDA) v(xdac.xbias.timer) v(xdac.xbias.timerb) v(xdac.xbias.boost) v(xdac.xbias.boostb)
 
 let high = @vvdda[dc]

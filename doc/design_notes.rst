@@ -113,12 +113,186 @@ Newton lost from zero
    state, which the bench checks.
 
 Long transients
-   A balance sample, seven full sequences with the sequencer in d_cosim, took
-   12.5 minutes of CPU at ``reltol=1e-4``. XSPICE forces ``trtol=1``, so the
-   time goes to the code edges rather than to the maximum step, and a 0.5 us
-   maximum step saved nothing. The balance bench sets ``reltol=1e-3`` with KLU,
-   which halves its time and moved the worst net current by 0.001 LSB at tt.
-   Without KLU the looser tolerance stopped at power-down release.
+   A ``balance`` sample runs seven full sequences with the sequencer in
+   d_cosim. XSPICE forces ``trtol=1``, so most timepoints fall on the code
+   edges: about 85 timepoints follow each code edge, 41 of them within 10 ns,
+   against one every maximum step between edges. The bench sets
+   ``reltol=1e-3`` with KLU and a 0.5 us maximum step. Without KLU the looser
+   tolerance stopped at power-down release. Nominal runs with the extracted
+   core gave these worst net DC figures (LSB), so the looser settings move no
+   figure by more than 2e-4 LSB:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - reltol 1e-4, default solver, 0.2 us
+        - reltol 1e-3, KLU, 0.2 us
+        - reltol 1e-3, KLU, 0.5 us
+      * - tt
+        - 0.04926
+        - 0.04917
+        - 0.04918
+      * - slow_cold
+        - 0.05463
+        - not run with the final circuit
+        - 0.05472
+      * - fast_hot
+        - 0.05161
+        - 0.05161
+        - 0.05174
+
+   The tt and fast_hot runs predate the 0.1 pF capacitors on BOOST and
+   BOOSTB, and the slow_cold runs include them. With the keeper alone, the
+   two reltol 1e-3 runs at slow_cold stopped at the end of the boost, which
+   led to those capacitors. Taking the clock off its analog edges was tried
+   and dropped (below).
+
+
+Layout
+------
+
+Fingers cost simulation time
+   The first drawing split each PMOS unit into two 7 um fingers and each 64 um
+   cascode into 16 fingers. Its extracted netlist held 465 MOS (106 of them
+   shorted dummies) against about 940 in the whole circuit, and a nominal
+   ``balance`` at tt took 12.9 minutes. Each PMOS unit is now one 14 um finger
+   and each wide cascode four 16 um fingers, which leaves 341 MOS. Two 32 um
+   fingers broke LU.a, because the well taps run only along the top of each
+   row and the far edge of the device lay more than 20 um from them.
+
+Unnamed sink nodes in the extracted core
+   The 16 sink stacks are interchangeable, so LVS cannot give their middle
+   nodes the schematic's names, and ``dac_lin``'s nodesets on nb0 to nb15 are
+   ignored with a warning on the extracted core. Every operating point still
+   converges by plain Newton (224 of 224 at tt). In CI on the first drawing,
+   ``dac_lin`` at slow_cold lost ranges 5 to 7 and ``compliance`` lost every
+   corner, both through failed gmin and source stepping. The layout now labels
+   the sink nodes nb0 to nb15, so the nodesets apply, and both benches fall
+   back to a checked pseudo-transient ramp. ``dac_lin`` at slow_cold then ran
+   224 of 224 points with no ramp, and ``compliance`` at tt gave 0.016 LSB.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow, with the DAC core extracted, by ``make
+crossings`` (``benches/crossings.toml`` adds the six corners below to the
+sign-off configuration). Figures are nominal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss, -10 C, 3.6 V
+     - ff, 85 C, 3.0 V
+     - ss, bcs passives, -10 C, 3.0 V
+     - ff, wcs passives, 85 C, 3.6 V
+     - tt, VDDD 1.08 V, VDDA 3.6 V
+     - tt, VDDD 1.32 V, VDDA 3.0 V
+   * - wake-up to 3 mV, us (wake)
+     - 1.70
+     - 0.92
+     - 1.81
+     - 1.45
+     - 1.37
+     - 1.25
+   * - IREF drift -10 to 85 C, % (ref)
+     - 2.08
+     - 2.08
+     - 1.18
+     - 1.07
+     - 0.71
+     - 0.75
+   * - IREF at 27 C, uA (ref)
+     - 3.25
+     - 4.92
+     - 3.66
+     - 4.32
+     - 4.01
+     - 3.99
+   * - worst DNL, LSB (dac_lin)
+     - 6.0e-6
+     - 3.7e-6
+     - 3.3e-6
+     - 5.3e-6
+     - 4.1e-7
+     - 1.2e-8
+   * - smallest step, LSB (dac_lin)
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - range ratio error, % (dac_lin)
+     - 0.095
+     - 0.098
+     - 0.118
+     - 0.068
+     - 0.083
+     - 0.118
+   * - amplifier phase margin, deg (amp_loop)
+     - 86.0
+     - 84.0
+     - 83.9
+     - 86.2
+     - 85.3
+     - 85.3
+   * - buffer phase margin, deg (buf_loop)
+     - 81.5
+     - 78.7
+     - 79.5
+     - 80.9
+     - 80.3
+     - 80.3
+   * - OUT deviation over CE +/- 0.15 V, mV (window)
+     - 0.97
+     - 0.90
+     - 0.74
+     - 1.16
+     - 1.04
+     - 0.79
+   * - level shifter delay, ns (level_shifter)
+     - 7.75
+     - 5.20
+     - 6.95
+     - 5.20
+     - 6.24
+     - 5.27
+   * - VDDD below which PD is forced, V (level_shifter)
+     - 0.62
+     - 0.38
+     - 0.60
+     - 0.40
+     - 0.53
+     - 0.50
+   * - electrode current without VDDD, nA (failsafe)
+     - 0.033
+     - 0.20
+     - 0.015
+     - 0.23
+     - 0.036
+     - 0.052
+   * - VDDA and VREF current without VDDD, nA (failsafe)
+     - 7.2
+     - 11.3
+     - 5.9
+     - 15.3
+     - 6.8
+     - 5.6
+
+Every block worked and met every row at every crossing. One bench failed:
+at ss with bcs passives, ``dac_lin`` found no operating point on ranges 5 to
+7, where gmin and source stepping both failed from the deck's nodesets. The
+circuit itself was sound there (a pseudo-transient operating point on range 5
+gave GP at 1.98 V, GN at 0.93 V and the expected code current). ``dac_lin``
+now falls back to a 10 us pseudo-transient ramp after both steppings, and
+still counts a point only when the timer latch is settled, which ran the case
+through. Its ss-with-bcs column comes from the sign-off's run folder rerun by
+hand with ngspice, because 87 ramps there took longer than the 30 minutes that
+``signoff sim`` allows (1605 s in all). The crossing stays in ``make
+crossings``.
 
 Level shifters
 --------------
@@ -191,6 +365,17 @@ Mismatch samples stopped at the end of the boost
    go, which pulled GP up by 184 mV and GN down by 127 mV. With the new keeper
    eight tt samples of ``balance`` on the schematic ran to their end, with a
    worst net DC of 0.11 LSB.
+
+Nominal slow_cold stopped at the end of the boost
+   With the weak keeper, the nominal ``balance`` at slow_cold still stopped
+   1.1 us after release with reltol=1e-3 and KLU, just as BOOSTB began to
+   rise; reltol=1e-4, the default solver, gmin=1e-15 or the trapezoidal rule
+   each ran past it. BOOST and BOOSTB switched in 0.2 to 0.7 ns and turned the
+   16 um diode switches and the replica switches at once. A 0.1 pF cap_cmim on
+   each line slows both edges to a few ns, together, and the run goes
+   through. GP and GN then move by at most 2.4 mV and 1.5 mV at the end of
+   the boost and settle within 1.1 us, against 0.2 pF (2.7 and 1.9 mV) and a
+   weaker BOOSTB pull-up (6.4 and 3.7 mV).
 
 A digital clock could not step back
    The sequencer's clock was fed from an XSPICE digital oscillator to save the

@@ -155,8 +155,9 @@ names fewer corners.
        against the project's 3% row, which was judged on nominal devices
        only.
      - Degrades impedance accuracy
-     - The range mirror's units were enlarged (see the design notes), and the
-       row is judged under mismatch.
+     - The range mirror's units are narrow and long (1.5 um by 8 um) for a
+       higher overdrive, and repeated rather than multiplied, and the row is
+       judged under mismatch.
      - Project row ``range_ratio`` with 30 tt samples.
    * - S5
      - CI took 23 minutes while most mismatch samples stopped early. A
@@ -172,10 +173,11 @@ names fewer corners.
 Cases not yet reviewed
 ----------------------
 
-Power-down entry and release, sequencer mode changes, open and short loads,
-and the level shifters at VDDD = 1.08 V with VDDA = 3.6 V have not had a
-review of their own. The level shifter crossing was simulated once outside CI
-(6.7 ns at ss, -10 C).
+Power-down entry and release, sequencer mode changes, and open and short
+loads have not had a review of their own. The level shifters at VDDD = 1.08 V
+with VDDA = 3.6 V were simulated outside CI by ``make crossings`` (6.2 ns at
+tt and 7.8 ns at ss, -10 C), and the crossing table in the design notes holds
+the other blocks there.
 
 ``failsafe`` was run once outside CI at F1's own case, ss, -10 C and
 VDDA = 3.6 V (``--corner slow_cold --at vdd=3.6``). Without VDDD the

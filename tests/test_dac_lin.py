@@ -71,7 +71,7 @@ def test_short_transfer_prints_no_figure(tmp_path):
 
 def test_failed_operating_points_print_no_figure(tmp_path):
     # with every way to an operating point turned off, each op fails and leaves empty vectors
-    patched(tmp_path, ("optran 1 1 1 0 10u 0\n", "optran 0 0 0 0 10u 0\n"),
+    patched(tmp_path, ("optran 1 1 1 100n 10u 0\n", "optran 0 0 0 0 10u 0\n"),
             ("let ranges = 7\n", "let ranges = 1\n"), ("let codes = 32\n", "let codes = 2\n"))
     log = simulate(tmp_path)
     assert "Transient op started" not in log

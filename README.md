@@ -3,13 +3,13 @@
 Skomon is an electrode-contact monitor, an analog hard macro on IHP SG13G2 for an implantable neuromuscular stimulator. Between stimulation pulses it wakes from power-down, drives a charge-balanced stepped sine of current into one electrode, amplifies the electrode voltage against the counter electrode for the chip's ADC, and powers down again. Its reference current comes from an sg13_hv NMOS biased near its zero-temperature-coefficient (ZTC) gate voltage, which an rppd divider takes from the chip's 1.26 V reference.
 
 ```
- VREF ──► ztc_ref ──IREF──► range_mirror ──IM──► dac_array ──────────► EL ──┬── electrode ── CE
-             │                   ▲ RNG              ▲ TH, THB                │                 │
-             │ IBAMP, IBBUF      │                  │                        ▼                 ▼
-             └───────────────────┼──────────────────┼─────────────►  diff_amp (gain 4) ◄────────
-                                 │                  │                        │ AOUT
- PD, CLK, RANGE, TEST_EN, ──► skomon_seq ──► level_shifter x35               buffer ──► OUT (2 pF)
- TEST_CODE                     (1.2 V)        (PD, RNG, TH)
+ VREF ──► ztc_ref ──IREF──► dac (dac_core drawn, dac_bias) ─────────────► EL ──┬── electrode ── CE
+             │                   ▲ RNG, RNGB     ▲ TH, THB                       │                 │
+             │ IBAMP, IBBUF      │               │                               ▼                 ▼
+             └───────────────────┼───────────────┼───────────────────►  diff_amp (gain 4) ◄────────
+                                 │               │                               │ AOUT
+ PD, CLK, RANGE, TEST_EN, ──► skomon_seq ──► level_shifter x34, level_shifter_pd  buffer ──► OUT (2 pF)
+ TEST_CODE                     (1.2 V)
 ```
 
 The electrode receives (code - 16) LSB, with LSB = 0.5 uA x RANGE, and OUT = VREF + 4 (V(EL) - V(CE)).
@@ -18,32 +18,43 @@ The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 t
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/skomon.toml BENCH --corner CORNER` in ngspice with the kit's corner models, nominal devices unless a row says otherwise. The whole-circuit rows (wake, sine, supply, balance, failsafe) ran the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
+The figures below come from one `signoff run signoff/skomon.toml` (the CI run of commit 2b9ad41 on a clean clone, with an empty HOME). The DAC core (`dac_core`) is simulated from its drawn layout, extracted with wiring capacitance, in every bench that contains it (dac_lin, compliance, wake, sine, supply, balance, failsafe); every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| wake-up to 3 mV, code 31, range 1, 10 kOhm (us) | at most 5 | 1.18 | 1.42 | 1.03 | wake |
-| 10 kHz output amplitude, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.302 | 0.244 | 0.373 | sine |
-| amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.90 | 0.81 | 0.95 | sine |
-| active current less the DAC sources (uA) | at most 400 at tt | 142 | 115 | 175 | supply |
-| power-down current, VDDA and VREF (nA) | at most 100 at fast_hot | 4.6 | 4.1 | 13.0 | supply |
-| net DC current, full sequence, worst range (LSB) | at most 0.25 | 0.052 | 0.056 | 0.054 | balance |
+| wake-up to 3 mV, code 31, range 1, 10 kOhm (us) | at most 5 | 1.33 | 1.54 | 1.14 | wake |
+| 10 kHz output amplitude, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.301 | 0.243 | 0.371 | sine |
+| amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.89 | 0.80 | 0.94 | sine |
+| active current less the DAC sources (uA) | at most 400 at tt | 142 | | | supply |
+| power-down current, VDDA and VREF (nA) | at most 100 at fast_hot | | | 12.9 | supply |
+| net DC current, full sequence, worst range (LSB) | at most 0.25 | 0.053 | 0.055 | 0.054 | balance |
+| net DC, worst of 30 tt samples (LSB) | at most 0.25 | 0.132 | | | balance |
+| worst DNL over all codes and ranges, worst of 30 tt samples (LSB) | at most 0.5 | 0.019 | | | dac_lin |
+| smallest step, worst of 30 tt samples (LSB) | at least 0 | 0.984 | | | dac_lin |
+| range ratio error, ranges 2 to 7, worst of 30 tt samples (%) | at most 3 | 1.10 | | | dac_lin |
+| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | not measured (1) | 2e-6 | dac_lin |
+| top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | not measured (1) | not measured (1) | not measured (1) | compliance |
 | IREF drift, -10 to 85 C (%) | at most 5 | 0.72 | 2.02 | 2.01 | ref |
 | IREF at 27 C (uA), untrimmed | reported | 4.00 | 3.24 | 4.94 | ref |
 | amplifier phase margin with the buffer (deg) | at least 55 | 85.3 | 86.0 | 84.0 | amp_loop |
 | buffer phase margin into 2 pF (deg) | at least 55 | 80.3 | 81.5 | 78.8 | buf_loop |
-| OUT deviation over EL = CE +/- 0.15 V (mV) | at most 12 | 0.95 | 0.79 | 1.19 | window |
-| worst DNL over all codes and ranges (LSB) | at most 0.5 | 9e-9 | 5.3e-6 | 2.0e-6 | dac_lin |
-| smallest step (LSB) | at least 0 | 1.0000 | 1.0000 | 1.0000 | dac_lin |
-| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | 5.3e-6 | 2.0e-6 | dac_lin |
-| range ratio error, ranges 2 to 7 (%) | at most 3 | 0.11 | 0.12 | 0.05 | dac_lin |
-| top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.017 | 0.017 | 0.019 | compliance |
+| OUT deviation over EL = CE +/- 0.15 V (mV) | at most 12 | 0.91 | 0.73 | 1.16 | window |
 | level shifter delay, PD shifter included (ns) | at most 50 | 5.4 | 7.8 | 4.6 | level_shifter |
 | VDDD below which PD is forced (V) | reported | 0.52 | 0.60 | 0.41 | level_shifter |
-| electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.052 | 0.044 | 0.19 | failsafe |
-| VDDA and VREF current without VDDD (nA) | at most 100 | 5.1 | 4.7 | 13.4 | failsafe |
+| electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.044 | 0.013 | 0.23 | failsafe |
+| VDDA and VREF current without VDDD (nA) | at most 100 | 6.2 | 5.9 | 15.3 | failsafe |
 
-The DNL, monotonicity, range ratio and net DC rows are judged on 30 mismatch samples at every corner by `signoff run`, and the figures above are nominal runs. The dac_lin and compliance benches drive the array's lines at VDDA level without the level shifters and take one operating point for each code. Of 30 dac_lin mismatch samples at tt (seed 1), all finish, with a worst DNL of 0.016 LSB, a smallest step of 0.984 LSB and a worst range ratio error of 1.14%. The wake-up figure at slow_cold and fast_hot was taken before the range mirror units changed from 4 um by 4 um to 1.5 um by 8 um, which moved it from 1.10 to 1.18 us at tt. Many balance mismatch samples at tt stop with 'timestep too small' at node VREF within 1 us of a power-down release, and those that finish give a worst net DC of 0.04 to 0.13 LSB, so the net DC row stands in `signoff/pending`.
+(1) In that run the operating points of `dac_lin` at slow_cold (ranges 5 to 7) and of `compliance` at every corner failed on the extracted core, because gmin and source stepping both failed. Both benches now fall back to a checked pseudo-transient ramp, and the layout names the sink nodes that the nodesets need. Rerun one bench at one corner after that change, `dac_lin` at slow_cold gave a worst INL of 7.4e-6 LSB, a smallest step of 1.0000 LSB and a range ratio error of 0.12%, and `compliance` at tt gave 0.016 LSB (0.016 over 0.95 to 2.05 V).
+
+The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and every sample must run to its end. That run took 73 minutes on 8 cores for signoff/skomon.toml and 11 s for signoff/dac_core.toml, against an aim of 30 and a bound of 45 minutes: each of the 33 balance runs takes about 10 to 13 CPU-minutes on the extracted core.
+
+Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
+
+## Layout
+
+The DAC core is drawn by `layout/dac_core.py`, a KLayout script that places the kit's PCells and straight wires: 63 PMOS units (16 master, 31 sources, 16 copy) in a common-centroid 8 by 8 array, 32 NMOS units (16 master, 16 sinks) in a common-centroid 4 by 8 array, each ringed by dummies, the sources' cascodes and switches at the row ends, and the range mirror interdigitated in one row. `signoff run signoff/dac_core.toml` judges it alone: zero DRC errors in the kit's deck, an LVS match, and the core's own source-sink offset at code 16 (0.018 LSB at the worst corner in the same run, at most 0.05) at every corner.
+
+![DAC core layout, drawn by make layout-png](doc/dac_core_layout.png)
 
 ## Using the repository
 
@@ -57,12 +68,9 @@ Set up the test runner and pass the tests:
 
 The project needs `signoff`, the project's sign-off command, which is installed on every machine with ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run signoff/skomon.toml` whose last line is `SIGNOFF PASS` is signed off. Until every row and part is built and met, the verdict is `SIGNOFF OPEN`, and `signoff/pending` lists what is still open.
 
-The DAC core (cells/dac_core.spice) is drawn by a KLayout script. Draw it into build/gds/dac_core.gds and judge it alone (DRC, LVS and its offset row at every corner) with:
+Draw the DAC core into build/gds/dac_core.gds, and redraw doc/dac_core_layout.png, with `make layout` and `make layout-png` (both need `PYTHON_EXE`, a Python with the klayout module). `make signoff` draws the core and runs `signoff run` on every configuration in signoff/.
 
-    make layout
-    signoff run signoff/dac_core.toml
-
-While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`.
+While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`. `make crossings` runs the shortest benches at the corner crossings outside CI.
 
 ## Layout of the repository
 
@@ -73,5 +81,5 @@ While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` 
 | benches/ | ngspice benches, the whole-circuit fixture and measure.py, which reads the whole-circuit waveforms |
 | layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of measure.py, and planted faults under tests/faults |
+| tests/ | tests of measure.py and of the DAC linearity deck's completeness checks, and planted faults under tests/faults |
 | doc/ | the design review table and the design notes |
