@@ -229,46 +229,49 @@ cascodes = [dummy] + [(RANGE_CASCODE, RANGE_BRANCHES[b][0], RANGE_BRANCHES[b][2]
                       for b in range_row] + [dummy]
 y = draw_row("n", cascodes, y)
 
-dummy = (NMOS_UNIT, "VSS", "VSS", "VSS")
-for r in range(-1, len(nmos_grid) + 1):
-    if r < 0 or r == len(nmos_grid):
-        y = draw_row("n", [dummy] * (len(nmos_grid[0]) + 2), y)
-        continue
-    units, extras = [dummy], []
-    for c, letter in enumerate(nmos_grid[r]):
-        if letter == "M":
-            units.append((NMOS_UNIT, "VSS", "GN", "NA"))
-        else:
-            k = nmos_index[(r, c)]
-            units.append((NMOS_UNIT, "VSS", "GN", "NB%d" % k))
-            extras.append((NMOS_CASCODE, "NB%d" % k, "VCN", "EL"))
-    y = draw_row("n", units + [dummy] + extras, y)
+def draw_array(kind, grid, dummy, place, y):
+    """Draw a unit grid inside a ring of dummies; place(r, c, letter) gives a unit and its extras."""
+    for r in range(-1, len(grid) + 1):
+        if r < 0 or r == len(grid):
+            y = draw_row(kind, [dummy] * (len(grid[0]) + 2), y)
+            continue
+        units, extras = [dummy], []
+        for c, letter in enumerate(grid[r]):
+            unit, more = place(r, c, letter)
+            units.append(unit)
+            extras += more
+        y = draw_row(kind, units + [dummy] + extras, y)
+    return y
+
+
+def place_nmos(r, c, letter):
+    if letter == "M":
+        return (NMOS_UNIT, "VSS", "GN", "NA"), []
+    k = nmos_index[(r, c)]
+    return (NMOS_UNIT, "VSS", "GN", "NB%d" % k), [(NMOS_CASCODE, "NB%d" % k, "VCN", "EL")]
+
+
+def place_pmos(r, c, letter):
+    if letter == "M":
+        return (PMOS_UNIT, "VDDA", "GP", "GP"), []
+    if letter == "K":
+        return (PMOS_UNIT, "VDDA", "GP", "KA"), []
+    if letter == "D":
+        return (PMOS_UNIT, "VDDA", "VDDA", "VDDA"), []
+    k = pmos_index[(r, c)]
+    return (PMOS_UNIT, "VDDA", "GP", "SA%d" % k), [(PMOS_CASCODE, "SA%d" % k, "VCP", "SB%d" % k),
+                                                   (PMOS_SWITCH, "SB%d" % k, "THB%d" % k, "EL"),
+                                                   (PMOS_SWITCH, "SB%d" % k, "TH%d" % k, "VSS")]
+
+
+y = draw_array("n", nmos_grid, (NMOS_UNIT, "VSS", "VSS", "VSS"), place_nmos, y)
 y = draw_row("n", [(MASTER_CASCODE, "NA", "VCN", "GN")], y)
 print("dac_core: range mirror and sink rows drawn, top at %.1f um" % y)
 
 # PMOS: copy cascode, source array with its cascodes and switches
 y += 2.0
 y = draw_row("p", [(COPY_CASCODE, "KA", "VCP", "GN")], y)
-dummy = (PMOS_UNIT, "VDDA", "VDDA", "VDDA")
-for r in range(-1, len(pmos_grid) + 1):
-    if r < 0 or r == len(pmos_grid):
-        y = draw_row("p", [dummy] * (len(pmos_grid[0]) + 2), y)
-        continue
-    units, extras = [dummy], []
-    for c, letter in enumerate(pmos_grid[r]):
-        if letter == "M":
-            units.append((PMOS_UNIT, "VDDA", "GP", "GP"))
-        elif letter == "K":
-            units.append((PMOS_UNIT, "VDDA", "GP", "KA"))
-        elif letter == "D":
-            units.append(dummy)
-        else:
-            k = pmos_index[(r, c)]
-            units.append((PMOS_UNIT, "VDDA", "GP", "SA%d" % k))
-            extras += [(PMOS_CASCODE, "SA%d" % k, "VCP", "SB%d" % k),
-                       (PMOS_SWITCH, "SB%d" % k, "THB%d" % k, "EL"),
-                       (PMOS_SWITCH, "SB%d" % k, "TH%d" % k, "VSS")]
-    y = draw_row("p", units + [dummy] + extras, y)
+y = draw_array("p", pmos_grid, (PMOS_UNIT, "VDDA", "VDDA", "VDDA"), place_pmos, y)
 
 print("dac_core: source rows drawn, top at %.1f um" % (y - ROW_SPACE))
 
