@@ -165,12 +165,17 @@ Unnamed sink nodes in the extracted core
    The 16 sink stacks are interchangeable, so LVS cannot give their middle
    nodes the schematic's names, and ``dac_lin``'s nodesets on nb0 to nb15 are
    ignored with a warning on the extracted core. Every operating point still
-   converges by plain Newton (224 of 224 at tt). In CI on the first drawing,
-   ``dac_lin`` at slow_cold lost ranges 5 to 7 and ``compliance`` lost every
-   corner, both through failed gmin and source stepping. The layout now labels
-   the sink nodes nb0 to nb15, so the nodesets apply, and both benches fall
-   back to a checked pseudo-transient ramp. ``dac_lin`` at slow_cold then ran
-   224 of 224 points with no ramp, and ``compliance`` at tt gave 0.016 LSB.
+   converges by plain Newton (224 of 224 at tt). In CI, ``dac_lin`` at
+   slow_cold lost ranges 5 to 7 and ``compliance`` lost every corner, both
+   through failed gmin and source stepping. Both benches now fall back to a
+   checked pseudo-transient ramp. Labelling the sink nodes nb0 to nb15 in the
+   layout let the nodesets apply, and ``dac_lin`` at slow_cold then needed no
+   ramp, but with the labels one tt sample of ``balance`` stopped with a
+   timestep too small at the power-down entry at 480 us, which it had passed
+   without them. The labels were taken out, so ``dac_lin`` at slow_cold takes
+   the ramp on 96 points and can exceed the 30-minute limit of a run, which
+   leaves the stretch INL row unmeasured there. Why a net label moved that
+   stop is not found.
 
 Corner crossings
 ----------------

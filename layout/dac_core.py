@@ -302,10 +302,6 @@ for net, items in tracks.items():
         if net in PORTS and net not in columns:
             square(PIN[METAL2], x_right - 0.2, ty, 0.3)
             top.shapes(layout.layer(*TEXT[METAL2])).insert(db.DText(net, db.DTrans(x_right - 0.2, ty)))
-
-        # Name the sink nodes, which LVS cannot tell apart, for the benches' nodesets
-        elif net.startswith("NB"):
-            top.shapes(layout.layer(*TEXT[METAL2])).insert(db.DText(net, db.DTrans(x_left, ty)))
     if net in columns:
         ys = [item[0] for item in items]
         x = columns[net]
