@@ -147,8 +147,10 @@ names fewer corners.
      - ``compliance`` converged only through ngspice's transient fallback
        from a failed operating point, which can leave a latch unsettled.
      - Voids top_range_compliance
-     - The control lines are fed at VDDA level, so the bench has no latch
-       and converges as a plain operating point, which it checks.
+     - The control lines are fed at VDDA level, so the only latch is the
+       wake-up timer. On the extracted core gmin and source stepping fail on
+       the top range, and a pseudo-transient ramp finds each sweep's first
+       point, after which the timer latch is checked at every point.
      - ``compliance`` at every corner.
    * - S4
      - One of four tt mismatch samples gave a range-ratio error of 2.49%
