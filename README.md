@@ -44,7 +44,7 @@ The figures below come from one `signoff run signoff/skomon.toml` (the CI run of
 | electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.044 | 0.013 | 0.23 | failsafe |
 | VDDA and VREF current without VDDD (nA) | at most 100 | 6.2 | 5.9 | 15.3 | failsafe |
 
-(1) In that run the operating points of `dac_lin` at slow_cold (ranges 5 to 7) and of `compliance` at every corner failed on the extracted core, because gmin and source stepping both failed. Both benches now fall back to a checked pseudo-transient ramp. With that fallback, `compliance` gave 0.016, 0.015 and 0.018 LSB at tt, slow_cold and fast_hot (0.016, 0.016 and 0.019 over 0.95 to 2.05 V) in single runs (0.016 at tt again on the final drawing), on a drawing that also labelled the sink nodes nb0 to nb15, where `dac_lin` at slow_cold then needed no ramp (INL 7.4e-6 LSB). Those labels were taken out again, because with them one tt sample of `balance` stopped at a power-down entry (480 us) in a second clean-clone CI run; the drawing is now the one of the CI run above. On it `dac_lin` at slow_cold needs the ramp on 96 points and may exceed signoff's 30-minute limit, so INL at slow_cold can stay unmeasured; that row is a stretch row.
+(1) In that run the operating points of `dac_lin` at slow_cold (ranges 5 to 7) and of `compliance` at every corner failed on the extracted core, because gmin and source stepping both failed. Both benches now fall back to a checked pseudo-transient ramp. With that fallback, `compliance` gave 0.016, 0.015 and 0.018 LSB at tt, slow_cold and fast_hot (0.016, 0.016 and 0.019 over 0.95 to 2.05 V) in single runs (0.016 at tt again on the final drawing), on a drawing that also labelled the sink nodes nb0 to nb15, where `dac_lin` at slow_cold then needed no ramp (INL 7.4e-6 LSB). Those labels were taken out again, because with them one tt sample of `balance` stopped at a power-down entry (480 us) in a second clean-clone CI run (stopped by hand after that, unfinished); the drawing is now the one of the CI run above. On it `dac_lin` at slow_cold needs the ramp on 96 points and may exceed signoff's 30-minute limit, so INL at slow_cold can stay unmeasured; that row is a stretch row.
 
 The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and every sample must run to its end. That run took 73 minutes on 8 cores for signoff/skomon.toml and 11 s for signoff/dac_core.toml, against an aim of 30 and a bound of 45 minutes: each of the 33 balance runs takes about 10 to 13 CPU-minutes on the extracted core.
 
