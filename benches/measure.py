@@ -12,6 +12,14 @@ GAIN = 4.0
 PEAK_CODES = 15
 RANGES = 7
 
+# Randles cell of the loads bench
+SERIES_OHMS = 1e3
+DOUBLE_LAYER_FARADS = 150e-9
+FARADAIC_OHMS = 100e3
+
+# Sequences of the loads bench, in order
+LOADS = ("randles", "resistor", "short", "open", "recovery")
+
 
 class MeasureError(Exception):
     pass
@@ -199,9 +207,86 @@ def measure_balance(path, end, releases, sequence_length):
     return {"net_dc_lsb": abs(worst_abs(worst))}
 
 
+def randles_ohms(frequency):
+    """Magnitude of the Randles cell's impedance."""
+    omega = 2 * math.pi * frequency
+    parallel = FARADAIC_OHMS / complex(1, omega * FARADAIC_OHMS * DOUBLE_LAYER_FARADS)
+    return abs(SERIES_OHMS + parallel)
+
+
+def measure_loads(path, end, releases, sequence_length):
+    if len(releases) != len(LOADS):
+        raise MeasureError(f"{len(releases)} releases, expected {len(LOADS)} ({', '.join(LOADS)})")
+    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
+    figures = {}
+    nets = []
+    for load, release in zip(LOADS, releases):
+        ready = first_crossing(time, data["ready"], logic_threshold(), release)
+        if ready > release + sequence_length:
+            raise MeasureError(f"{load}: READY rose after the sequence")
+        amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY, ready + 16 * CLOCK_PERIOD, 1)
+        figures[f"{load}_amplitude_v"] = amplitude
+
+        # no load current flows into the open
+        if load == "open":
+            print(f"{load}: amplitude {amplitude:.4f} V")
+            continue
+
+        lsb = step_lsb(time, data["iload"], ready, 20, 28)
+        net = mean(time, data["iload"], release, release + sequence_length)
+        print(f"{load}: lsb {lsb * 1e6:.4f} uA, net {net * 1e9:.3f} nA, {net / lsb:+.4f} LSB, "
+              f"amplitude {amplitude:.4f} V")
+        figures[f"{load}_net_dc_lsb"] = net / lsb
+        nets.append(net / lsb)
+        if load == "randles":
+            expected = GAIN * randles_ohms(SINE_FREQUENCY) * PEAK_CODES * lsb
+            figures["randles_amplitude_error_pct"] = (amplitude / expected - 1) * 100
+        elif load == "recovery":
+            expected = GAIN * LOAD_OHMS * PEAK_CODES * lsb
+            figures["recovery_error_pct"] = (amplitude / expected - 1) * 100
+
+    figures["recovery_shift_pct"] = (figures["recovery_amplitude_v"] / figures["resistor_amplitude_v"] - 1) * 100
+    figures["net_dc_lsb"] = abs(worst_abs(nets))
+    return figures
+
+
+def measure_pdcut(path, end, release, cut, quiet):
+    """Charge left in the load by a power-down at cut, from release to end."""
+    if not release < cut < end - quiet:
+        raise MeasureError(f"release {release}, cut {cut} and end {end} out of order")
+    time, data = read_wrdata(path, ["iload", "ready"], end)
+    ready = first_crossing(time, data["ready"], logic_threshold(), release)
+    if ready > cut:
+        raise MeasureError("READY rose after power-down")
+    if any(value < logic_threshold() for t, value in zip(time, data["ready"]) if ready < t < cut):
+        raise MeasureError("READY fell before power-down")
+
+    # LSB from codes 31 and 16, clear of the edges
+    def level(phase):
+        return mean(time, data["iload"], ready + (phase + 0.5) * CLOCK_PERIOD, ready + (phase + 0.9) * CLOCK_PERIOD)
+
+    if ready + 4.9 * CLOCK_PERIOD > cut:
+        raise MeasureError("power-down came before code 31")
+    lsb = (level(4) - level(0)) / PEAK_CODES
+    charge = mean(time, data["iload"], release, end) * (end - release)
+    tail = mean(time, data["iload"], cut, end) * (end - cut)
+
+    # the current must have died out before the end
+    last = [abs(value) for t, value in zip(time, data["iload"]) if t >= end - quiet]
+    if max(last) > 1e-3 * abs(lsb):
+        raise MeasureError(f"load current still {max(last) * 1e9:.3g} nA at the end")
+    print(f"lsb {lsb * 1e6:.4f} uA, charge {charge * 1e12:.3f} pC, after power-down {tail * 1e12:.4f} pC")
+    return {
+        "lsb_ua": lsb * 1e6,
+        "charge_pc": charge * 1e12,
+        "charge_lsb_us": charge / lsb * 1e6,
+        "tail_lsb_us": tail / lsb * 1e6,
+    }
+
+
 def main(arguments):
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py sine|wake|balance END [ARGUMENTS]")
+        raise MeasureError("usage: measure.py sine|wake|balance|loads|pdcut END [ARGUMENTS]")
     bench = arguments[0]
     try:
         numbers = [float(value) for value in arguments[1:]]
@@ -218,6 +303,14 @@ def main(arguments):
         if len(numbers) < 3:
             raise MeasureError("usage: measure.py balance END LENGTH RELEASE [RELEASE ...]")
         figures = measure_balance(environment_file("balance.dat"), end, numbers[2:], numbers[1])
+    elif bench == "loads":
+        if len(numbers) != 2 + len(LOADS):
+            raise MeasureError(f"usage: measure.py loads END LENGTH RELEASE x {len(LOADS)}")
+        figures = measure_loads(environment_file("loads.dat"), end, numbers[2:], numbers[1])
+    elif bench == "pdcut":
+        if len(numbers) != 4:
+            raise MeasureError("usage: measure.py pdcut END RELEASE CUT QUIET")
+        figures = measure_pdcut(environment_file("pdcut.dat"), end, numbers[1], numbers[2], numbers[3])
     else:
         raise MeasureError(f"unknown bench {bench}")
     for name, value in figures.items():

@@ -345,3 +345,248 @@ def test_main_prints_no_figure_from_a_stopped_run(tmp_path, monkeypatch, capsys)
 def test_main_garbled_end_fails():
     with pytest.raises(measure.MeasureError):
         measure.main(["wake", "soon", "20e-6"])
+
+
+# Loads
+
+def loads_run(path, offsets=None, gains=None, sign=1.0, drop_ready=None):
+    """OUT, load current and READY through the five sequences of the loads bench."""
+    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    ohms = {"randles": measure.randles_ohms(10e3), "resistor": 10e3, "short": 0.1, "open": 0.0, "recovery": 10e3}
+    ranges = {"randles": 7, "resistor": 1, "short": 7, "open": 7, "recovery": 1}
+    offsets = offsets or {}
+    gains = gains or {}
+    period = measure.CLOCK_PERIOD
+    time, out, current, ready = [0.0], [1.26], [0.0], [0.0]
+    releases = []
+    for number, load in enumerate(measure.LOADS):
+        release = 20e-6 + number * 250e-6
+        releases.append(release)
+        lsb = 0.5e-6 * ranges[load]
+        ready_at = release + 8.125e-6
+        for phase in range(-1, 33):
+            start = release if phase < 0 else ready_at + phase * period
+            stop = ready_at if phase < 0 else min(start + period, release + 210e-6)
+            code = codes[phase % 16] if 0 <= phase < 32 else 16
+            if load == "open":
+                net = 0.0
+                level = 1.26 + 0.6 * (code > 16) - 0.6 * (code < 16)
+            else:
+                net = sign * (code - 16 + offsets.get(load, 0.0)) * lsb
+                level = 1.26 + 4 * gains.get(load, 1.0) * ohms[load] * net
+            high = phase >= 0 and load != drop_ready
+            for t in (start, stop - 1e-9):
+                time.append(t)
+                out.append(level)
+                current.append(net)
+                ready.append(1.2 if high else 0.0)
+        time.append(release + 210e-6)
+        out.append(1.26)
+        current.append(0.0)
+        ready.append(0.0)
+    time.append(releases[-1] + 250e-6)
+    out.append(1.26)
+    current.append(0.0)
+    ready.append(0.0)
+    write_columns(path, time, out, current, ready)
+    return releases
+
+
+def measure_loads_run(tmp_path, monkeypatch, **options):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "loads.dat"
+    releases = loads_run(path, **options)
+    return measure.measure_loads(str(path), releases[-1] + 250e-6, releases, 210e-6)
+
+
+def test_randles_impedance_at_10khz():
+    # 1 kOhm plus 100 kOhm parallel to 106.1 Ohm of 150 nF
+    assert measure.randles_ohms(10e3) == pytest.approx(1005.73, abs=0.01)
+    assert measure.randles_ohms(1e-3) == pytest.approx(101e3, rel=1e-3)
+
+
+def test_loads_exact_circuit(tmp_path, monkeypatch):
+    figures = measure_loads_run(tmp_path, monkeypatch)
+    staircase = 1.0104
+    assert figures["randles_amplitude_v"] == pytest.approx(4 * 1005.73 * 15 * 3.5e-6 * staircase, rel=2e-3)
+    assert figures["resistor_amplitude_v"] == pytest.approx(0.3 * staircase, rel=2e-3)
+    assert figures["short_amplitude_v"] == pytest.approx(4 * 0.1 * 15 * 3.5e-6 * staircase, rel=2e-3)
+    assert figures["open_amplitude_v"] > 0.5
+    assert figures["randles_amplitude_error_pct"] == pytest.approx(1.04, abs=0.05)
+    assert figures["recovery_error_pct"] == pytest.approx(1.04, abs=0.05)
+    assert figures["recovery_shift_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["net_dc_lsb"] < 1e-3
+
+
+def test_loads_net_dc_keeps_sign_and_picks_worst(tmp_path, monkeypatch):
+    figures = measure_loads_run(tmp_path, monkeypatch, offsets={"randles": 0.05, "short": -0.2, "recovery": 0.1})
+    assert figures["randles_net_dc_lsb"] == pytest.approx(0.05, abs=0.005)
+    assert figures["short_net_dc_lsb"] == pytest.approx(-0.2, abs=0.005)
+    assert figures["recovery_net_dc_lsb"] == pytest.approx(0.1, abs=0.005)
+    assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_loads_worst_in_either_order(tmp_path, monkeypatch):
+    figures = measure_loads_run(tmp_path, monkeypatch, offsets={"randles": -0.2, "resistor": 0.1})
+    assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.005)
+    figures = measure_loads_run(tmp_path, monkeypatch, offsets={"randles": 0.1, "recovery": -0.2})
+    assert figures["net_dc_lsb"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_loads_halved_recovery_shows(tmp_path, monkeypatch):
+    figures = measure_loads_run(tmp_path, monkeypatch, gains={"recovery": 0.5})
+    assert figures["recovery_error_pct"] == pytest.approx(-49.5, abs=0.1)
+    assert figures["recovery_shift_pct"] == pytest.approx(-50, abs=0.1)
+
+
+def test_loads_stuck_output_shows(tmp_path, monkeypatch):
+    figures = measure_loads_run(tmp_path, monkeypatch, gains={"recovery": 0.0})
+    assert figures["recovery_error_pct"] == pytest.approx(-100, abs=0.01)
+
+
+def test_loads_swapped_current_sign_shows(tmp_path, monkeypatch):
+    figures = measure_loads_run(tmp_path, monkeypatch, sign=-1.0)
+    assert figures["recovery_error_pct"] < -190
+    assert figures["randles_amplitude_error_pct"] < -190
+
+
+def test_loads_missing_ready_fails(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        measure_loads_run(tmp_path, monkeypatch, drop_ready="recovery")
+
+
+def test_loads_wrong_release_count_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "loads.dat"
+    releases = loads_run(path)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_loads(str(path), releases[-1] + 250e-6, releases[:-1], 210e-6)
+
+
+def test_loads_stopped_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "loads.dat"
+    releases = loads_run(path)
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        measure.measure_loads(str(path), releases[-1] + 300e-6, releases, 210e-6)
+
+
+def test_loads_main_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.main(["loads", "1270e-6", "210e-6", "20e-6", "270e-6", "520e-6", "770e-6", "1020e-6"])
+
+
+def test_loads_main_garbled_arguments_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["loads", "1270e-6", "210e-6", "20e-6", "270e-6"])
+    with pytest.raises(measure.MeasureError):
+        measure.main(["loads", "1270e-6", "210e-6", "20e-6", "270e-6", "520e-6", "770e-6", "later"])
+
+
+# Power-down in the middle of a sine
+
+def pdcut_run(path, lsb=0.5e-6, cut=81.25e-6, tail=0.0, tau=0.2e-6, end=130e-6, swap_edge=False):
+    """Load current and READY of a sequence cut by power-down, with an exponential tail in LSB us."""
+    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    period = measure.CLOCK_PERIOD
+    release, ready_at = 20e-6, 28.125e-6
+    time, current, ready = [], [], []
+
+    def add(t, value, high):
+        time.append(t)
+        current.append(value)
+        ready.append((0.0 if high else 1.2) if swap_edge else (1.2 if high else 0.0))
+
+    add(0.0, 0.0, False)
+    add(ready_at - 1e-9, 0.0, False)
+    phase = 0
+    while ready_at + phase * period < cut:
+        start = ready_at + phase * period
+        stop = min(start + period, cut)
+        for t in (start, stop - 1e-9):
+            add(t, (codes[phase % 16] - 16) * lsb, True)
+        phase += 1
+
+    # tail of area tail LSB us after power-down
+    steps = 2000
+    for index in range(steps + 1):
+        t = cut + (end - cut) * index / steps
+        add(t, tail * 1e-6 * lsb / tau * math.exp(-(t - cut) / tau), False)
+    write_columns(path, time, current, ready)
+
+
+def test_pdcut_charge_of_half_period(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path)
+    figures = measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+    assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["charge_lsb_us"] == pytest.approx(77 * 6.25, abs=0.1)
+    assert figures["charge_pc"] == pytest.approx(77 * 6.25 * 0.5, abs=0.05)
+    assert figures["tail_lsb_us"] == pytest.approx(0, abs=1e-6)
+
+
+def test_pdcut_tail_adds(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path, lsb=1e-6, tail=4.0)
+    figures = measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+    assert figures["charge_lsb_us"] == pytest.approx(77 * 6.25 + 4, abs=0.1)
+    assert figures["tail_lsb_us"] == pytest.approx(4, abs=0.05)
+    assert figures["charge_pc"] == pytest.approx(77 * 6.25 + 4, abs=0.1)
+
+
+def test_pdcut_negative_tail_keeps_sign(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path, tail=-4.0)
+    figures = measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+    assert figures["tail_lsb_us"] == pytest.approx(-4, abs=0.05)
+
+
+def test_pdcut_current_not_died_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path, tail=4.0, tau=20e-6)
+    with pytest.raises(measure.MeasureError, match="still"):
+        measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+
+
+def test_pdcut_swapped_ready_edge_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path, swap_edge=True)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+
+
+def test_pdcut_ready_falling_early_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path)
+    lines = path.read_text().splitlines()
+    middle = next(index for index, line in enumerate(lines) if float(line.split()[0]) > 50e-6)
+    fields = lines[middle].split()
+    fields[3] = "0.0"
+    lines[middle] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="fell"):
+        measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+
+
+def test_pdcut_early_cut_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "pdcut.dat"
+    pdcut_run(path, cut=50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_pdcut(str(path), 130e-6, 20e-6, 50e-6, 10e-6)
+
+
+def test_pdcut_main_garbled_arguments_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["pdcut", "130e-6", "20e-6", "81.25e-6"])
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.main(["pdcut", "130e-6", "20e-6", "81.25e-6", "10e-6"])

@@ -1,0 +1,36 @@
+* Skomon power-down in the middle of a sine, range 1, 10 kOhm
+
+.include benches/chip_bench.spice
+
+* Electrode
+RLOAD EL ELM 10k
+VLOAD ELM CE 0
+
+* Power-down released at 20 us and asserted again in the middle of phase 8
+* READY rises at 28.125 us, so phase 8 (code 16) runs from 78.125 to 84.375 us
+* and the running sum of the code has reached its peak of 77 LSB cycles.
+VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0 81.25u 0 81.255u {vddl})
+RPD PDS PD 1k
+
+* Range 1, sequencer running
+VRANGE2 RANGE2 0 0
+VRANGE1 RANGE1 0 0
+VRANGE0S RANGE0S 0 {vddl}
+RRANGE0 RANGE0S RANGE0 1k
+VTEST TEST_EN 0 0
+VCODE4 TEST_CODE4 0 0
+VCODE3 TEST_CODE3 0 0
+VCODE2 TEST_CODE2 0 0
+VCODE1 TEST_CODE1 0 0
+VCODE0 TEST_CODE0 0 0
+
+* Settings of the balance bench
+.option reltol=1e-3 klu
+
+.control
+set num_threads=1
+save i(VLOAD) v(READY)
+tran 10n 130u 0 0.2u
+wrdata pdcut.dat i(VLOAD) v(READY)
+.endc
+.end
