@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png flow clean
 
 all: rtl
 
@@ -53,6 +53,10 @@ corners: rtl layout
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
