@@ -250,6 +250,7 @@ while range le ranges
   let range = range + 1
 end
 echo "dac_lin: $&solved of 224 operating points converged, $&settled settled"
+echo "dac_lin: electrode current per range and code (A): $&current"
 
 * reduce each range against its own end-point line
 let lsb = vector(8)

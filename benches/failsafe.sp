@@ -49,7 +49,7 @@ alter @VREFS[pwl] = [ 0 0 10u 1.26 ]
 alter @VCES[pwl] = [ 0 0 10u 1.5 ]
 alter @VVDDD[pwl] = [ 0 0 50u 0 55u $&logic 100u $&logic 105u 0 140u 0 145u $&logic 190u $&logic 195u 0 ]
 
-save i(VVDDA) i(VREFS) i(VLOAD) v(READY) v(VDDD) v(xchip.xtop.pd) v(xchip.xtop.pdb)
+save i(VVDDA) i(VREFS) i(VLOAD) v(VDDD) v(xchip.xtop.pd) v(xchip.xtop.pdb)
 tran 10n 230u 0 0.2u
 
 * check that the run reached its end
@@ -73,8 +73,6 @@ meas tran vref_lost7 avg i(VREFS) from=220u to=230u
 * measure the restarts with VDDD back
 meas tran el_run1 avg i(VLOAD) from=90u to=100u
 meas tran el_run7 avg i(VLOAD) from=180u to=190u
-meas tran ready_run1 find v(READY) at=95u
-meas tran ready_run7 find v(READY) at=185u
 
 * take the charge and peak current of the VDDA power-up
 meas tran q_first integ i(VLOAD) from=0 to=50u
@@ -104,10 +102,9 @@ echo "powerup_pc = $&powerup_pc"
 echo "powerup_peak_ua = $&powerup_peak_ua"
 
 * print the currents only after a good restart
+* READY stays low in a test-code measurement, so the restart is judged by the
+* electrode current of code 31 on ranges 1 and 7.
 let restarted = 1
-if min(ready_run1, ready_run7) < logic / 2
-  let restarted = 0
-end
 if restart_ua < 4 or restart_ua > 12 or restart_ratio < 6.5 or restart_ratio > 7.5
   let restarted = 0
 end

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed by reading and hand calculation before any
 circuit was drawn, and a second reading of the plan added cases C1 to C3. A
-review of the first circuit at its limits and mode changes added F1. Each
+review of the first circuit at its limits and mode changes added F1 and F2. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -120,6 +120,28 @@ names fewer corners.
        in ``level_shifter_delay``. With the old PD shifter, the first 140 us
        of ``failsafe`` at tt read 7.46 uA in the electrode after VDDD was
        lost and 107 uA from VDDA and VREF with VDDA powered first.
+   * - F2
+     - The running sum of (code - 16) over a period is 0, 6, 17, 31, 46, 60,
+       71, 77, 77, 71, 60, 46, 31, 17, 6, 0 clock cycles of LSB. A sine cut
+       after phase 8 leaves 77 x 6.25 us = 481 LSB us in the electrode (1.68 nC
+       on range 7), nine times the net DC allowed for a whole sequence. RANGE
+       passed straight through and TEST_EN acted while the counter ran, so
+       either pin could cut a sine as PD does.
+     - Breaks the product in use
+     - PD stays immediate in both directions and is the sequencer's reset,
+       because deferring it made wake-up late, left a stopped clock holding
+       DC with PD high, and left the flip-flops without a reset. Every other
+       cut is removed: RANGE follows its pin until the sine starts and is
+       held in a register while it runs, the sine starts only when TEST_EN is
+       low at the second clock edge after release, the code comes from the
+       pins whenever no sine runs, and READY is high exactly while the sine
+       runs, so it falls on the edge that returns the lines to code 16.
+     - ``logic`` (row ``logic_bench``): random PD, RANGE, TEST_EN and
+       TEST_CODE with a fixed seed, checking the code sequence, READY against
+       the sine, one range per sine, 32 codes and zero net charge for every
+       sine not cut by PD. The planted fault ``range_unfrozen`` bypasses the
+       range register and fails it. ``pdcut`` asserts PD in the middle of a
+       sine on range 1 and prints the charge left in the electrode.
    * - S1
      - Mismatch runs died numerically: 25 of 30 ``dac_lin`` and 16 of 30
        ``balance`` samples at tt stopped with a timestep too small, named at
@@ -175,8 +197,8 @@ names fewer corners.
 Cases not yet reviewed
 ----------------------
 
-Power-down entry and release, sequencer mode changes, and open and short
-loads have not had a review of their own. The level shifters at VDDD = 1.08 V
+Power-down entry and release and open and short loads have not had a review
+of their own beyond F2. The level shifters at VDDD = 1.08 V
 with VDDA = 3.6 V were simulated outside CI by ``make crossings`` (6.2 ns at
 tt and 7.8 ns at ss, -10 C), and the crossing table in the design notes holds
 the other blocks there.

@@ -15,9 +15,10 @@ module skomon_seq (
     localparam logic [4:0] MID_CODE = 5'd16;
 
     logic [1:0] wake_sync;
+    logic       running;
     logic [4:0] phase;
-    logic       done;
     logic [4:0] seq_code;
+    logic [2:0] range_hold;
     logic [4:0] code;
 
     // 16 + round(15 sin(2 pi k / 16)), mean exactly 16
@@ -43,7 +44,7 @@ module skomon_seq (
     endfunction
 
     // Synchronise power-down release
-    // PD clears everything at once; its release reaches the counter two edges later.
+    // PD clears everything at once and is the sequencer's only reset.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             wake_sync <= 2'b00;
@@ -52,25 +53,37 @@ module skomon_seq (
         end
     end
 
-    assign ready = wake_sync[1];
-
-    // Step two sine periods, then hold mid-scale
+    // Step two sine periods from the second edge after release
+    // The sine starts only when TEST_EN is low at that edge, and nothing but
+    // PD stops it early. Phase counts the codes still to come and wraps to 0
+    // after the 32nd, when the sine ends on the same edge as READY falls.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            phase    <= 5'd0;
-            done     <= 1'b0;
-            seq_code <= MID_CODE;
-        end else if (wake_sync[0] && !done) begin
-            seq_code <= sine_code(phase[3:0]);
-            phase    <= phase + 5'd1;
-            done     <= (phase == 5'd31);
-        end else begin
-            seq_code <= MID_CODE;
+            running    <= 1'b0;
+            phase      <= 5'd0;
+            seq_code   <= MID_CODE;
+            range_hold <= 3'd0;
+        end else if (running) begin
+            if (phase == 5'd0) begin
+                running  <= 1'b0;
+                seq_code <= MID_CODE;
+            end else begin
+                seq_code <= sine_code(phase[3:0]);
+                phase    <= phase + 5'd1;
+            end
+        end else if (wake_sync == 2'b01 && !test_en) begin
+            running    <= 1'b1;
+            seq_code   <= sine_code(4'd0);
+            phase      <= 5'd1;
+            range_hold <= range_sel;
         end
     end
 
-    // Test code overrides the sequence from release on
-    assign code = test_en ? test_code : seq_code;
+    assign ready = running;
+
+    // Take the code from the pins whenever no sine runs
+    // This gives code 16 or TEST_CODE at release, before any clock edge.
+    assign code = running ? seq_code : (test_en ? test_code : MID_CODE);
 
     // Thermometer decode, line i high when code > i
     always_comb begin
@@ -79,7 +92,7 @@ module skomon_seq (
         end
     end
 
-    // Range held at zero in power-down
-    assign rng = pd ? 3'b000 : range_sel;
+    // Follow RANGE until the sine starts, hold it while the sine runs
+    assign rng = pd ? 3'b000 : (running ? range_hold : range_sel);
 
 endmodule
