@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots clean
 
 all: rtl
 
@@ -67,3 +67,13 @@ crossings: rtl layout
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
 	    --out build/crossings/$$corner --samples 0 -j 4 | tee build/crossings/$$corner.log || exit 1; \
 	done
+
+# Datasheet plots from fresh runs of wake, ref and dac_lin, outside CI
+plots: rtl layout
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib \
+	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages matplotlib
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) ref wake --corner $$corner --samples 0 -j 2 --out build/plots/$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) dac_lin --corner tt --samples 0 --out build/plots/dac_lin || exit 1
+	python3 benches/plots.py build/plots doc

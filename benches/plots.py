@@ -1,0 +1,121 @@
+# Datasheet plots from fresh bench runs
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+TEMPERATURES = [-10, 10, 27, 45, 65, 85]
+RELEASE = 20e-6
+
+
+def run_folder(runs, corner, bench, group=None):
+    folder = Path(runs) / (group or corner) / "spec" / bench / corner
+    if not folder.is_dir():
+        sys.exit(f"error: no run folder {folder}")
+    return folder
+
+
+def log_vector(folder, label):
+    text = (folder / "run.log").read_text()
+    match = re.search(re.escape(label) + r"\s*([-+0-9.eE ]+)", text)
+    if not match:
+        sys.exit(f"error: {folder / 'run.log'} has no line '{label}'")
+    return [float(value) for value in match.group(1).split()]
+
+
+def wrdata(path):
+    time, value = [], []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 2:
+            continue
+        try:
+            time.append(float(fields[0]))
+            value.append(float(fields[1]))
+        except ValueError:
+            sys.exit(f"error: unreadable line in {path}: {line}")
+    if not time:
+        sys.exit(f"error: {path} holds no data")
+    return time, value
+
+
+def small_figure():
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    axes.grid(True, linewidth=0.4)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# Plot wake-up at each corner
+def plot_wake(runs, out):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        time, value = wrdata(run_folder(runs, corner, "wake") / "wake.dat")
+        final = value[-1]
+        shown = [(t - RELEASE) * 1e6 for t in time if RELEASE - 1e-6 <= t <= RELEASE + 8e-6]
+        error = [(v - final) * 1e3 for t, v in zip(time, value) if RELEASE - 1e-6 <= t <= RELEASE + 8e-6]
+        axes.plot(shown, error, label=corner, linewidth=1)
+    axes.axhspan(-3, 3, color="0.85", label="3 mV")
+    axes.set_ylim(-40, 40)
+    axes.set_xlabel("time after PD release (us)")
+    axes.set_ylabel("OUT - final value (mV)")
+    axes.legend(fontsize=8)
+    save(figure, out / "wake.png")
+
+
+# Plot IREF against temperature at each corner
+def plot_iref(runs, out):
+    figure, axes = small_figure()
+    for corner in CORNERS:
+        currents = log_vector(run_folder(runs, corner, "ref"), "IREF per temperature (A):")
+        if len(currents) != len(TEMPERATURES):
+            sys.exit(f"error: ref at {corner} gave {len(currents)} temperatures")
+        axes.plot(TEMPERATURES, [c * 1e6 for c in currents], marker="o", label=corner)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("IREF (uA)")
+    axes.legend(fontsize=8)
+    save(figure, out / "iref_temperature.png")
+
+
+# Plot DNL against code on every range at tt
+def plot_dnl(runs, out):
+    current = log_vector(run_folder(runs, "tt", "dac_lin", "dac_lin"), "dac_lin: electrode current per range and code (A):")
+    if len(current) != 224:
+        sys.exit(f"error: dac_lin gave {len(current)} currents, not 224")
+    figure, axes = small_figure()
+    for range_index in range(7):
+        codes = current[32 * range_index:32 * range_index + 32]
+        lsb = (codes[31] - codes[0]) / 31
+        dnl = [(codes[c] - codes[c - 1]) / lsb - 1 for c in range(1, 32)]
+        axes.plot(range(1, 32), [d * 1e3 for d in dnl], marker=".", linewidth=0.8, label=f"range {range_index + 1}")
+    axes.set_xlabel("code")
+    axes.set_ylabel("DNL (mLSB)")
+    axes.legend(fontsize=7, ncol=4)
+    save(figure, out / "dnl.png")
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py RUNS OUTPUT")
+    runs, out = sys.argv[1], Path(sys.argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    print(f"reading runs in {runs}")
+    plot_wake(runs, out)
+    plot_iref(runs, out)
+    plot_dnl(runs, out)
+
+
+if __name__ == "__main__":
+    main()
