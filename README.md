@@ -72,12 +72,15 @@ Draw the DAC core into build/gds/dac_core.gds, and redraw doc/dac_core_layout.pn
 
 While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`. `make crossings` runs the shortest benches at the corner crossings outside CI.
 
+`make flow` puts the sequencer through the stock OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2) into build/flow. It runs on one thread and takes about 1.5 minutes. The routed block is then timed in one session with the slow Liberty of sg13g2_stdcell and in another with the fast one, each with a 5% derate. Wiring is extracted with the platform's rules, scaled by 1.1 for the slow corner and 0.9 for the fast one. The script prints the routing violations (detailed-route DRC, antenna and unrouted nets) and the worst setup and hold slack at each corner. `flow/run.sh DIR` does the same into another folder outside `$FLOW_HOME`.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and skomon_top.spice, which wires them |
 | rtl/ | the sequencer, skomon_seq.sv |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and report |
 | benches/ | ngspice benches, the whole-circuit fixture and measure.py, which reads the whole-circuit waveforms |
 | layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
