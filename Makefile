@@ -10,9 +10,10 @@ all: rtl
 
 # Install the test runner; the EDA tools come with the machine
 setup:
-	for tool in signoff ngspice iverilog; do \
+	for tool in signoff ngspice iverilog vvp openroad yosys; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	test -f "$$FLOW_HOME/Makefile" || { echo "missing OpenROAD-flow-scripts: set FLOW_HOME"; exit 1; }
 	python3 -m pip install --quiet --disable-pip-version-check pytest \
 	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages pytest
 
@@ -72,12 +73,12 @@ crossings: rtl layout
 	    --out build/crossings/$$corner --samples 0 -j 4 | tee build/crossings/$$corner.log || exit 1; \
 	done
 
-# Datasheet plots from fresh runs of wake, ref and dac_lin, outside CI
+# Datasheet plots from fresh runs of wake, ref and eight dac_lin samples, outside CI
 plots: rtl layout
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib \
 	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages matplotlib
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) ref wake --corner $$corner --samples 0 -j 2 --out build/plots/$$corner || exit 1; \
 	done
-	signoff sim $(CONFIG) dac_lin --corner tt --samples 0 --out build/plots/dac_lin || exit 1
+	signoff sim $(CONFIG) dac_lin --corner tt --samples 8 -j 2 --out build/plots/dac_lin || exit 1
 	python3 benches/plots.py build/plots doc

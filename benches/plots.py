@@ -89,19 +89,27 @@ def plot_iref(runs, out):
     save(figure, out / "iref_temperature.png")
 
 
-# Plot DNL against code on every range at tt
+# Plot the worst DNL of the mismatch samples against code on every range
 def plot_dnl(runs, out):
-    current = log_vector(run_folder(runs, "tt", "dac_lin", "dac_lin"), "dac_lin: electrode current per range and code (A):")
-    if len(current) != 224:
-        sys.exit(f"error: dac_lin gave {len(current)} currents, not 224")
+    folders = sorted((Path(runs) / "dac_lin" / "spec" / "dac_lin").glob("tt_sample_*"))
+    if not folders:
+        sys.exit(f"error: no dac_lin samples under {runs}/dac_lin")
+    worst = [[0.0] * 31 for _ in range(7)]
+    for folder in folders:
+        current = log_vector(folder, "dac_lin: electrode current per range and code (A):")
+        if len(current) != 224:
+            sys.exit(f"error: {folder} gave {len(current)} currents, not 224")
+        for range_index in range(7):
+            codes = current[32 * range_index:32 * range_index + 32]
+            lsb = (codes[31] - codes[0]) / 31
+            for code in range(1, 32):
+                dnl = (codes[code] - codes[code - 1]) / lsb - 1
+                worst[range_index][code - 1] = max(worst[range_index][code - 1], abs(dnl))
     figure, axes = small_figure()
     for range_index in range(7):
-        codes = current[32 * range_index:32 * range_index + 32]
-        lsb = (codes[31] - codes[0]) / 31
-        dnl = [(codes[c] - codes[c - 1]) / lsb - 1 for c in range(1, 32)]
-        axes.plot(range(1, 32), [d * 1e3 for d in dnl], marker=".", linewidth=0.8, label=f"range {range_index + 1}")
+        axes.plot(range(1, 32), worst[range_index], marker=".", linewidth=0.8, label=f"range {range_index + 1}")
     axes.set_xlabel("code")
-    axes.set_ylabel("DNL (mLSB)")
+    axes.set_ylabel(f"worst |DNL| of {len(folders)} samples (LSB)")
     axes.legend(fontsize=7, ncol=4)
     save(figure, out / "dnl.png")
 
