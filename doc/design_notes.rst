@@ -401,3 +401,81 @@ Range ratio under mismatch
    us (1.18 us at tt). The units are repeated instances, because the copies of
    an instance with m share one width draw, which made narrow units look worse
    than a drawn array would be.
+
+Loads
+-----
+
+Loads bench
+   ``loads`` runs five full sequences in one transient, each released 250 us
+   after the last: the Randles cell on range 7, 10 kOhm on range 1, a short on
+   range 7, an open on range 7, and 10 kOhm on range 1 again. The electrode is
+   off chip, so the Randles cell and the resistor are plain R and C. The
+   Randles cell (1 kOhm in series with 150 nF parallel to 100 kOhm) models a
+   1 mm2 neuromuscular electrode with 15 uF/cm2 of double layer, after the
+   electrode-tissue interface model in Donfack's thesis, section 2.3.4. Range
+   7 is used because it gives the cell 53 mV peak at EL. Each load is
+   connected by a bench switch of 0.1 Ohm that changes state only in
+   power-down, 10 us after PD is asserted, and the open is the state with
+   every switch off. The current is taken in the load, and the amplitude is
+   the 10 kHz component of OUT over the second sine period. The bench uses
+   the settings of ``balance``, and a run took 6.6 to 8.1 CPU-minutes in six
+   runs over the three corners. Figures are nominal, with the DAC core
+   extracted, from ``signoff sim`` at each corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_cold
+        - fast_hot
+      * - Randles cell, amplitude (V)
+        - 0.2130
+        - 0.1720
+        - 0.2619
+      * - Randles cell, against 4 x 1005.7 Ohm x 15 LSB (%)
+        - 1.10
+        - 1.05
+        - 1.09
+      * - 10 kOhm, amplitude (V)
+        - 0.3014
+        - 0.2434
+        - 0.3710
+      * - short, amplitude (mV)
+        - 0.58
+        - 0.49
+        - 0.59
+      * - open, amplitude (V)
+        - 1.70
+        - 1.45
+        - 1.93
+      * - 10 kOhm after the open, against 4 x 10 kOhm x 15 LSB (%)
+        - 0.89
+        - 0.80
+        - 0.95
+      * - net DC, Randles cell, 10 kOhm, short, 10 kOhm after the open (LSB)
+        - -0.0045, -0.0510, -0.0064, -0.0517
+        - -0.0042, -0.0539, -0.0067, -0.0545
+        - -0.0047, -0.0538, -0.0065, -0.0545
+
+   The 10 kHz impedance of the Randles cell is 1005.7 Ohm. Both amplitude
+   errors include the staircase's 1.04%. The switch alone would give the
+   short 21 uV at OUT. The rest of its 0.58 mV was not traced, and CE moves
+   by 5.3 mV peak there across the bench's 100 Ohm source resistance. Into the
+   open, OUT swung from 0.06 to 2.74 V over the second sine period at tt,
+   against 0.96 to 1.56 V into 10 kOhm. The measurement that follows into
+   10 kOhm differs from the one before the open by less than 0.01% at every
+   corner.
+
+Power-down in the middle of a sine
+   ``pdcut`` asserts PD in the middle of phase 8 of the first sine period, on
+   range 1 into 10 kOhm, where the running sum of (code - 16) has reached its
+   peak of 77 LSB cycles (481 LSB us). The charge is taken in the load from
+   release to 48.75 us after PD, and the run prints nothing unless the load
+   current stays below 0.001 LSB over the last 10 us. The charge was 475.9,
+   475.2 and 476.7 LSB us at tt, slow_cold and fast_hot (237.0, 191.2 and
+   292.0 pC), of which the tail after PD was -0.23, -0.20 and -0.27 LSB us.
+   The remaining 5 LSB us below 481 were not split further. The net current
+   of -0.05 LSB that ``balance`` shows on range 1 accounts for about 3 of
+   them over the 61 us from release to PD. The charge scales with RANGE. Each
+   run took under one CPU-minute.

@@ -48,6 +48,8 @@ The figures below come from one `signoff run signoff/skomon.toml` (the CI run of
 
 The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and every sample must run to its end. That run took 73 minutes on 8 cores for signoff/skomon.toml and 11 s for signoff/dac_core.toml, against an aim of 30 and a bound of 45 minutes: each of the 33 balance runs takes about 10 to 13 CPU-minutes on the extracted core.
 
+The whole-circuit runs into the Randles cell, a short and an open (`loads`), and a power-down in the middle of a sine (`pdcut`), are not yet part of that run. Their figures from single `signoff sim` runs at each corner are in doc/design_notes.rst.
+
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
 ## Layout
