@@ -36,7 +36,7 @@ module reset_tb;
         if (ready !== 1'b0 && ready !== 1'b1) bad++;
         if (bad > 0) begin
             unknowns += bad;
-            $display("unknown: %0d output bits at %0t ns (%s)", bad, $realtime, when);
+            $display("unknown: %0d output bits at %0t (%s)", bad, $realtime, when);
         end
     endtask
 
@@ -69,6 +69,7 @@ module reset_tb;
 
     initial begin
         string start;
+        $timeformat(-9, 1, " ns", 0);
         if (!$value$plusargs("start=%s", start)) start = "high";
 
         // Power up with VDDD present and PD high or low

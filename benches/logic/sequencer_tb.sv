@@ -18,7 +18,8 @@ module sequencer_tb;
     logic [4:0] test_code = 5'd16;
     logic       ready;
 
-    skomon_model dut (
+    // Step the model's analog side coarsely, because only its logic is checked here
+    skomon_model #(.STEP_NS(1000.0)) dut (
         .VDDA(vdda), .VDDD(vddd), .VSS(vss), .VREF(vref), .CE(ce),
         .EL(el), .OUT(out),
         .CLK(clk), .PD(pd), .RANGE(range_sel),
@@ -96,7 +97,7 @@ module sequencer_tb;
 
     task automatic fail(input string what);
         failures++;
-        if (failures <= 20) $display("FAIL %0t ns: %s", $realtime, what);
+        if (failures <= 20) $display("FAIL at %0t: %s", $realtime, what);
     endtask
 
     // Compare outputs with the reference shortly after every event
@@ -133,7 +134,8 @@ module sequencer_tb;
         charge         = 0;
         edges_at_start = edges;
         range_at_start = dut.sequencer.rng;
-        if (edges != 2)
+        // A PD asserted on the starting edge itself cuts the sine at once.
+        if (!pd && edges != 2)
             fail($sformatf("sine started %0d edges after release, expected 2", edges));
     end
 
@@ -211,6 +213,7 @@ module sequencer_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 0);
         $display("sequencer testbench: %0d measurements, seed %0d", MEASUREMENTS, SEED);
 
         #(3 * CLOCK_PERIOD + 100);
