@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png clean model-dnl model-loads
 
 all: rtl
 
@@ -67,3 +67,11 @@ crossings: rtl layout
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
 	    --out build/crossings/$$corner --samples 0 -j 4 | tee build/crossings/$$corner.log || exit 1; \
 	done
+
+# Records from the real-number model, outside CI
+model-dnl: layout
+	python3 benches/model/records.py dnl
+
+model-loads:
+	python3 benches/model/records.py loads
+	python3 benches/model/plot_loads.py doc/records/model_loads.txt doc/model_loads.png
