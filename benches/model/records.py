@@ -243,6 +243,7 @@ def record_loads(folder):
             log(f"{load_label(kind, ohms)} on range {r}")
             run_model(binary, ["+mode=sine", f"+range={r}", f"+out={output}"])
             value, low, high = amplitude(output)
+            os.remove(output)
             rows.append((kind, ohms, r, value, low, high))
 
     lines = [

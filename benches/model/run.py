@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 
-HERE = os.path.join(ROOT, "benches", "model")
 RANGES = range(1, 8)
 CODES = range(32)
 SINE_END = 250e-6
@@ -331,6 +330,11 @@ def transistor_sine(folder):
     return measure.measure_sine(os.path.join(folder, "sine.dat"), SINE_END)
 
 
+def range_ratio(lsb):
+    """Worst |LSB of range r / (r x LSB of range 1) - 1| over ranges 2 to 7, in %."""
+    return max(abs(lsb[r] / (r * lsb[1]) - 1) * 100 for r in RANGES if r > 1)
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     corner = environment("SIGNOFF_CORNER")
@@ -357,7 +361,7 @@ def main():
     circuit = transistor_sine(folder)
 
     error = (model["amplitude_v"] / circuit["amplitude_v"] - 1) * 100
-    ratio = max(abs(lsb[r] / (r * lsb[1]) - 1) * 100 for r in RANGES if r > 1)
+    ratio = range_ratio(lsb)
     print(f"amplitude_error_pct = {error:.6g}")
     print(f"model_amplitude_v = {model['amplitude_v']:.6g}")
     print(f"transistor_amplitude_v = {circuit['amplitude_v']:.6g}")

@@ -1,0 +1,137 @@
+Real-number model
+=================
+
+``rtl/skomon_model.sv`` is a real-number SystemVerilog model of the macro for
+the chip's own simulations in Icarus Verilog (``iverilog -g2012``). It contains
+the sequencer itself (``rtl/skomon_seq.sv``), so the code and range that it
+applies are those of the logic. Analog ports are ``real`` and carry volts.
+Every analog parameter is taken from block simulations of the transistors at
+the corner by the ``model`` bench, which also checks the model against the
+whole circuit.
+
+Ports
+-----
+
+======================  =========  =============================================
+port                    type       use
+======================  =========  =============================================
+VDDA, VDDD, VSS         real in    supplies; VDDA sets the upper EL compliance
+VREF                    real in    1.26 V reference, the centre of OUT
+CE                      real in    counter electrode
+EL                      real out   electrode voltage that the DAC develops across
+                                   the load
+OUT                     real out   buffered output into the 2 pF sampling
+                                   capacitor
+CLK, PD, RANGE[2:0]     logic in   as on the macro
+TEST_EN, TEST_CODE[4:0] logic in   as on the macro
+READY                   logic out  from the sequencer
+======================  =========  =============================================
+
+A real port cannot carry current, so the electrode load is a parameter of the
+model rather than a circuit on EL.
+
+================  =========================================================
+parameter         load from EL to CE
+================  =========================================================
+LOAD "resistor"   LOAD_OHMS (default 10 kOhm)
+LOAD "randles"    RANDLES_SERIES (1 kOhm) in series with RANDLES_CDL (150 nF)
+                  parallel to RANDLES_RCT (100 kOhm)
+LOAD "short"      EL equals CE
+LOAD "open"       only the node capacitance and the amplifier network
+================  =========================================================
+
+STEP_NS (default 10) is the fixed integration step. A step that divides the
+half clock period of 3125 ns keeps every code change on a step.
+
+Equations
+---------
+
+The DAC current is the current measured for the sequencer's code on its range,
+so DNL and the range errors are in the table. After PD is released it rises as
+``1 - exp(-(t - dac_delay) / dac_tau)``. It is zero in power-down and on range 0.
+
+The difference amplifier's network draws ``(EL - amp_input_level) /
+amp_input_ohms`` from EL while the macro is powered. EL is the voltage that the
+DAC current less that share develops across the load, clipped at
+``VSS + sink_headroom`` and ``VDDA - source_headroom``. Both headrooms are
+0.95 V, the compliance of the architecture's budget (both stacks saturated for
+EL from 0.95 to 2.05 V at VDDA = 3.0 V). Within that range the compliance bench
+measured an error of 0.019 LSB at most.
+
+The amplifier output follows ``VREF + amp_gain (EL - CE) + amp_offset``,
+clipped at amp_low and amp_high, with a first-order lag amp_tau. It is held at
+CE in power-down and for amp_delay after release. The buffer follows ``VREF +
+buffer_gain (AOUT - VREF) + buffer_offset``, clipped at buffer_low and
+buffer_high, with a lag buffer_tau and a slew limit buffer_slew. In power-down
+OUT falls to out_rest, where the buffer's discharge switch holds it.
+
+PD is forced whenever VDDD is below vddd_threshold (0.52 V, the
+``level_shifter`` bench at tt), as the fail-safe PD level shifter does.
+
+Parameters
+----------
+
+Without a parameter file the model runs with typical (tt) values. To use the
+values of another corner, pass the file that the ``model`` bench writes
+(``model_parameters.txt`` in its run folder) with ``+skomon_params=PATH``. Each
+line holds a name and a value in SI units. An unknown name or an unreadable line
+stops the simulation.
+
+==================================  =================================  ===================
+name                                meaning                            taken from
+==================================  =================================  ===================
+current_R_C                         net DAC current, range R, code C   dac_codes.sp
+dac_delay, dac_tau                  DAC wake-up after PD release       dac_wake.sp
+amp_gain, amp_offset                amplifier line inside the window   sense.sp (DC)
+amp_low, amp_high                   amplifier output swing             sense.sp (DC)
+buffer_gain, buffer_offset          buffer line inside the window      sense.sp (DC)
+buffer_low, buffer_high             buffer output swing into 2 pF      sense.sp (DC)
+amp_input_ohms, amp_input_level     network load on EL                 sense.sp (DC)
+amp_tau, buffer_tau                 closed-loop -3 dB bandwidths       sense.sp (AC)
+out_rest                            OUT in power-down                  sense.sp (OP)
+buffer_slew, amp_delay              OUT from power-down release        sense_wake.sp
+sink_headroom, source_headroom      EL compliance                      architecture budget
+el_cap, rest_tau, vddd_threshold    EL node, OUT discharge, PD force   estimates, at tt
+==================================  =================================  ===================
+
+``dac_delay`` and ``dac_tau`` are fitted to the last 50% crossing and the 1%
+settling time of the block's current at code 31 on range 1. ``amp_delay`` is
+the time before OUT has moved 10% of its step, less the slew time to that point.
+
+Agreement bench
+---------------
+
+The ``model`` bench (``benches/model/run.py``) is a command bench that runs once
+at each corner. It simulates the blocks with the corner's header and netlist,
+the DAC core extracted, writes the parameter file, and runs the model in Icarus
+through the sequence of the ``sine`` bench (range 1, 10 kOhm, PD released at
+20 us). It then runs the whole circuit's ``sine`` deck in ngspice at the same
+corner and measures both outputs with ``benches/measure.py``.
+
+=====================================  =========  ========  ==========  ========
+figure                                 limit      tt        slow_cold   fast_hot
+=====================================  =========  ========  ==========  ========
+model against transistors (%)          -2 to 2    0.075     0.157       0.013
+model amplitude (V)                               0.30163   0.24372     0.37106
+transistor amplitude (V)                          0.30140   0.24334     0.37101
+range ratio error of the model (%)     at most 3  0.112     0.120       0.052
+CPU time of the bench (min)                       5.1       5.7         5.4
+=====================================  =========  ========  ==========  ========
+
+These figures come from ``signoff sim`` of the bench alone at each corner.
+
+Records
+-------
+
+Two longer records run the model outside CI. ``make model-dnl`` draws unit
+mismatch whose sigma is measured on mismatch samples of the extracted DAC block
+and reports DNL and net DC over 1000 model samples
+(``doc/records/model_dnl.txt``). ``make model-loads`` reports the output
+amplitude against the electrode load on ranges 1 and 7
+(``doc/records/model_loads.txt``) and plots it into ``doc/model_loads.png``.
+
+.. image:: model_loads.png
+
+Outside the electrode window (EL more than 0.15 V from CE) the model's output is
+its clipped amplifier and buffer, whose levels come from a DC sweep. No
+whole-circuit run has checked those loads yet.

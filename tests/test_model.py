@@ -1,0 +1,164 @@
+"""Tests of the model bench's reductions and of the real-number model."""
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "model"))
+
+import run  # noqa: E402
+
+ROOT = run.ROOT
+
+
+# Reductions
+
+def test_line_fit_known_line():
+    xs = [-0.15 + 0.01 * k for k in range(31)]
+    slope, intercept = run.line_fit(xs, [1.26 + 3.99 * x - 2e-4 for x in xs])
+    assert slope == pytest.approx(3.99, rel=1e-9)
+    assert intercept == pytest.approx(1.2598, rel=1e-9)
+
+
+def test_line_fit_needs_points():
+    with pytest.raises(run.BenchError):
+        run.line_fit([0.0, 1.0], [0.0, 1.0])
+
+
+def test_crossing_rising_falling_and_last():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert run.crossing(time, values, 0.5, 0.0) == pytest.approx(0.5)
+    assert run.crossing(time, values, 0.5, 0.0, last=True) == pytest.approx(2.5)
+    assert run.crossing(time, values, 0.25, 0.0, rising=False) == pytest.approx(1.75)
+    with pytest.raises(run.BenchError):
+        run.crossing(time, values, 2.0, 0.0)
+
+
+def test_last_outside_band():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.9, 1.02, 0.995, 1.0]
+    assert run.last_outside(time, values, 1.0, 0.01, 0.5) == 2.0
+    assert run.last_outside(time, values, 1.0, 0.1, 0.5) == 0.5
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text("0 1 0 2\n1 3 1 4\n")
+    assert run.read_columns(str(path), 2) == [[0.0, 1.0], [1.0, 3.0], [2.0, 4.0]]
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n", "0 nan 0 2\n", "0 x 0 2\n"])
+def test_read_columns_refuses_garbled(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises((run.BenchError, ValueError)):
+        run.read_columns(str(path), 2)
+
+
+def test_read_columns_refuses_missing(tmp_path):
+    with pytest.raises(run.BenchError):
+        run.read_columns(str(tmp_path / "none.dat"), 1)
+
+
+def test_range_ratio_picks_the_worst_either_way():
+    lsb = {r: 0.5e-6 * r for r in range(1, 8)}
+    assert run.range_ratio(lsb) == pytest.approx(0, abs=1e-9)
+    high = {**lsb, 2: 2.0e-6}
+    low = {**lsb, 4: 1.0e-6, 6: 3.03e-6}
+    assert run.range_ratio(high) == pytest.approx(100)
+    assert run.range_ratio(low) == pytest.approx(50)
+    assert run.range_ratio({**lsb, 4: 1.98e-6, 6: 1.5e-6}) == pytest.approx(50)
+
+
+# Model
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    binary = folder / "model.vvp"
+    sources = [os.path.join(ROOT, source) for source in run.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, check=True)
+    return folder, binary
+
+
+def run_model(folder, binary, *arguments):
+    return subprocess.run(["vvp", "-n", str(binary)] + list(arguments), cwd=folder, capture_output=True, text=True)
+
+
+def write_parameters(path, lsb, gain):
+    with open(path, "w") as stream:
+        stream.write(f"amp_gain {gain}\namp_offset 0\nbuffer_gain 1\nbuffer_offset 0\namp_input_ohms 1e15\n")
+        for r in range(1, 8):
+            for c in range(32):
+                stream.write(f"current_{r}_{c} {(c - 16) * lsb * r:.9e}\n")
+
+
+def sine_amplitude(folder, binary, parameters):
+    output = folder / "sine.dat"
+    result = run_model(folder, binary, f"+skomon_params={parameters}", "+mode=sine", f"+out={output}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    os.environ["SIGNOFF_VDDL"] = "1.2"
+    return run.measure.measure_sine(str(output), run.SINE_END)
+
+
+def test_model_sine_amplitude(model):
+    folder, binary = model
+    parameters = folder / "ideal.txt"
+    write_parameters(parameters, 0.5e-6, 4.0)
+    figures = sine_amplitude(folder, binary, parameters)
+
+    # staircase fundamental is 1.0104 times 15 LSB
+    assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["amplitude_v"] == pytest.approx(4 * 10e3 * 15 * 0.5e-6 * 1.0104, rel=2e-3)
+
+
+def test_model_follows_gain_and_lsb(model):
+    folder, binary = model
+    parameters = folder / "scaled.txt"
+    write_parameters(parameters, 0.6e-6, 2.0)
+    figures = sine_amplitude(folder, binary, parameters)
+    assert figures["amplitude_v"] == pytest.approx(2 * 10e3 * 15 * 0.6e-6 * 1.0104, rel=2e-3)
+
+
+def test_model_codes_scale_with_range(model):
+    folder, binary = model
+    output = folder / "codes.dat"
+    result = run_model(folder, binary, "+mode=codes", f"+out={output}")
+    assert result.returncode == 0
+    values = {}
+    for line in output.read_text().splitlines():
+        r, c, value = line.split()
+        values[int(r), int(c)] = float(value)
+    lsb = {r: (values[r, 31] - values[r, 0]) / 31 for r in range(1, 8)}
+    for r in range(2, 8):
+        assert lsb[r] / lsb[1] == pytest.approx(r, rel=0.01)
+    assert lsb[4] > lsb[2] > 0
+
+
+@pytest.mark.parametrize("text", ["amp_gain\n", "no_such_parameter 1\n"])
+def test_model_refuses_bad_parameter_file(model, text):
+    folder, binary = model
+    parameters = folder / "bad.txt"
+    parameters.write_text(text)
+    result = run_model(folder, binary, f"+skomon_params={parameters}", f"+out={folder / 'bad.dat'}")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+
+
+def test_model_refuses_missing_parameter_file(model):
+    folder, binary = model
+    result = run_model(folder, binary, f"+skomon_params={folder / 'none.txt'}", f"+out={folder / 'none.dat'}")
+    assert result.returncode != 0 or "FATAL" in result.stdout
+
+
+def test_model_powered_down_without_logic_supply(model):
+    folder, binary = model
+    output = folder / "nologic.dat"
+    result = run_model(folder, binary, "+vddd=0", "+mode=sine", "+end_us=100", f"+out={output}")
+    assert result.returncode == 0
+    currents = [float(line.split()[3]) for line in output.read_text().splitlines()]
+    assert max(abs(value) for value in currents) < 1e-12
+    assert math.isfinite(sum(currents))
