@@ -132,7 +132,8 @@ module skomon_model #(
     real load_current = 0.0;  // from EL to CE through the electrode
     real double_layer = 0.0;  // Randles capacitor voltage
     real amp_out = 1.5;
-    real el_low, el_high, awake, target, step, limit;
+    real el_low, el_high, target, step, limit;
+    logic awake;
 
     initial begin
         dt = STEP_NS * 1e-9;
@@ -190,8 +191,8 @@ module skomon_model #(
         // Difference amplifier, from its own wake-up
         // In power-down its output is tied to CE.
         since = $realtime * 1e-9 - release_time - amp_delay;
-        awake = (!powered_down && since > 0.0) ? 1.0 : 0.0;
-        if (awake > 0.0) begin
+        awake = !powered_down && since > 0.0;
+        if (awake) begin
             target = clip(VREF + amp_gain * (EL - CE) + amp_offset, amp_low, amp_high);
             amp_out += (target - amp_out) * (1.0 - $exp(-dt / amp_tau));
         end else begin
@@ -199,7 +200,7 @@ module skomon_model #(
         end
 
         // Buffer into the sampling capacitor, slew-limited
-        if (awake > 0.0) begin
+        if (awake) begin
             target = clip(VREF + buffer_gain * (amp_out - VREF) + buffer_offset, buffer_low, buffer_high);
             step = (target - OUT) * (1.0 - $exp(-dt / buffer_tau));
             limit = buffer_slew * dt;

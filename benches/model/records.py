@@ -158,6 +158,8 @@ def model_sample(binary, folder, index, table):
     result = reduce_sample(output)
     os.remove(parameters)
     os.remove(output)
+    if (index + 1) % 100 == 0:
+        log(f"sample {index + 1} done")
     return result
 
 
