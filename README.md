@@ -70,6 +70,8 @@ The project needs `signoff`, the project's sign-off command, which is installed 
 
 Draw the DAC core into build/gds/dac_core.gds, and redraw doc/dac_core_layout.png, with `make layout` and `make layout-png` (both need `PYTHON_EXE`, a Python with the klayout module). `make signoff` draws the core and runs `signoff run` on every configuration in signoff/.
 
+Run the model's longer records, DNL and net DC under mismatch and the amplitude against load, with `make model-dnl` and `make model-loads`. Their results are in doc/records.
+
 While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`. `make crossings` runs the shortest benches at the corner crossings outside CI.
 
 ## Layout of the repository
@@ -77,9 +79,9 @@ While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and skomon_top.spice, which wires them |
-| rtl/ | the sequencer, skomon_seq.sv |
-| benches/ | ngspice benches, the whole-circuit fixture and measure.py, which reads the whole-circuit waveforms |
+| rtl/ | the sequencer, skomon_seq.sv, and the macro's real-number model, skomon_model.sv (doc/model.rst) |
+| benches/ | ngspice benches, the whole-circuit fixture, measure.py, which reads the whole-circuit waveforms, and model/, the model's agreement bench and records |
 | layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of measure.py and of the DAC linearity deck's completeness checks, and planted faults under tests/faults |
+| tests/ | tests of measure.py, of the DAC linearity deck's completeness checks and of the model bench's reductions and the model, and planted faults under tests/faults |
 | doc/ | the design review table and the design notes |
