@@ -115,7 +115,7 @@ model against transistors (%)          -2 to 2    0.075     0.157       0.013
 model amplitude (V)                               0.30163   0.24372     0.37106
 transistor amplitude (V)                          0.30140   0.24334     0.37101
 range ratio error of the model (%)     at most 3  0.112     0.120       0.052
-CPU time of the bench (min)                       5.1       5.7         5.4
+CPU time of the bench (min)                       4.8       5.5         5.5
 =====================================  =========  ========  ==========  ========
 
 These figures come from ``signoff sim`` of the bench alone at each corner.
