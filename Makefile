@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe loads pdcut
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads
 
 all: rtl
 
@@ -82,3 +82,11 @@ plots: rtl layout
 	done
 	signoff sim $(CONFIG) dac_lin --corner tt --samples 8 -j 2 --out build/plots/dac_lin || exit 1
 	python3 benches/plots.py build/plots doc
+
+# Records from the real-number model, outside CI
+model-dnl: layout
+	python3 benches/model/records.py dnl
+
+model-loads:
+	python3 benches/model/records.py loads
+	python3 benches/model/plot_loads.py doc/records/model_loads.txt doc/model_loads.png
