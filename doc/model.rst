@@ -40,6 +40,11 @@ LOAD "short"      EL equals CE
 LOAD "open"       only the node capacitance and the amplifier network
 ================  =========================================================
 
+PD is the sequencer's reset, as on the macro. Raise PD at time 0 as an edge
+(from an unknown value to 1 in an initial block), or hold it high across a CLK
+edge, because a value given in a declaration resets no flip-flop and leaves the
+code unknown after release.
+
 STEP_NS (default 10) is the fixed integration step. A step that divides the
 half clock period of 3125 ns keeps every code change on a step.
 

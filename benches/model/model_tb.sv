@@ -9,7 +9,7 @@ module model_tb #(
 
     real  vdda = 3.3, vddd = 1.2, vss = 0.0, vref = 1.26, ce = 1.5;
     real  el, out;
-    logic clk = 1'b0, pd = 1'b1, test_en = 1'b0, ready;
+    logic clk = 1'b0, pd, test_en = 1'b0, ready;
     logic [2:0] range_select = 3'd1;
     logic [4:0] test_code = 5'd0;
 
@@ -46,7 +46,9 @@ module model_tb #(
         end
     endtask
 
+    // Raise PD at time 0 as an edge, because a declared value resets no flip-flop
     initial begin
+        pd = 1'b1;
         if (!$value$plusargs("mode=%s", mode)) mode = "sine";
         if (!$value$plusargs("out=%s", path)) path = "model.dat";
         if (!$value$plusargs("end_us=%f", end_us)) end_us = 250.0;
