@@ -479,3 +479,32 @@ Power-down in the middle of a sine
    of -0.05 LSB that ``balance`` shows on range 1 accounts for about 3 of
    them over the 61 us from release to PD. The charge scales with RANGE. Each
    run took under one CPU-minute.
+
+Sequencer and model
+-------------------
+
+READY was low in a test-code measurement
+   Once READY marks the sine alone, it stays low in a measurement released
+   with TEST_EN high. The ``failsafe`` bench, which runs on test code 31,
+   judged the restart after VDDD returned partly by READY and would have
+   printed nothing. The restart is now judged by the electrode current alone:
+   code 31 on range 1 and 7.02 times that on range 7 (7.45 uA at tt).
+
+Zero-width READY pulse on a PD at the starting edge
+   In the first run of the sequencer testbench around the model, 17 of 600
+   measurements reported a sine that started 0 edges after release. In each,
+   PD rose at the very clock edge that starts the sine. The model passes PD
+   to the sequencer through one continuous assignment, so the register took
+   the edge first and READY rose and fell again in the same time step. The
+   testbench now checks the start only when PD is still low, and counts such
+   a sine as cut by PD.
+
+Unknown code after the model's first release
+   The model's own testbench declared PD high, released it after 1 us and
+   read the current of test code 0 on range 1. It read 0 instead of -16 LSB.
+   A value given in a declaration makes no edge, so the sequencer's
+   flip-flops were never reset and the code stayed unknown until the next PD
+   edge. The testbench now raises PD at time 0 in its initial block, and the
+   model's guide tells users to do the same or to hold PD across a CLK edge.
+   The reset test raises PD the same way, and from PD low at power-up it
+   asserts a 1 us PD pulse.
