@@ -141,33 +141,39 @@ Assert PD only while READY is low to leave no charge behind.
    * - 1
      - 0.5
      - 0.24
-     - @PDCUT1@
+     - 0.237 (pdcut, tt)
    * - 2
      - 1.0
      - 0.48
-     - scaled, @PDCUT2@
+     - scaled, 0.47
    * - 3
      - 1.5
      - 0.72
-     - scaled, @PDCUT3@
+     - scaled, 0.71
    * - 4
      - 2.0
      - 0.96
-     - scaled, @PDCUT4@
+     - scaled, 0.95
    * - 5
      - 2.5
      - 1.20
-     - scaled, @PDCUT5@
+     - scaled, 1.19
    * - 6
      - 3.0
      - 1.44
-     - scaled, @PDCUT6@
+     - scaled, 1.42
    * - 7
      - 3.5
      - 1.68
-     - scaled, @PDCUT7@
+     - scaled, 1.66
 
-@PDCUTTEXT@
+The ``pdcut`` bench asserts PD in the middle of phase 8 of the first period on
+range 1 into 10 kOhm, on the whole circuit with the DAC core extracted, and
+takes the charge in the load until the current has died out. It left 475.9,
+475.2 and 476.7 LSB us at tt, slow_cold and fast_hot, which is 237, 191 and
+292 pC because the LSB follows the reference current's spread. The rows above
+RANGE 1 scale the tt figure by RANGE. The current after PD adds less than
+0.3 LSB us.
 
 Stopped clock
 ~~~~~~~~~~~~~
@@ -234,7 +240,224 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-@TABLE@
+The figures below come from the sign-off run of commit 2b9ad41 (CI on a clean clone) for the
+benches that existed then, and from single ``signoff sim`` runs for
+``compliance`` (after its pseudo-transient fallback), ``loads``, ``pdcut``,
+``model``, ``logic`` and ``flow``, and ``signoff run signoff/dac_core.toml``
+for the core's own offset. Every bench that contains the DAC core
+simulates its drawn layout, extracted with wiring capacitance, and every other
+block is simulated from its schematic with estimated wire loads. Figures are
+nominal unless the row names mismatch samples. The model rows compare the
+real-number model with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 10 10 10 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us)
+     - at most 5
+     - 1.33
+     - 1.54
+     - 1.14
+     - wake
+   * - 10 kHz amplitude of OUT, range 1, 10 kOhm (V)
+     - 0.285 to 0.315 at tt
+     - 0.301
+     - 0.243
+     - 0.371
+     - sine
+   * - amplitude against 4 x 10 kOhm x 15 LSB of the corner (%)
+     - -5 to 5
+     - 0.89
+     - 0.80
+     - 0.94
+     - sine
+   * - LSB on range 1 (uA), untrimmed
+     - reported
+     - 0.498
+     - 0.402
+     - 0.613
+     - dac_lin, model
+   * - active current less the DAC sources, range 1 (uA)
+     - at most 400 at tt
+     - 142
+     -
+     -
+     - supply
+   * - power-down current, VDDA and VREF (nA)
+     - at most 100 at fast_hot
+     -
+     -
+     - 12.9
+     - supply
+   * - net DC, full sequence, worst range (LSB)
+     - at most 0.25
+     - 0.053
+     - 0.055
+     - 0.054
+     - balance
+   * - net DC, worst of 30 tt samples (LSB)
+     - at most 0.25
+     - 0.132
+     -
+     -
+     - balance
+   * - worst DNL, all codes and ranges, 30 tt samples (LSB)
+     - at most 0.5
+     - 0.019
+     -
+     -
+     - dac_lin
+   * - smallest step, 30 tt samples (LSB)
+     - at least 0
+     - 0.984
+     -
+     -
+     - dac_lin
+   * - range ratio error, ranges 2 to 7, 30 tt samples (%)
+     - at most 3
+     - 1.10
+     -
+     -
+     - dac_lin
+   * - worst INL, end-point line (LSB)
+     - at most 0.5 (stretch)
+     - 7e-8
+     - not measured
+     - 2e-6
+     - dac_lin
+   * - top-range compliance, EL 1.0 to 2.0 V (LSB)
+     - at most 1 (stretch)
+     - 0.016
+     - 0.015
+     - 0.018
+     - compliance
+   * - IREF drift, -10 to 85 C (%)
+     - at most 5
+     - 0.72
+     - 2.02
+     - 2.01
+     - ref
+   * - IREF at 27 C (uA), untrimmed
+     - reported
+     - 4.00
+     - 3.24
+     - 4.94
+     - ref
+   * - amplifier phase margin, loaded by the buffer (deg)
+     - at least 55
+     - 85.3
+     - 86.0
+     - 84.0
+     - amp_loop
+   * - buffer phase margin into 2 pF (deg)
+     - at least 55
+     - 80.3
+     - 81.5
+     - 78.8
+     - buf_loop
+   * - OUT deviation from VREF + 4 (EL - CE), EL = CE +/- 0.15 V (mV)
+     - at most 12
+     - 0.91
+     - 0.73
+     - 1.16
+     - window
+   * - level shifter delay, PD shifter included (ns)
+     - at most 50
+     - 5.4
+     - 7.8
+     - 4.6
+     - level_shifter
+   * - electrode current without VDDD, ranges 1 and 7 (nA)
+     - at most 1
+     - 0.044
+     - 0.013
+     - 0.23
+     - failsafe
+   * - VDDA and VREF current without VDDD (nA)
+     - at most 100
+     - 6.2
+     - 5.9
+     - 15.3
+     - failsafe
+   * - net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB)
+     - at most 0.25
+     - 0.052
+     - 0.055
+     - 0.055
+     - loads
+   * - amplitude into 10 kOhm after an open, against 4 x 10 kOhm x 15 LSB (%)
+     - -5 to 5
+     - 0.89
+     - 0.80
+     - 0.95
+     - loads
+   * - amplitude into the Randles cell, range 7 (V)
+     - reported
+     - 0.213
+     - 0.172
+     - 0.262
+     - loads
+   * - charge left by PD in mid-sine, range 1 (LSB us)
+     - at most 533
+     - 475.9
+     - 475.2
+     - 476.7
+     - pdcut
+   * - model amplitude against the transistors (%)
+     - -2 to 2
+     - 0.075
+     - 0.157
+     - 0.013
+     - model
+   * - model range ratio error (%)
+     - at most 3
+     - 0.112
+     - 0.120
+     - 0.052
+     - model
+   * - source-sink offset of the drawn core alone, code 16 (LSB)
+     - at most 0.05
+     - 0.0065
+     - 0.018
+     - 0.0042
+     - core_offset (dac_core)
+   * - sequencer testbench failures
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - routing violations of the sequencer
+     - 0
+     - 0
+     -
+     -
+     - flow
+   * - setup and hold slack, slow Liberty, 5% derate (ns)
+     - at least 0
+     - 2498 and 0.331
+     -
+     -
+     - flow
+   * - setup and hold slack, fast Liberty, 5% derate (ns)
+     - at least 0
+     - 2499 and 0.149
+     -
+     -
+     - flow
 
 Plots
 -----
@@ -242,22 +465,25 @@ Plots
 .. figure:: wake.png
 
    OUT after the release of PD, test code 31 on range 1 into 10 kOhm, less its
-   final value, at each corner. @WAKEPLOT@
+   final value, at each corner (``make plots``: ``wake``, schematic blocks
+   with the DAC core extracted).
 
 .. figure:: iref_temperature.png
 
    Reference current against temperature at each corner's process and supply.
-   @IREFPLOT@
+   (``make plots``: ``ref``, schematic).
 
 .. figure:: dnl.png
 
    Worst DNL of each code over eight mismatch samples at tt, on every range,
-   from the extracted DAC core. @DNLPLOT@
+   from the extracted DAC core (``make plots``: ``dac_lin``, samples 1 to 8).
 
-.. figure:: amplitude_load.png
+.. figure:: model_loads.png
 
-   OUT's 10 kHz amplitude against the electrode load, lowest and top ranges,
-   from the real-number model. @LOADPLOT@
+   OUT's 10 kHz amplitude against a resistive load on ranges 1 and 7, from the
+   real-number model with tt parameters (``make model-loads``). The amplifier
+   is linear only while the amplitude stays below 0.6 V, so the flat part is
+   the model's clipping.
 
 Loads
 -----
@@ -289,7 +515,17 @@ The amplifier is linear for V(EL) within 0.15 V of V(CE), so a 15 LSB peak
 reads up to 20 kOhm on range 1 and 2.86 kOhm on range 7. Choose the highest
 range whose peak stays in that window.
 
-@LOADSTEXT@
+The ``loads`` bench runs the whole circuit, DAC core extracted, through five
+full sequences in one transient: the Randles cell on range 7, 10 kOhm on
+range 1, a short on range 7, an open on range 7 and 10 kOhm on range 1 again.
+
+Into the Randles cell on range 7 OUT swings 0.213 V at tt (0.172 V at
+slow_cold, 0.262 V at fast_hot), 1.1% above 4 x 1005.7 Ohm x 15 LSB, where
+1005.7 Ohm is the cell's impedance at 10 kHz and the staircase adds 1.04%.
+Into the short OUT moves by less than 0.6 mV. Into the open OUT swings from
+0.06 to 2.74 V at tt, and the next measurement into 10 kOhm matches the one
+before the open within 0.01%. The net DC into every load is in the table
+above.
 
 Layout
 ------
@@ -311,9 +547,47 @@ Real-number model
 -----------------
 
 ``rtl/skomon_model.sv`` is a real-number SystemVerilog model of the macro for
-the chip's simulations, with the macro's pins and the sequencer inside. @MODELTEXT@
+the chip's simulations, with the macro's pins and the sequencer inside. It steps the
+DAC current of the measured code and range, lets it settle after the release
+of PD, develops EL across a load given by parameters (a resistor, the Randles
+cell, a short or an open), and passes EL - CE through the amplifier's gain and
+offset and the buffer's gain, offset, bandwidth and slew into OUT. Its analog
+ports are ``real`` and carry volts. Without a parameter file it runs with tt
+values. The ``model`` bench writes the parameter file of each corner from block
+simulations of the transistors, so pass ``+skomon_params=PATH`` to simulate
+another corner. Raise PD at time 0 as an edge, or hold it high across a CLK
+edge, so that the sequencer inside is reset. ``doc/model.rst`` lists the
+equations and parameters.
+
+The ``model`` bench took about 5 CPU-minutes a corner. Its amplitude agreed
+with the whole circuit's within 0.16% at every corner (table above).
+
+Records too long for the sign-off run use the model: ``make model-dnl`` (DNL
+and net DC over 1000 mismatch samples, with the unit sigma taken from six
+mismatch samples of the extracted DAC core) and ``make model-loads`` (the
+amplitude against load), both in ``doc/records``. Over 1000 samples the worst
+DNL was 0.021 LSB, the smallest step 0.979 LSB and the worst net DC
+0.120 LSB, with no failure.
 
 Verification
 ------------
 
-@VERIFTEXT@
+``signoff run signoff/skomon.toml`` runs every bench at tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C,
+bcs passives), with VDDD at 1.2, 1.08 and 1.32 V. DNL, monotonicity, range
+ratio and net DC also take 30 fixed-seed mismatch samples at tt, every one of
+which must run to its end. The whole-circuit benches (``wake``, ``sine``,
+``supply``, ``balance``, ``failsafe``, ``loads``, ``pdcut``) run the
+sequencer in Icarus through ngspice's d_cosim and kit buffers at VDDD, so the
+level shifters see real edges. ``signoff run signoff/dac_core.toml`` checks
+the drawn core alone (DRC, LVS and its source-sink offset). The sequencer's
+testbench, reset test and OpenROAD flow run in the same sign-off, and four
+planted faults (a wrong ZTC tap, swapped x2 and x4 range switches, a range
+register bypassed in the sequencer, and a dummy on a live gate line in the
+layout) must each be caught.
+
+The shortest bench of each block was also run outside the sign-off at the
+crossings of the operating conditions (``make crossings``, in
+``doc/design_notes.rst``). Noise was not simulated, and no figure here is a
+noise figure. Figures of blocks other than the DAC core come from their
+schematics with estimated wire loads.

@@ -12,20 +12,20 @@ whole circuit.
 Ports
 -----
 
-======================  =========  =============================================
-port                    type       use
-======================  =========  =============================================
-VDDA, VDDD, VSS         real in    supplies; VDDA sets the upper EL compliance
-VREF                    real in    1.26 V reference, the centre of OUT
-CE                      real in    counter electrode
-EL                      real out   electrode voltage that the DAC develops across
-                                   the load
-OUT                     real out   buffered output into the 2 pF sampling
-                                   capacitor
-CLK, PD, RANGE[2:0]     logic in   as on the macro
-TEST_EN, TEST_CODE[4:0] logic in   as on the macro
-READY                   logic out  from the sequencer
-======================  =========  =============================================
+=======================  =========  =============================================
+port                     type       use
+=======================  =========  =============================================
+VDDA, VDDD, VSS          real in    supplies; VDDA sets the upper EL compliance
+VREF                     real in    1.26 V reference, the centre of OUT
+CE                       real in    counter electrode
+EL                       real out   electrode voltage that the DAC develops across
+                                    the load
+OUT                      real out   buffered output into the 2 pF sampling
+                                    capacitor
+CLK, PD, RANGE[2:0]      logic in   as on the macro
+TEST_EN, TEST_CODE[4:0]  logic in   as on the macro
+READY                    logic out  from the sequencer
+=======================  =========  =============================================
 
 A real port cannot carry current, so the electrode load is a parameter of the
 model rather than a circuit on EL.
