@@ -10,9 +10,12 @@ settled within 3 mV in less than 2 us at every corner.
 
 The DAC's reference current is the drain current of an sg13_hv NMOS whose gate
 sits near its zero-temperature-coefficient (ZTC) voltage. An rppd divider takes
-that voltage from the 1.26 V reference on VREF, so the current depends on no
-on-chip resistor value, and it moves by at most 2.1% from -10 to 85 C at any
-process corner. A range mirror scales it to an LSB of 0.5 uA times RANGE, a
+that voltage from the 1.26 V reference on VREF, and an rppd source resistor
+halves the device's remaining drift, so the current moves by at most 2.1% from
+-10 to 85 C at any process corner. Nothing is trimmed, so the LSB of range 1
+spreads from 0.40 uA at slow_cold to 0.61 uA at fast_hot. Because OUT is
+proportional to the LSB, calibrate the reading against a known impedance of
+your own if you need absolute values. A range mirror scales it to an LSB of 0.5 uA times RANGE, a
 thermometer-coded array of 31 cascoded PMOS sources steps the electrode
 current, and a cascoded NMOS sink of 16 units removes mid-scale, so the
 electrode receives (code - 16) LSB. A two-stage Miller op-amp with a gain of 4
@@ -97,7 +100,7 @@ current) with TEST_EN low, or TEST_CODE with TEST_EN high. The release is
 synchronised by two flip-flops. On the second rising CLK edge after the
 release the sine starts and READY rises. The sequencer then steps two periods
 of a 16-phase sine, one phase a clock cycle, with codes 16, 22, 27, 30, 31, 30,
-27, 22, 16, 10, 5, 2, 1, 2, 5, 10, whose mean is exactly 16. On the 33rd edge
+27, 22, 16, 10, 5, 2, 1, 2, 5, 10, whose mean is exactly 16. On the 32nd edge
 after the sine started, the lines return to code 16 and READY falls on the same
 edge. The DAC then holds code 16 until you assert PD again.
 
