@@ -141,7 +141,9 @@ names fewer corners.
        the sine, one range per sine, 32 codes and zero net charge for every
        sine not cut by PD. The planted fault ``range_unfrozen`` bypasses the
        range register and fails it. ``pdcut`` asserts PD in the middle of a
-       sine on range 1 and prints the charge left in the electrode.
+       sine on range 1 and prints the charge left in the electrode, which
+       the project row ``pdcut_charge`` holds to 481 LSB us plus the net DC
+       allowance of a sequence (533 LSB us).
    * - S1
      - Mismatch runs died numerically: 25 of 30 ``dac_lin`` and 16 of 30
        ``balance`` samples at tt stopped with a timestep too small, named at
