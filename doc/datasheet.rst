@@ -243,11 +243,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from the sign-off run of commit 2b9ad41 (CI on a clean clone) for the
-benches that existed then, and from single ``signoff sim`` runs for
-``compliance`` (after its pseudo-transient fallback), ``loads``, ``pdcut``,
-``model``, ``logic`` and ``flow``, and ``signoff run signoff/dac_core.toml``
-for the core's own offset. Every bench that contains the DAC core
+The figures below come from the CI run of commit a57b67f (``.ci/run`` on a clean clone with an empty
+HOME, SIGNOFF PASS) for ``signoff/skomon.toml``, and from the same run's
+``signoff/dac_core.toml`` for the core's own offset. Every bench that contains the DAC core
 simulates its drawn layout, extracted with wiring capacitance, and every other
 block is simulated from its schematic with estimated wire loads. Figures are
 nominal unless the row names mismatch samples. The model rows compare the
@@ -284,7 +282,7 @@ real-number model with the transistors.
    * - LSB on range 1 (uA), untrimmed
      - reported
      - 0.498
-     - 0.402
+     - 0.403
      - 0.613
      - dac_lin, model
    * - active current less the DAC sources, range 1 (uA)
@@ -332,8 +330,8 @@ real-number model with the transistors.
    * - worst INL, end-point line (LSB)
      - at most 0.5 (stretch)
      - 7e-8
-     - not measured
-     - 2e-6
+     - 4.5e-6
+     - 3.5e-6
      - dac_lin
    * - top-range compliance, EL 1.0 to 2.0 V (LSB)
      - at most 1 (stretch)
@@ -386,14 +384,14 @@ real-number model with the transistors.
    * - VDDA and VREF current without VDDD (nA)
      - at most 100
      - 6.2
-     - 5.9
+     - 6.5
      - 15.3
      - failsafe
    * - net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB)
      - at most 0.25
      - 0.052
      - 0.055
-     - 0.055
+     - 0.054
      - loads
    * - amplitude into 10 kOhm after an open, against 4 x 10 kOhm x 15 LSB (%)
      - -5 to 5

@@ -22,14 +22,14 @@ The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 t
 
 doc/datasheet.rst is the user guide: pins, operation and timing, the charge that a power-down in mid-sine leaves, loads, layout, the model and the plots. Its table of electrical characteristics and the one below hold the same figures.
 
-The figures come from the sign-off run of commit 2b9ad41 (CI on a clean clone, with an empty HOME) for the benches that existed then, and from single `signoff sim` runs for `compliance` (after its pseudo-transient fallback), `loads`, `pdcut`, `model`, `logic` and `flow`, and `signoff run signoff/dac_core.toml` for the core's own offset. Every bench that contains the DAC core (`dac_core`) simulates its drawn layout, extracted with wiring capacitance; every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples. The model rows compare the real-number model with the transistors at the same corner.
+The figures come from the CI run of commit a57b67f (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ended in SIGNOFF PASS for both signoff/skomon.toml and signoff/dac_core.toml. Every bench that contains the DAC core (`dac_core`) simulates its drawn layout, extracted with wiring capacitance; every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples. The model rows compare the real-number model with the transistors at the same corner.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us) | at most 5 | 1.33 | 1.54 | 1.14 | wake |
 | 10 kHz amplitude of OUT, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.301 | 0.243 | 0.371 | sine |
 | amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.89 | 0.80 | 0.94 | sine |
-| LSB on range 1 (uA), untrimmed | reported | 0.498 | 0.402 | 0.613 | dac_lin, model |
+| LSB on range 1 (uA), untrimmed | reported | 0.498 | 0.403 | 0.613 | dac_lin, model |
 | active current less the DAC sources, range 1 (uA) | at most 400 at tt | 142 |  |  | supply |
 | power-down current, VDDA and VREF (nA) | at most 100 at fast_hot |  |  | 12.9 | supply |
 | net DC, full sequence, worst range (LSB) | at most 0.25 | 0.053 | 0.055 | 0.054 | balance |
@@ -37,7 +37,7 @@ The figures come from the sign-off run of commit 2b9ad41 (CI on a clean clone, w
 | worst DNL, all codes and ranges, 30 tt samples (LSB) | at most 0.5 | 0.019 |  |  | dac_lin |
 | smallest step, 30 tt samples (LSB) | at least 0 | 0.984 |  |  | dac_lin |
 | range ratio error, ranges 2 to 7, 30 tt samples (%) | at most 3 | 1.10 |  |  | dac_lin |
-| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | not measured | 2e-6 | dac_lin |
+| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | 4.5e-6 | 3.5e-6 | dac_lin |
 | top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.016 | 0.015 | 0.018 | compliance |
 | IREF drift, -10 to 85 C (%) | at most 5 | 0.72 | 2.02 | 2.01 | ref |
 | IREF at 27 C (uA), untrimmed | reported | 4.00 | 3.24 | 4.94 | ref |
@@ -46,8 +46,8 @@ The figures come from the sign-off run of commit 2b9ad41 (CI on a clean clone, w
 | OUT deviation from VREF + 4 (EL - CE), EL = CE +/- 0.15 V (mV) | at most 12 | 0.91 | 0.73 | 1.16 | window |
 | level shifter delay, PD shifter included (ns) | at most 50 | 5.4 | 7.8 | 4.6 | level_shifter |
 | electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.044 | 0.013 | 0.23 | failsafe |
-| VDDA and VREF current without VDDD (nA) | at most 100 | 6.2 | 5.9 | 15.3 | failsafe |
-| net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB) | at most 0.25 | 0.052 | 0.055 | 0.055 | loads |
+| VDDA and VREF current without VDDD (nA) | at most 100 | 6.2 | 6.5 | 15.3 | failsafe |
+| net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB) | at most 0.25 | 0.052 | 0.055 | 0.054 | loads |
 | amplitude into 10 kOhm after an open, against 4 x 10 kOhm x 15 LSB (%) | -5 to 5 | 0.89 | 0.80 | 0.95 | loads |
 | amplitude into the Randles cell, range 7 (V) | reported | 0.213 | 0.172 | 0.262 | loads |
 | charge left by PD in mid-sine, range 1 (LSB us) | at most 533 | 475.9 | 475.2 | 476.7 | pdcut |
@@ -60,9 +60,7 @@ The figures come from the sign-off run of commit 2b9ad41 (CI on a clean clone, w
 | setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 2498 and 0.331 |  |  | flow |
 | setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 2499 and 0.149 |  |  | flow |
 
-INL at slow_cold was not measured in that run, because the operating points of ranges 5 to 7 failed on the extracted core; `dac_lin` now falls back to a checked pseudo-transient ramp there, which can exceed signoff's 30-minute limit for one run. It is a stretch row.
-
-The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and every sample must run to its end. The run of 2b9ad41 took 73 minutes on 8 cores for signoff/skomon.toml, against an aim of 30 and a bound of 45 minutes, because each of the 33 balance runs takes about 10 to 13 CPU-minutes on the extracted core.
+The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and every sample must run to its end. In that run all 30 samples of each finished. The run took 4034 s (67 minutes) on 8 cores for signoff/skomon.toml, 548 s of it for the three planted faults, and 13 s for signoff/dac_core.toml; the whole `.ci/run` took 4055 s. This misses the aim of 30 and the bound of 45 minutes, because each of the 33 balance runs takes about 10 to 15 CPU-minutes on the extracted core. The planted faults were each caught: `ztc_wrong_tap` by iref_drift (9.6 to 23.7%), `range_x2_x4_swapped` by model_range_ratio (100.1%), `range_unfrozen` by logic_bench (2831 failures) and, in signoff/dac_core.toml, `dac_core_dummy_on_gp` by LVS.
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
