@@ -148,13 +148,15 @@ def worst_abs(values):
     return max(values, key=abs)
 
 
+def phase_level(time, current, ready, phase):
+    """Mean load current over the second half of one sequence phase, clear of the next edge."""
+    return mean(time, current, ready + (phase + 0.5) * CLOCK_PERIOD, ready + (phase + 0.9) * CLOCK_PERIOD)
+
+
 def step_lsb(time, current, ready, top_phase, bottom_phase):
     """LSB from the load current on two phases of the sequence (codes 31 and 1)."""
-    def level(phase):
-        # second half of the step, clear of the next edge
-        return mean(time, current, ready + (phase + 0.5) * CLOCK_PERIOD, ready + (phase + 0.9) * CLOCK_PERIOD)
-
-    top, bottom = level(top_phase), level(bottom_phase)
+    top = phase_level(time, current, ready, top_phase)
+    bottom = phase_level(time, current, ready, bottom_phase)
     return (top - bottom) / 30
 
 
@@ -262,12 +264,9 @@ def measure_pdcut(path, end, release, cut, quiet):
         raise MeasureError("READY fell before power-down")
 
     # LSB from codes 31 and 16, clear of the edges
-    def level(phase):
-        return mean(time, data["iload"], ready + (phase + 0.5) * CLOCK_PERIOD, ready + (phase + 0.9) * CLOCK_PERIOD)
-
     if ready + 4.9 * CLOCK_PERIOD > cut:
         raise MeasureError("power-down came before code 31")
-    lsb = (level(4) - level(0)) / PEAK_CODES
+    lsb = (phase_level(time, data["iload"], ready, 4) - phase_level(time, data["iload"], ready, 0)) / PEAK_CODES
     charge = mean(time, data["iload"], release, end) * (end - release)
     tail = mean(time, data["iload"], cut, end) * (end - cut)
 
