@@ -9,13 +9,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from measure import MeasureError, read_wrdata
+
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 TEMPERATURES = [-10, 10, 27, 45, 65, 85]
 RELEASE = 20e-6
+WAKE_END = 145e-6
 
 
-def run_folder(runs, corner, bench, group=None):
-    folder = Path(runs) / (group or corner) / "spec" / bench / corner
+def run_folder(runs, corner, bench):
+    folder = Path(runs) / corner / "spec" / bench / corner
     if not folder.is_dir():
         sys.exit(f"error: no run folder {folder}")
     return folder
@@ -29,20 +32,12 @@ def log_vector(folder, label):
     return [float(value) for value in match.group(1).split()]
 
 
-def wrdata(path):
-    time, value = [], []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) < 2:
-            continue
-        try:
-            time.append(float(fields[0]))
-            value.append(float(fields[1]))
-        except ValueError:
-            sys.exit(f"error: unreadable line in {path}: {line}")
-    if not time:
-        sys.exit(f"error: {path} holds no data")
-    return time, value
+def wake_wave(path):
+    try:
+        time, data = read_wrdata(str(path), ["out"], WAKE_END)
+    except MeasureError as error:
+        sys.exit(f"error: {error}")
+    return time, data["out"]
 
 
 def small_figure():
@@ -62,7 +57,7 @@ def save(figure, path):
 def plot_wake(runs, out):
     figure, axes = small_figure()
     for corner in CORNERS:
-        time, value = wrdata(run_folder(runs, corner, "wake") / "wake.dat")
+        time, value = wake_wave(run_folder(runs, corner, "wake") / "wake.dat")
         final = value[-1]
         shown = [(t - RELEASE) * 1e6 for t in time if RELEASE - 1e-6 <= t <= RELEASE + 8e-6]
         error = [(v - final) * 1e3 for t, v in zip(time, value) if RELEASE - 1e-6 <= t <= RELEASE + 8e-6]
