@@ -172,7 +172,8 @@ Assert PD only while READY is low to leave no charge behind.
 
 The ``pdcut`` bench asserts PD in the middle of phase 8 of the first period on
 range 1 into 10 kOhm, on the whole circuit with the DAC core extracted, and
-takes the charge in the load until the current has died out. It left 475.9,
+takes the charge in the load until the current has died out. In the CI run of
+commit a57b67f it left 475.9,
 475.2 and 476.7 LSB us at tt, slow_cold and fast_hot, which is 237, 191 and
 292 pC because the LSB follows the reference current's spread. The rows above
 RANGE 1 scale the tt figure by RANGE. The current after PD adds less than
@@ -520,12 +521,13 @@ The ``loads`` bench runs the whole circuit, DAC core extracted, through five
 full sequences in one transient: the Randles cell on range 7, 10 kOhm on
 range 1, a short on range 7, an open on range 7 and 10 kOhm on range 1 again.
 
-Into the Randles cell on range 7 OUT swings 0.213 V at tt (0.172 V at
+In the CI run of commit a57b67f (DAC core extracted, other blocks schematic),
+OUT swung 0.213 V into the Randles cell on range 7 at tt (0.172 V at
 slow_cold, 0.262 V at fast_hot), 1.1% above 4 x 1005.7 Ohm x 15 LSB, where
 1005.7 Ohm is the cell's impedance at 10 kHz and the staircase adds 1.04%.
 Into the short OUT moves by less than 0.6 mV. Into the open OUT swings from
-0.06 to 2.74 V at tt, and the next measurement into 10 kOhm matches the one
-before the open within 0.01%. The net DC into every load is in the table
+0.06 to 2.74 V at tt (single ``signoff sim`` run), and the next measurement
+into 10 kOhm matches the one before the open within 0.01%. The net DC into every load is in the table
 above.
 
 Layout
