@@ -285,7 +285,7 @@ def measure_pdcut(path, end, release, cut, quiet):
 
 def main(arguments):
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py sine|wake|balance|loads|pdcut END [ARGUMENTS]")
+        raise MeasureError("usage: measure.py sine|wake|balance|balance_chain|loads|pdcut END [ARGUMENTS]")
     bench = arguments[0]
     try:
         numbers = [float(value) for value in arguments[1:]]
@@ -298,10 +298,10 @@ def main(arguments):
         if len(numbers) != 2:
             raise MeasureError("usage: measure.py wake END RELEASE")
         figures = measure_wake(environment_file("wake.dat"), end, numbers[1])
-    elif bench == "balance":
+    elif bench in ("balance", "balance_chain"):
         if len(numbers) < 3:
-            raise MeasureError("usage: measure.py balance END LENGTH RELEASE [RELEASE ...]")
-        figures = measure_balance(environment_file("balance.dat"), end, numbers[2:], numbers[1])
+            raise MeasureError(f"usage: measure.py {bench} END LENGTH RELEASE [RELEASE ...]")
+        figures = measure_balance(environment_file(f"{bench}.dat"), end, numbers[2:], numbers[1])
     elif bench == "loads":
         if len(numbers) != 2 + len(LOADS):
             raise MeasureError(f"usage: measure.py loads END LENGTH RELEASE x {len(LOADS)}")

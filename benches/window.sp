@@ -46,8 +46,14 @@ if elmin < -0.149 & elmax > 0.149
   let current = vecmax(supply)
   echo "max_dev_mv = $&worst"
   echo "supply_ua = $&current"
+
 else
   echo "sweep did not cover the window"
 end
+
+* DC drawn from the electrode at EL = CE, in the nominal LSB of range 1 (0.5 uA)
+meas dc el_dc find i(VELS) at=1.5
+let network = abs(el_dc) / 0.5u
+echo "network_lsb = $&network"
 .endc
 .end

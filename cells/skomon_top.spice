@@ -3,6 +3,14 @@
 .subckt skomon_top VDDA VDDD VSS VREF EL CE OUT PDL RNGL0 RNGL1 RNGL2
 + THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30
 
+* Analog core
+* It comes first, so that a mismatch sample draws its devices exactly as the lean
+* balance bench does, which holds the core alone.
+XCORE VDDA VSS VREF EL CE OUT PD PDB RNG0 RNG1 RNG2 RNG0B RNG1B RNG2B
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
++ THB0 THB1 THB2 THB3 THB4 THB5 THB6 THB7 THB8 THB9 THB10 THB11 THB12 THB13 THB14 THB15 THB16 THB17 THB18 THB19 THB20 THB21 THB22 THB23 THB24 THB25 THB26 THB27 THB28 THB29 THB30
++ skomon_core
+
 * Level shifters
 XLSPD VDDA VDDD VSS PDL PD PDB level_shifter_pd
 XLSR0 VDDA VDDD VSS RNGL0 RNG0 RNG0B level_shifter
@@ -39,24 +47,6 @@ XLST27 VDDA VDDD VSS THL27 TH27 THB27 level_shifter
 XLST28 VDDA VDDD VSS THL28 TH28 THB28 level_shifter
 XLST29 VDDA VDDD VSS THL29 TH29 THB29 level_shifter
 XLST30 VDDA VDDD VSS THL30 TH30 THB30 level_shifter
-
-* Reference
-XREF VDDA VSS VREF PD PDB IREF IBAMP IBBUF ztc_ref
-
-* Current DAC
-XDAC VDDA VSS EL IREF RNG0 RNG1 RNG2 RNG0B RNG1B RNG2B PD PDB
-+ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30
-+ THB0 THB1 THB2 THB3 THB4 THB5 THB6 THB7 THB8 THB9 THB10 THB11 THB12 THB13 THB14 THB15 THB16 THB17 THB18 THB19 THB20 THB21 THB22 THB23 THB24 THB25 THB26 THB27 THB28 THB29 THB30
-+ dac
-
-* Sense chain
-XAMP VDDA VSS VREF EL CE IBAMP PD PDB AOUT diff_amp
-XBUF VDDA VSS AOUT IBBUF PD PDB OUT buffer
-
-* Wire loads between blocks
-CWIREL EL VSS 150f
-CWAOUT AOUT VSS 50f
-CWIREF IREF VSS 30f
 .ends skomon_top
 
-.include cells/dac.spice
+.include cells/skomon_core.spice

@@ -1,0 +1,85 @@
+"""Tests of the lean benches' line generator."""
+
+import io
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import lines  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def level(line, time):
+    """Level of a generated line at a time, between its ramps."""
+    value = line.points[0][1]
+    for point_time, point_level in line.points:
+        if point_time <= time:
+            value = point_level
+    return value
+
+
+def code_at(therm, time):
+    return sum(level(line, time) for line in therm)
+
+
+def test_committed_lines_match_the_generator():
+    for bench in lines.SCHEDULES:
+        written = io.StringIO()
+        lines.write(bench, written)
+        with open(os.path.join(ROOT, "benches", f"{bench}_lines.spice")) as stream:
+            assert stream.read() == written.getvalue(), f"benches/{bench}_lines.spice is out of date"
+
+
+def test_sine_table_mean_is_mid_code():
+    assert sum(lines.SINE_TABLE) == 16 * len(lines.SINE_TABLE)
+
+
+def test_sequence_starts_at_second_edge_and_returns_to_mid_code():
+    start, end, codes = lines.sequence_codes(20e-6)
+    assert start == pytest.approx(28.125e-6)
+    assert end == pytest.approx(228.125e-6)
+    assert [code for _, code in codes[:5]] == [16, 22, 27, 30, 31]
+    assert codes[-1] == (pytest.approx(end), 16)
+    assert len(codes) == 33
+
+
+def test_release_just_before_an_edge_waits_for_the_second_edge():
+    start, _, _ = lines.sequence_codes(21.87e-6)
+    assert start == pytest.approx(28.125e-6)
+    start, _, _ = lines.sequence_codes(21.88e-6)
+    assert start == pytest.approx(34.375e-6)
+
+
+def test_thermometer_follows_the_codes():
+    therm, ranges, power_down, ready = lines.build([(20e-6, 5, 240e-6)])
+    for time, code in lines.sequence_codes(20e-6)[2]:
+        assert code_at(therm, time + 1e-6) == code
+    assert code_at(therm, 10e-6) == 16
+    assert [level(line, 100e-6) for line in ranges] == [1, 0, 1]
+    assert [level(line, 239e-6) for line in ranges] == [1, 0, 1]
+    assert [level(line, 241e-6) for line in ranges] == [0, 0, 0]
+    assert level(power_down, 10e-6) == 1 and level(power_down, 100e-6) == 0 and level(power_down, 241e-6) == 1
+    assert level(ready, 27e-6) == 0 and level(ready, 29e-6) == 1 and level(ready, 229e-6) == 0
+
+
+def test_rising_edges_are_slow_and_falling_edges_fast():
+    line = lines.Line(0)
+    line.set(1e-6, 1)
+    line.set(2e-6, 0)
+    assert line.points == [(0.0, 0), (1e-6, 0), (1e-6 + lines.LINE_RISE, 1), (2e-6, 1), (2e-6 + lines.LINE_FALL, 0)]
+
+
+def test_power_down_inside_the_sine_is_refused():
+    with pytest.raises(ValueError):
+        lines.build([(20e-6, 1, 200e-6)])
+
+
+def test_edges_out_of_order_are_refused():
+    line = lines.Line(0)
+    line.set(2e-6, 1)
+    with pytest.raises(ValueError):
+        line.set(1e-6, 0)
