@@ -2,7 +2,7 @@
 
 CONFIG := signoff/skomon.toml
 CORNER ?= tt
-BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe loads pdcut model logic
+BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe supervisor brownout loads pdcut model logic
 
 .PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads
 

@@ -18,10 +18,13 @@ RCE CES CE 100
 VCLKS CLKS 0 pulse(0 {vddl} 3.125u 5n 5n 3.12u 6.25u)
 RCLK CLKS CLK 1k
 
+* ABORT into a kit cell's input
+XABORT ABORT_SEEN ABORT VDDD 0 sg13g2_buf_1
+
 * ADC sampling capacitor
 XCSAMPLE OUT 0 cap_cmim w=36.5u l=36.5u
 
 XCHIP VDDA VDDD 0 VREF EL CE OUT CLK PD RANGE2 RANGE1 RANGE0
-+ TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0 READY skomon_chip
++ TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0 READY ABORT skomon_chip
 
 .include benches/skomon_chip.spice

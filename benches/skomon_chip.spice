@@ -1,7 +1,7 @@
 * Skomon with its sequencer
 
 .subckt skomon_chip VDDA VDDD VSS VREF EL CE OUT CLK PD RANGE2 RANGE1 RANGE0
-+ TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0 READY
++ TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0 READY ABORT
 
 * Sequencer in Icarus
 * Vector ports reach d_cosim most significant bit first.
@@ -53,7 +53,7 @@ XDRVT29 THL29 sth29 VDDD VSS sg13g2_buf_1
 XDRVT30 THL30 sth30 VDDD VSS sg13g2_buf_1
 
 * Macro
-XTOP VDDA VDDD VSS VREF EL CE OUT PDL RNGL0 RNGL1 RNGL2
+XTOP VDDA VDDD VSS VREF EL CE OUT ABORT PDL RNGL0 RNGL1 RNGL2
 + THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30
 + skomon_top
 .ends skomon_chip

@@ -1,10 +1,13 @@
 * Skomon top level
 
-.subckt skomon_top VDDA VDDD VSS VREF EL CE OUT PDL RNGL0 RNGL1 RNGL2
+.subckt skomon_top VDDA VDDD VSS VREF EL CE OUT ABORT PDL RNGL0 RNGL1 RNGL2
 + THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30
 
 * Level shifters
-XLSPD VDDA VDDD VSS PDL PD PDB level_shifter_pd
+* The ordinary PD shifter holds the host's last PD when VDDD drops, while the
+* fail-safe one forces PD, so the supervisor can tell the two apart.
+XLSPD VDDA VDDD VSS PDL PDF PDFB level_shifter_pd
+XLSPH VDDA VDDD VSS PDL PDH PDHB level_shifter
 XLSR0 VDDA VDDD VSS RNGL0 RNG0 RNG0B level_shifter
 XLSR1 VDDA VDDD VSS RNGL1 RNG1 RNG1B level_shifter
 XLSR2 VDDA VDDD VSS RNGL2 RNG2 RNG2B level_shifter
@@ -39,6 +42,10 @@ XLST27 VDDA VDDD VSS THL27 TH27 THB27 level_shifter
 XLST28 VDDA VDDD VSS THL28 TH28 THB28 level_shifter
 XLST29 VDDA VDDD VSS THL29 TH29 THB29 level_shifter
 XLST30 VDDA VDDD VSS THL30 TH30 THB30 level_shifter
+
+* Supervisor
+* The clock-loss input is tied low until the watchdog is added.
+XSUP VDDA VDDD VSS VREF PDF PDH PDHB VSS PD PDB ABORT supervisor
 
 * Reference
 XREF VDDA VSS VREF PD PDB IREF IBAMP IBBUF ztc_ref

@@ -325,6 +325,46 @@ Comparisons in ``let``
    a flag computed that way wrote a file and kept no value. Comparisons stay
    in ``if`` lines.
 
+Supervisor
+----------
+
+Input pair's well forward-biased in power-down
+   The first comparator parked its output node X at VDDA in power-down, so
+   that a start with VDDD good could not trip. X is the drain of a PMOS whose
+   well is tied to the tail, and with the tail off that junction conducted
+   into the other half of the pair and its NMOS diode: 45 uA from VDDA in
+   power-down at tt. The pair's inputs were swapped, so that "no trip" is X
+   low, and X is now parked at VSS by an NMOS. Power-down current fell to
+   0.4 nA.
+
+Latch set at every release
+   The first latch took the forced power-down as PDF and not PDH. The
+   fail-safe shifter's output falls 0.3 ns (VDDD at 1.2 V) to 2.2 ns (0.88 V)
+   after the ordinary shifter's at release and rises about 1 ns before it at
+   PD, and that was enough to set the latch at a release with VDDD at 0.88 V
+   before the comparator had decided, and to pulse ABORT at every PD. The
+   forced term now pulls FN down through four 0.3 um by 10 um NMOS in series
+   into 96 fF, so it must last about 70 ns (tt) before it sets the latch. A real
+   forced power-down follows VDDD over microseconds.
+
+Ordinary PD shifter floating without VDDD
+   With VDDA powered first, the ordinary PD shifter's low output floated up to
+   1.1 V, because without VDDD neither of its pull-downs conducts. The
+   supervisor's gates on that net then drew 255 nA from VDDA at tt, against
+   the 100 nA of ``failsafe_supply``. Two weak NMOS in the supervisor,
+   cross-coupled on PDH and PDHB, complete the shifter's latch, so both sides
+   keep full swing and the current fell to 6.6 nA.
+
+Timestep too small at the slow_cold trip
+   The supervisor bench stopped at slow_cold with a timestep too small at node
+   VREF, at the moment the comparator's output crossed the first inverter and
+   began to switch the hysteresis. KLU let it run through once and stopped at
+   the same point after the keepers above were added, so it was no cure. The
+   input pair's wells moved from the tail to VDDA, and 13 fF on the
+   comparator's output slows the edge that switches the hysteresis. Each
+   change alone let the run through; with both it runs without KLU at every
+   corner.
+
 Range mirror and DAC array
 --------------------------
 
