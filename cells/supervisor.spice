@@ -31,15 +31,15 @@ XMPBO PB EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1
 * threshold divider from VREF
 * RH sits in the divider only while tripped, which raises the tap by the hysteresis.
 XMRS VREF EN RT0 VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRT RT0 REF VSS rhigh w=0.5u l=34u b=9
+XRT RT0 REF VSS rhigh w=0.5u l=34u b=9 $ one unit above three puts the tap at 0.75 VREF, 0.945 V
 XRB4 REF RD1 VSS rhigh w=0.5u l=34u b=9
 XRB5 RD1 RD2 VSS rhigh w=0.5u l=34u b=9
 XRB6 RD2 RH VSS rhigh w=0.5u l=34u b=9
-XRHY RH VSS VSS rhigh w=0.5u l=14u b=9
+XRHY RH VSS VSS rhigh w=0.5u l=14u b=9 $ shorter unit, lifts the tap by about 40 mV
 XMHY RH TB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * comparator, VDDD against the tap
-XMT TAIL PB VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT TAIL PB VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies the 0.2 uA bias
 XMI1 DM REF TAIL VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ large pair for a small offset
 XMI2 X VDDD TAIL VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XML1 DM DM VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,7 +51,7 @@ XMYO Y EN VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XCY Y VSS cap_cmim w=3u l=3u $ slows the edge that switches the hysteresis, see the design notes
 
 * square the trip
-XMTP TRIP Y VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTP TRIP Y VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, for little crossing current on a slow VDDD
 XMTN TRIP Y VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTBP TB TRIP VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTBN TB TRIP VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -66,7 +66,7 @@ XMFN1 FN PDF F1 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.
 XMFN2 F1 PDHB F2 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMFN3 F2 VDDA F3 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMFN4 F3 VDDA VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCF FN VSS cap_cmim w=8u l=8u
+XCF FN VSS cap_cmim w=8u l=8u $ about 96 fF
 XMFIP FORCED FN VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFIN FORCED FN VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -91,11 +91,11 @@ XMDP1 D1 PDF VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMDP2 PDB Q D1 VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDN1 PDB PDF VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDN2 PDB Q VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDP3 PD PDB VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDP3 PD PDB VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the switches of every block
 XMDN3 PD PDB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ABORT at the logic supply
-XMAP ABORT QB VDDD VDDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, because its gate drive is only VDDD at ss
+XMAP ABORT QB VDDD VDDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, because its gate drive is only VDDD, 1.08 V at slow_cold
 XMAN ABORT QB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends supervisor

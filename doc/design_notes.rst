@@ -338,7 +338,7 @@ Input pair's well forward-biased in power-down
    0.4 nA.
 
 Latch set at every release
-   The first latch took the forced power-down as PDF and not PDH. The
+   The first latch was set directly by PDF high with PDHB high. The
    fail-safe shifter's output falls 0.3 ns (VDDD at 1.2 V) to 2.2 ns (0.88 V)
    after the ordinary shifter's at release and rises about 1 ns before it at
    PD, and that was enough to set the latch at a release with VDDD at 0.88 V
@@ -362,8 +362,13 @@ Timestep too small at the slow_cold trip
    the same point after the keepers above were added, so it was no cure. The
    input pair's wells moved from the tail to VDDA, and 13 fF on the
    comparator's output slows the edge that switches the hysteresis. Each
-   change alone let the run through; with both it runs without KLU at every
-   corner.
+   change alone let the run through, and with both the bench runs without KLU
+   at every corner.
+
+Reductions in ``let``
+   The first ``brownout`` run voided itself on ``max(abs(currents))``,
+   because ngspice's ``max`` and ``min`` take two arguments. A vector is
+   reduced with ``vecmax`` and ``vecmin``.
 
 Range mirror and DAC array
 --------------------------
