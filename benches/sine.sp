@@ -22,6 +22,9 @@ VCODE2 TEST_CODE2 0 0
 VCODE1 TEST_CODE1 0 0
 VCODE0 TEST_CODE0 0 0
 
+* Loosen reltol and use KLU, as in the long sequences
+.option reltol=1e-3 klu
+
 .control
 set num_threads=1
 save v(OUT) v(EL) v(READY) i(VLOAD)
