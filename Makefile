@@ -73,7 +73,7 @@ crossings: rtl layout
 	    --out build/crossings/$$corner --samples 0 -j 4 | tee build/crossings/$$corner.log || exit 1; \
 	done
 
-# Datasheet plots from fresh runs of wake, ref and eight dac_lin samples, outside CI
+# Datasheet plots from fresh runs of wake, ref, eight dac_lin samples and a sine, outside CI
 plots: rtl layout
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib \
 	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages matplotlib
@@ -81,6 +81,7 @@ plots: rtl layout
 	  signoff sim $(CONFIG) ref wake --corner $$corner --samples 0 -j 2 --out build/plots/$$corner || exit 1; \
 	done
 	signoff sim $(CONFIG) dac_lin --corner tt --samples 8 -j 2 --out build/plots/dac_lin || exit 1
+	signoff sim $(CONFIG) sine --corner tt --samples 0 --out build/plots/sine || exit 1
 	python3 benches/plots.py build/plots doc
 
 # Records from the real-number model, outside CI

@@ -10,6 +10,7 @@ SINE_FREQUENCY = 10e3
 LOAD_OHMS = 10e3
 GAIN = 4.0
 PEAK_CODES = 15
+SETTLE_BAND = 3e-3
 RANGES = 7
 
 # Randles cell of the loads bench
@@ -174,6 +175,16 @@ def logic_threshold():
 # Sequence phase p runs from READY's edge plus p clock periods.
 # Second sine period: phases 16 to 31, codes 31 and 1 at phases 20 and 28.
 
+def phase_settle(time, out, ready, phases, band):
+    """Worst time from a phase's start until OUT stays within band of its value late in the phase."""
+    worst = 0.0
+    for phase in phases:
+        edge = ready + phase * CLOCK_PERIOD
+        settle, _ = settle_time(time, out, edge, band, edge + 0.8 * CLOCK_PERIOD, edge + 0.95 * CLOCK_PERIOD)
+        worst = max(worst, settle)
+    return worst
+
+
 def measure_sine(path, end):
     time, data = read_wrdata(path, ["out", "iload", "ready"], end)
     ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
@@ -185,6 +196,7 @@ def measure_sine(path, end):
         "amplitude_v": amplitude,
         "lsb_ua": lsb * 1e6,
         "amplitude_error_pct": (amplitude / expected - 1) * 100,
+        "phase_settle_us": phase_settle(time, data["out"], ready, range(16, 32), SETTLE_BAND) * 1e6,
     }
 
 

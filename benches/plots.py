@@ -9,12 +9,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure import MeasureError, read_wrdata
+from measure import CLOCK_PERIOD, MeasureError, first_crossing, read_wrdata, step_lsb
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 TEMPERATURES = [-10, 10, 27, 45, 65, 85]
 RELEASE = 20e-6
 WAKE_END = 145e-6
+SINE_END = 250e-6
 
 
 def run_folder(runs, corner, bench):
@@ -109,6 +110,43 @@ def plot_dnl(runs, out):
     save(figure, out / "dnl.png")
 
 
+# Draw the host's view of a measurement from the sine run at tt
+def plot_timing(runs, out):
+    folder = Path(runs) / "sine" / "spec" / "sine" / "tt"
+    if not folder.is_dir():
+        sys.exit(f"error: no run folder {folder}")
+    try:
+        time, data = read_wrdata(str(folder / "sine.dat"), ["out", "iload", "ready"], SINE_END)
+        pin_time, pins = read_wrdata(str(folder / "sine_pins.dat"), ["pd", "clk", "abort"], SINE_END)
+        ready = first_crossing(time, data["ready"], 0.6, time[0])
+        lsb = step_lsb(time, data["iload"], ready, 4, 12)
+    except MeasureError as error:
+        sys.exit(f"error: {error}")
+    traces = [
+        ("PD", pin_time, pins["pd"]),
+        ("CLK", pin_time, pins["clk"]),
+        ("READY", time, data["ready"]),
+        ("ABORT", pin_time, pins["abort"]),
+        ("code", time, [16 + current / lsb for current in data["iload"]]),
+        ("OUT (V)", time, data["out"]),
+    ]
+    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(6.5, 6.0), dpi=110,
+                                gridspec_kw={"height_ratios": [1, 1, 1, 1, 2, 2]})
+    limits = [(-0.15, 1.45)] * 4 + [(-1, 33), None]
+    for axis, (label, x, y), limit in zip(axes, traces, limits):
+        axis.plot([t * 1e6 for t in x], y, linewidth=0.8)
+        if limit:
+            axis.set_ylim(*limit)
+        axis.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    for edge in range(0, 33, 8):
+        for axis in axes:
+            axis.axvline((ready + edge * CLOCK_PERIOD) * 1e6, color="0.7", linewidth=0.5)
+    axes[-1].set_xlabel("time (us), PD released at 20 us; grey lines every 8 phases from READY")
+    save(figure, out / "timing.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plots.py RUNS OUTPUT")
@@ -118,6 +156,7 @@ def main():
     plot_wake(runs, out)
     plot_iref(runs, out)
     plot_dnl(runs, out)
+    plot_timing(runs, out)
 
 
 if __name__ == "__main__":

@@ -27,8 +27,11 @@ VCODE0 TEST_CODE0 0 0
 
 .control
 set num_threads=1
-save v(OUT) v(EL) v(READY) i(VLOAD)
+save v(OUT) v(EL) v(READY) i(VLOAD) v(PD) v(CLK) v(ABORT)
 tran 10n 250u 0 0.2u
 wrdata sine.dat v(OUT) i(VLOAD) v(READY)
+
+* keep the host pins for the datasheet's timing diagram
+wrdata sine_pins.dat v(PD) v(CLK) v(ABORT)
 .endc
 .end

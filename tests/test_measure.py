@@ -237,6 +237,46 @@ def test_sine_sign_of_current_matters(tmp_path, monkeypatch):
     assert figures["amplitude_error_pct"] < -190
 
 
+def settling_run(path, slow_phase, slow_tau, tau=0.1e-6):
+    """OUT settling exponentially after each code edge, one phase slower than the rest."""
+    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    period = measure.CLOCK_PERIOD
+    ready_at = 20e-6
+    time, out, current, ready = [0.0, ready_at - 1e-9], [1.26, 1.26], [0.0, 0.0], [0.0, 0.0]
+    level = 1.26
+    for phase in range(40):
+        code = codes[phase % 16] if phase < 32 else 16
+        target = 1.26 + 4 * 10e3 * (code - 16) * 0.5e-6
+        start = ready_at + phase * period
+        constant = slow_tau if phase == slow_phase else tau
+        for step in range(200):
+            t = start + step * period / 200
+            time.append(t)
+            out.append(target + (level - target) * math.exp(-(t - start) / constant))
+            current.append((code - 16) * 0.5e-6)
+            ready.append(1.2 if phase < 32 else 0.0)
+        level = out[-1]
+    write_columns(path, time, out, current, ready)
+
+
+@pytest.mark.parametrize("slow_phase", [17, 30])
+def test_phase_settling_takes_the_slowest_phase(tmp_path, monkeypatch, slow_phase):
+    path = tmp_path / "sine.dat"
+    settling_run(path, slow_phase, 0.4e-6)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.measure_sine(str(path), 265e-6)
+    step = {17: 6, 30: 3}[slow_phase] * 4 * 10e3 * 0.5e-6
+    expected = 0.4 * math.log(step / measure.SETTLE_BAND)
+    assert figures["phase_settle_us"] == pytest.approx(expected, abs=0.04)
+
+
+def test_phase_settling_of_an_ideal_staircase_is_short(tmp_path, monkeypatch):
+    path = tmp_path / "sine.dat"
+    staircase_run(path, 0.5e-6)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    assert measure.measure_sine(str(path), 265e-6)["phase_settle_us"] < 0.01
+
+
 def test_main_without_arguments_fails():
     with pytest.raises(measure.MeasureError):
         measure.main([])
