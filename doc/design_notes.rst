@@ -447,6 +447,94 @@ Range ratio under mismatch
    an instance with m share one width draw, which made narrow units look worse
    than a drawn array would be.
 
+Lean balance bench
+------------------
+
+The mismatch bench ``balance`` holds the analog core alone (``skomon_core``:
+reference, DAC with the extracted array, difference amplifier and buffer) and
+drives its 70 control lines at VDDA through 1 kOhm from piecewise-linear
+sources. ``benches/lines.py`` writes those sources from the sequencer's table
+and clock, with the level shifter's own edges (6.1 ns up and 1.3 ns down at
+tt). The whole chain, with the sequencer in d_cosim, the kit cells and the
+shifters, stays in ``benches/balance_chain.sp`` and in ``loads``.
+
+Same mismatch in both benches
+   ngspice draws a device's mismatch when it expands its instance, so a sample
+   of the core only matches the whole chain's if the core's devices come
+   first in both netlists. The core is therefore the first instance of
+   ``skomon_top``, and ``skomon_top`` the first of ``skomon_chip``. With that
+   order the two benches give the same LSB on every range of every sample to
+   better than 1e-6.
+
+Stopped at the end of the boost
+   With the default trtol and reltol=1e-3, the lean deck stopped with a timestep
+   too small as the timer tripped at the end of the wake-up boost: at tt on the
+   second release, at fast_hot on the first, and on all four tt samples tried.
+   The whole chain never stopped there, because XSPICE forces trtol=1 and so
+   approaches the trip in steps of 3 to 5 ns, where the lean deck took 10 to
+   20 ns. 50 fF on TIMERB, the default solver in place of KLU and breakpoints
+   every 0.1 us did not cure it. reltol=1e-4 (131 to 137 s a sample) and
+   reltol=1e-3 with trtol=1 (118 to 121 s) both ran every case through and
+   agree within 2e-5 LSB on every range. The bench takes the second, the same
+   settings that the chain runs with, and keeps breakpoints every 0.1 us for 3 us
+   after each release.
+
+Lean bench against the whole chain
+   Four tt samples (seeds 10001 to 10004, ``signoff sim --samples 4 --seed 1``)
+   were run through both benches. The chain was run before the supervisor was
+   added to ``skomon_top``, which moves only the PD line by a few ns. Net DC
+   in LSB, lean minus chain:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Seed
+        - Range 1
+        - 2
+        - 3
+        - 4
+        - 5
+        - 6
+        - 7
+      * - 10001
+        - +0.0040
+        - +0.0022
+        - +0.0038
+        - +0.0020
+        - +0.0019
+        - +0.0007
+        - -0.0004
+      * - 10002
+        - +0.0040
+        - +0.0022
+        - +0.0038
+        - +0.0020
+        - +0.0019
+        - +0.0007
+        - -0.0004
+      * - 10003
+        - +0.0041
+        - +0.0022
+        - +0.0039
+        - +0.0020
+        - +0.0019
+        - +0.0007
+        - -0.0004
+      * - 10004
+        - +0.0040
+        - +0.0022
+        - +0.0038
+        - +0.0020
+        - +0.0019
+        - +0.0007
+        - -0.0004
+
+   The difference is the same for every seed, so it comes from the drive of the
+   lines rather than from mismatch, and the lean bench reads up to 0.0041 LSB
+   less negative than the chain (the plan allows 0.01 LSB). The worst range of
+   these samples was range 1 in both benches: 0.0411 to 0.1101 LSB lean and
+   0.0453 to 0.1141 LSB chain. A chain sample took 479 CPU-s and a lean one 120.
+
 Loads
 -----
 
