@@ -3,7 +3,9 @@ Design review
 
 The architecture was reviewed by reading and hand calculation before any
 circuit was drawn, and a second reading of the plan added cases C1 to C3. A
-review of the first circuit at its limits and mode changes added F1 and F2. Each
+review of the first circuit at its limits and mode changes added F1 and F2, and a
+review of the signed-off design added T1 to T7 and, for the revised plan, U1 to
+U5. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -25,8 +27,11 @@ names fewer corners.
      - Blocks net_dc
      - R1 = R3 = 3.3 MOhm (three 1.1 MOhm rhigh units), R2 = R4 = 4 R1.
      - ``balance`` carries the difference amplifier on EL and takes the
-       current in the load. The planted fault that returns R1 to 200 kOhm is
-       not built yet and stands in ``signoff/pending``.
+       current in the load. Project row ``network_dc`` (``window.network_lsb``
+       at most 0.05 LSB) reads the network's DC from EL at EL = CE, 0.029 LSB
+       at tt and 0.044 at fast_hot. The planted fault ``network_r1_200k`` cuts
+       every unit to 68 kOhm (R1 = 205 kOhm) and fails that row with 0.46 LSB
+       at tt.
    * - R2
      - A megohm network leaves a pole near 200 kHz at V-, far below the loop
        crossover, and a floating V+ recharges slowly after power-down.
@@ -195,6 +200,77 @@ names fewer corners.
        cascode (341 devices instead of 465), and ``balance`` takes a 0.5 us
        maximum step, which moved no range's net DC by more than 1e-5 LSB.
      - The whole sign-off run, timed in CI (README).
+   * - T1
+     - With PD low and test code 31, a VDDD that sags to 0.45 to 0.7 V and
+       stays there leaves the thermometer shifters on their last code while
+       the fail-safe PD shifter has not yet forced PD. At fast_hot on range 1
+       the electrode kept 9.16 uA with VDDD held at 0.6 V.
+     - Breaks the product in use
+     - The supervisor (``cells/supervisor.spice``): a comparator on VDDA
+       compares VDDD with 0.75 VREF while the host's PD is low, with about
+       40 mV of hysteresis from a switched rhigh segment. Its trip, or a PD
+       forced by the fail-safe shifter, sets a static latch that drives the
+       analog power-down line and ABORT until the host's PD rises.
+     - ``supervisor`` (rows ``brownout_trip``, ``brownout_release``,
+       ``brownout_hysteresis``, ``brownout_decision``,
+       ``supervisor_current``) and ``brownout`` (rows ``brownout_hold``,
+       ``brownout_electrode``, ``brownout_supply``,
+       ``brownout_dip_electrode``, ``brownout_dip_held``,
+       ``brownout_restart``) at every corner: VDDD held at 1.08, 0.75 and
+       0.3 V on ranges 1 and 7 at test code 31 into 10 kOhm, and a deep dip.
+   * - T2
+     - A clock that stops while PD is low holds the last code's current, up to
+       64 uA at fast_hot on range 7, until the host acts.
+     - Breaks the product in use
+     - Not fixed yet. The supervisor's latch has its second set input,
+       CLKLOSS, tied low, ready for the clock-loss watchdog. The datasheet
+       tells the host to assert PD whenever the clock may stop.
+     - None yet.
+   * - T7
+     - The first sign-off cost 393 CPU-minutes, so it needs at least 197
+       minutes on a 2-core machine against CI's 120. The 33 ``balance`` runs
+       took 287 of them (8.7 CPU-minutes a sample) and ``dac_lin`` 47.
+     - Blocks landing on a small machine
+     - ``balance`` holds the analog core alone with its lines driven at VDDA
+       from the sequencer's table and the shifter's edge times, so a sample
+       costs about 2 CPU-minutes. ``sine`` runs with reltol=1e-3 and KLU.
+       Every planted fault is aimed at a short bench. ``.ci/run`` prints the
+       CPU time of each configuration and of the whole run, and the longest
+       single simulations.
+     - The CI run recorded in the README. The lean bench against the whole
+       chain on four seeds is in the design notes (0.0041 LSB worst
+       difference).
+   * - U1
+     - With the fail-safe PD shifter's forced PD as the only PD that the
+       supervisor saw, a deep VDDD dip cleared the latch and switched the
+       supervisor off, and on the way up the sequencer, never reset, could run
+       a partial sine with READY high.
+     - Breaks the product in use
+     - A second, ordinary PD shifter keeps the host's last PD when VDDD
+       drops, so a forced PD sets the latch and only the host's PD clears it.
+       The trip (0.94 V) sits above the fail-safe shifter's release (0.85 V at
+       slow_cold), and the comparator decides within 0.5 us of release.
+     - ``brownout``: VDDD from 1.2 to 0.3 V and back with PD low, rows
+       ``brownout_dip_electrode`` and ``brownout_dip_held``.
+   * - U2
+     - The first brown-out rows could not pass: 0.9 V lay inside the trip
+       band, 0.5 V inside the fail-safe band, and with the host's PD low the
+       tripped supervisor and the fail-safe pull-up exceed the 100 nA supply
+       row.
+     - Blocks the brown-out rows
+     - Rows at VDDD = 0.3, 0.75 (must trip) and 1.08 V (must not trip), and
+       the tripped state's VDDA plus VREF current in a row of its own (at
+       most 3 uA).
+     - ``brownout`` at every corner. ``failsafe_supply`` still holds VDDA and
+       VREF to 100 nA with VDDD absent.
+   * - U5
+     - The 160 CPU-minute budget was spent before the supervisor, the modes
+       and the drawn blocks were priced.
+     - Blocks landing on a small machine
+     - A 180 CPU-minute budget priced run by run from a measured sample, and a
+       mismatch bench that keeps only what bears on net DC.
+     - The CPU table in the README, from the CI run's own print.
+
 
 Cases not yet reviewed
 ----------------------
