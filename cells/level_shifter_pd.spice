@@ -15,8 +15,8 @@ XMP1 OUTB OUT VDDA VDDA sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd
 XMP2 OUT OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as MP1
 
 * force PD high without VDDD
-* The pull-up is never off. Its gate sits on VDDD, so it carries 0.13 to 0.41 uA
-* through MN2 while active and 0.56 to 0.97 uA once VDDD is gone.
+* The pull-up is never off. Its gate sits on VDDD, so it carries 0.19 to 0.29 uA
+* through MN2 while active, and nothing once it has forced PD.
 XMF1 OUT VDDD F1 VDDA sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ four long units in series, 40 um in all, for a current far below MN2's
 XMF2 F1 VDDD F2 VDDA sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as MF1
 XMF3 F2 VDDD F3 VDDA sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as MF1
