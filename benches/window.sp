@@ -55,5 +55,12 @@ end
 meas dc el_dc find i(VELS) at=1.5
 let network = abs(el_dc) / 0.5u
 echo "network_lsb = $&network"
+
+* drive EL far outside the window for OUT's full swing
+dc VELS 0.3 2.7 10m
+let swing_low = vecmin(v(out))
+let swing_high = vecmax(v(out))
+echo "out_low_v = $&swing_low"
+echo "out_high_v = $&swing_high"
 .endc
 .end
