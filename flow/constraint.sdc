@@ -20,10 +20,16 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Host on the same 1.2 V supply, clocked by clk
-# PD is included, so its release gets recovery and removal checks at the flip-flops.
 set inputs [all_inputs -no_clocks]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] $inputs
 set_input_delay {*}$outside -min 0.1 $inputs
 set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# Asynchronous pins
+# The host may change PD, RANGE, TEST_EN and TEST_CODE at any time. Each reaches
+# one flip-flop stage that resolves within a clock period (the release
+# synchroniser, the TEST_EN and RANGE samples) or the code and range lines at
+# once, so no path from them is timed.
+set_false_path -from [get_ports {pd range_sel[*] test_en test_code[*]}]

@@ -59,6 +59,13 @@ read_spef $spef
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_check_types -violators -max_slew -max_capacitance -max_fanout
+
+# Count electrical violators
+foreach kind {slew capacitance fanout} {
+  set count [sta::max_${kind}_violation_count]
+  if {![string is integer -strict $count]} { fail "no max $kind violation count at $check: '$count'" }
+  puts [format "max_%s_violations_%s = %d" $kind $check $count]
+}
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 foreach value [list $setup $hold] {

@@ -69,9 +69,21 @@ hold_slow=$(figure hold_slack_slow_ns report_slow.log)
 setup_fast=$(figure setup_slack_fast_ns report_fast.log)
 hold_fast=$(figure hold_slack_fast_ns report_fast.log)
 
+# Sum the max slew, capacitance and fanout violators of both Liberty corners
+electrical=0
+electrical_names=()
+for corner in slow fast; do
+  for kind in slew capacitance fanout; do
+    count=$(figure "max_${kind}_violations_$corner" "report_$corner.log")
+    electrical=$((electrical + count))
+    electrical_names+=("max_${kind}_violations_$corner = $count")
+  done
+done
+
 # Print the figures
-echo "flow: $drc routing DRC, $antenna antenna, $unrouted unrouted"
-echo "violations = $((drc + antenna + unrouted))"
+echo "flow: $drc routing DRC, $antenna antenna, $unrouted unrouted, $electrical max slew, capacitance and fanout"
+printf '%s\n' "${electrical_names[@]}"
+echo "violations = $((drc + antenna + unrouted + electrical))"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"

@@ -15,6 +15,9 @@ module skomon_seq (
     localparam logic [4:0] MID_CODE = 5'd16;
 
     logic [1:0] wake_sync;
+    logic       test_sample;
+    logic [2:0] range_new, range_old;
+    logic       start_wait;
     logic       running;
     logic [4:0] phase;
     logic [4:0] seq_code;
@@ -44,7 +47,10 @@ module skomon_seq (
     endfunction
 
     // Synchronise power-down release
-    // PD clears everything at once and is the sequencer's only reset.
+    // PD clears everything at once and is the sequencer's only reset. At the
+    // first edge after release only wake_sync[0] has a D input that differs from
+    // its reset value, so a release inside that edge's recovery window upsets
+    // nothing but this synchroniser.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             wake_sync <= 2'b00;
@@ -53,12 +59,27 @@ module skomon_seq (
         end
     end
 
+    // Sample TEST_EN and RANGE at every edge
+    // These flip-flops run freely and PD does not clear them, so that the start
+    // edge reads TEST_EN as it was at the edge on which wake_sync[0] rose. The
+    // range register is loaded only from two successive samples that agree, so a
+    // RANGE change at the start edge delays the start by one edge instead of
+    // splitting the range between bits.
+    always_ff @(posedge clk) begin
+        test_sample <= test_en;
+        range_new   <= range_sel;
+        range_old   <= range_new;
+    end
+
     // Step two sine periods from the second edge after release
-    // The sine starts only when TEST_EN is low at that edge, and nothing but
-    // PD stops it early. Phase counts the codes still to come and wraps to 0
-    // after the 32nd, when the sine ends on the same edge as READY falls.
+    // The sine starts at the second edge after release, or at the first later
+    // edge at which both RANGE samples agree, and only when the TEST_EN sample
+    // was low. Nothing but PD stops it early. Phase counts the codes still to
+    // come and wraps to 0 after the 32nd, when the sine ends on the same edge
+    // as READY falls.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
+            start_wait <= 1'b0;
             running    <= 1'b0;
             phase      <= 5'd0;
             seq_code   <= MID_CODE;
@@ -71,11 +92,16 @@ module skomon_seq (
                 seq_code <= sine_code(phase[3:0]);
                 phase    <= phase + 5'd1;
             end
-        end else if (wake_sync == 2'b01 && !test_en) begin
-            running    <= 1'b1;
-            seq_code   <= sine_code(4'd0);
-            phase      <= 5'd1;
-            range_hold <= range_sel;
+        end else if (start_wait || (wake_sync == 2'b01 && !test_sample)) begin
+            if (range_new == range_old) begin
+                start_wait <= 1'b0;
+                running    <= 1'b1;
+                seq_code   <= sine_code(4'd0);
+                phase      <= 5'd1;
+                range_hold <= range_new;
+            end else begin
+                start_wait <= 1'b1;
+            end
         end
     end
 
