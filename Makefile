@@ -2,9 +2,9 @@
 
 CONFIG := signoff/skomon.toml
 CORNER ?= tt
-BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe loads pdcut model logic
+BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe loads pdcut model model_dac logic
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads model-params
 
 all: rtl
 
@@ -90,3 +90,14 @@ model-dnl: layout
 model-loads:
 	python3 benches/model/records.py loads
 	python3 benches/model/plot_loads.py doc/records/model_loads.txt doc/model_loads.png
+
+# Model parameter files of every corner into rtl/params, from the blocks, outside CI
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-params: layout
+	mkdir -p rtl/params
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim benches/model/parameters.toml model_parameters --corner $$corner --samples 0 \
+	    --out build/model_params/$$corner || exit 1; \
+	  cp build/model_params/$$corner/spec/model_parameters/$$corner/model_parameters.txt rtl/params/$$corner.txt || exit 1; \
+	done

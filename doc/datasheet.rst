@@ -81,7 +81,8 @@ Pins
    * - TEST_EN
      - input
      - VDDD
-     - 1 at release selects a static test code and no sine
+     - 1 selects TEST_CODE whenever no sine runs, and 1 at the first CLK edge
+       after release runs no sine
    * - TEST_CODE[4:0]
      - input
      - VDDD
@@ -95,14 +96,37 @@ Operation
 ---------
 
 A measurement starts when you release PD. The analog blocks start at once, and
-the DAC takes its code and range straight from the pins: code 16 (no net
-current) with TEST_EN low, or TEST_CODE with TEST_EN high. The release is
-synchronised by two flip-flops. On the second rising CLK edge after the
-release the sine starts and READY rises. The sequencer then steps two periods
-of a 16-phase sine, one phase a clock cycle, with codes 16, 22, 27, 30, 31, 30,
-27, 22, 16, 10, 5, 2, 1, 2, 5, 10, whose mean is exactly 16. On the 32nd edge
-after the sine started, the lines return to code 16 and READY falls on the same
-edge. The DAC then holds code 16 until you assert PD again.
+the DAC takes its code and range straight from the pins. The release is
+synchronised by two flip-flops, and the sine starts on the second rising CLK
+edge after it. The sequencer steps two periods of a 16-phase sine, one phase a
+clock cycle, with codes 16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5,
+10, whose mean is exactly 16, and READY is high while it runs. The DAC then
+holds code 16 until you assert PD again.
+
+The sequencer follows these rules:
+
+#. While PD is high, the macro is powered down, the range lines are 0 and
+   READY is low.
+#. Whenever no sine runs, the DAC takes its code from the pins at once, which
+   is TEST_CODE while the TEST_EN pin is high and code 16 otherwise. The range
+   follows the RANGE pins at once.
+#. TEST_EN is sampled at the first rising CLK edge after the release. If that
+   sample is high, no sine runs until the next release.
+#. RANGE is sampled at every rising CLK edge. The sine starts on the second
+   rising edge after the release, or, if the RANGE samples of the two edges
+   before it differ, on the first later edge at which they agree. It runs at
+   that range, and READY rises with it.
+#. The sine lasts 32 codes, one a clock cycle. On the 32nd edge after its start
+   the code returns to the pins' code and READY falls. No second sine runs
+   before the next release.
+#. Only PD cuts a sine. A change of RANGE, TEST_EN or TEST_CODE while the sine
+   runs takes effect when it ends.
+#. A pin that changes on a sampling edge itself can be taken at its old or its
+   new value.
+
+Set RANGE and TEST_EN before you release PD and leave them alone until the
+second edge. A RANGE change in the two cycles before the start delays the sine
+by one cycle for each change and leaves the DAC at code 16 meanwhile.
 
 .. list-table:: Timing of a measurement at 160 kHz
    :header-rows: 1
@@ -114,15 +138,12 @@ edge. The DAC then holds code 16 until you assert PD again.
      - a few gate delays
    * - OUT settled within 3 mV (test code 31, range 1, 10 kOhm)
      - 1.1 to 1.6 us (wake)
+   * - TEST_EN sampled
+     - first rising CLK edge, 0 to 6.25 us
    * - sine starts, READY rises
-     - second rising CLK edge, 6.25 to 12.5 us
+     - second rising CLK edge, 6.25 to 12.5 us, with RANGE held
    * - sine ends, code 16, READY falls
      - 32 clock cycles (200 us) after READY rose
-
-RANGE follows its pins until the sine starts and is held in a register while it
-runs, so the whole sine runs at one range. A change of TEST_EN or TEST_CODE
-while the sine runs takes effect when the sine ends. A measurement released
-with TEST_EN high runs no sine at all, and READY stays low in it.
 
 Power-down cuts a sine
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -423,7 +444,7 @@ real-number model with the transistors.
      - 0.112
      - 0.120
      - 0.052
-     - model
+     - model_dac
    * - source-sink offset of the drawn core alone, code 16 (LSB)
      - at most 0.05
      - 0.0065
@@ -555,15 +576,20 @@ DAC current of the measured code and range, lets it settle after the release
 of PD, develops EL across a load given by parameters (a resistor, the Randles
 cell, a short or an open), and passes EL - CE through the amplifier's gain and
 offset and the buffer's gain, offset, bandwidth and slew into OUT. Its analog
-ports are ``real`` and carry volts. Without a parameter file it runs with tt
-values. The ``model`` bench writes the parameter file of each corner from block
-simulations of the transistors, so pass ``+skomon_params=PATH`` to simulate
-another corner. Raise PD at time 0 as an edge, or hold it high across a CLK
-edge, so that the sequencer inside is reset. ``doc/model.rst`` lists the
-equations and parameters.
+ports are ``real`` and carry volts. Compile it from the repository's root with
+``iverilog -g2012 -f rtl/skomon_model.f`` and your own files. Without a
+parameter file it runs with tt values, and ``rtl/params`` holds the parameter
+files of tt, slow_cold and fast_hot, taken from block simulations of the
+transistors (pass ``+skomon_params=rtl/params/slow_cold.txt``, for example).
+Raise PD at time 0 as an edge, or hold it high across a CLK edge, so that the
+sequencer inside is reset. An unknown PD, or an unknown RANGE or code while PD
+is low, stops no simulation but reports an error and drives NaN on EL and OUT.
+``doc/model.rst`` lists the equations and parameters.
 
 The ``model`` bench took about 5 CPU-minutes a corner. Its amplitude agreed
-with the whole circuit's within 0.16% at every corner (table above).
+with the whole circuit's within 0.16% at every corner (table above). The
+model's range ratio comes from the shorter ``model_dac`` bench, which
+simulates the DAC block alone.
 
 Records too long for the sign-off run use the model: ``make model-dnl`` (DNL
 and net DC over 1000 mismatch samples, with the unit sigma taken from six

@@ -15,7 +15,8 @@ module skomon_model #(
     input  logic [2:0] RANGE,
     input  logic       TEST_EN,
     input  logic [4:0] TEST_CODE,
-    output logic       READY
+    output logic       READY,
+    output logic       ABORT
 );
 
     // Parameters, typical defaults
@@ -44,11 +45,13 @@ module skomon_model #(
     real dac_delay          = 0.79e-6;
     real dac_tau            = 0.106e-6;
     real amp_delay          = 0.156e-6;
-    real vddd_threshold     = 0.52;    // level_shifter bench at tt
+    real failsafe_threshold = 0.52;    // PD level shifter, level_shifter bench at tt
+    real vddd_threshold     = 0.96;    // estimate: supervisor trip, falling VDDD
+    real vddd_hysteresis    = 0.03;    // estimate
 
     // Parameter file
     initial begin : load_parameters
-        string path, name, part;
+        string path, line, name, part;
         integer file, count, range_index, code_index;
         real value;
         lsb = '{0.4982e-6, 0.9968e-6, 1.4956e-6, 1.9944e-6, 2.4934e-6, 2.9924e-6, 3.4916e-6};
@@ -59,9 +62,12 @@ module skomon_model #(
         if ($value$plusargs("skomon_params=%s", path)) begin
             file = $fopen(path, "r");
             if (file == 0) $fatal(1, "skomon_model: cannot open %s", path);
-            while (!$feof(file)) begin
-                count = $fscanf(file, "%s %f\n", name, value);
-                if (count != 2) $fatal(1, "skomon_model: unreadable line in %s", path);
+            while ($fgets(line, file) > 0) begin
+                // Skip comments and blank lines
+                count = $sscanf(line, "%s", name);
+                if (count != 1 || name.substr(0, 0) == "#") continue;
+                count = $sscanf(line, "%s %f", name, value);
+                if (count != 2) $fatal(1, "skomon_model: unreadable line in %s: %s", path, line);
                 if (name.len() > 10 && name.substr(0, 7) == "current_") begin
                     part = name.substr(8, 8);
                     range_index = part.atoi();
@@ -90,7 +96,9 @@ module skomon_model #(
                 else if (name == "dac_delay") dac_delay = value;
                 else if (name == "dac_tau") dac_tau = value;
                 else if (name == "amp_delay") amp_delay = value;
+                else if (name == "failsafe_threshold") failsafe_threshold = value;
                 else if (name == "vddd_threshold") vddd_threshold = value;
+                else if (name == "vddd_hysteresis") vddd_hysteresis = value;
                 else $fatal(1, "skomon_model: unknown parameter %s", name);
             end
             $fclose(file);
@@ -100,17 +108,13 @@ module skomon_model #(
             lsb[r] = (current[r][31] - current[r][0]) / 31;
     end
 
-    // Sequencer
-    // PD is forced whenever the logic supply is low, as the PD level shifter does.
-    logic        powered_down;
+    // Sequencer on the PD pin
     logic [30:0] therm;
     logic [2:0]  rng;
 
-    assign powered_down = PD || (VDDD < vddd_threshold);
-
     skomon_seq sequencer (
         .clk(CLK),
-        .pd(powered_down),
+        .pd(PD),
         .range_sel(RANGE),
         .test_en(TEST_EN),
         .test_code(TEST_CODE),
@@ -118,6 +122,38 @@ module skomon_model #(
         .rng(rng),
         .ready(READY)
     );
+
+    // Supervisor
+    // VDDD below the fail-safe threshold forces power-down as the PD level
+    // shifter does. With PD low, VDDD below vddd_threshold (released
+    // vddd_hysteresis higher) sets the trip latch, which only PD high clears.
+    logic vddd_low = 1'b0;
+    logic trip = 1'b0;
+    logic vddd_absent;
+    logic powered_down;
+
+    always @(VDDD, PD) begin
+        if (VDDD < vddd_threshold) vddd_low = 1'b1;
+        else if (VDDD > vddd_threshold + vddd_hysteresis) vddd_low = 1'b0;
+        if (PD === 1'b1) trip = 1'b0;
+        else if (PD === 1'b0 && vddd_low) trip = 1'b1;
+    end
+
+    assign vddd_absent = VDDD < failsafe_threshold;
+    assign powered_down = PD === 1'b1 || vddd_absent || trip;
+    assign ABORT = trip;
+
+    // Unknown inputs
+    // An unknown PD, or an unknown code or range while PD is low, drives NaN on
+    // EL and OUT, because a definite current would hide a floating pin.
+    logic unknown_input;
+    assign unknown_input = $isunknown(PD) || (PD === 1'b0 && ($isunknown(RANGE) || $isunknown(therm)));
+
+    task automatic report_unknown();
+        if ($isunknown(PD)) $error("skomon_model: PD is unknown");
+        else if ($isunknown(RANGE)) $error("skomon_model: RANGE is unknown (%b)", RANGE);
+        else $error("skomon_model: the code is unknown (TEST_EN %b, TEST_CODE %b)", TEST_EN, TEST_CODE);
+    endtask
 
     integer code;
     assign code = $countones(therm);
@@ -134,6 +170,8 @@ module skomon_model #(
     real amp_out = 1.5;
     real el_low, el_high, target, step, limit;
     logic awake;
+    real not_a_number = $bitstoreal(64'h7FF8000000000000);
+    bit  reported = 1'b0;
 
     initial begin
         dt = STEP_NS * 1e-9;
@@ -148,6 +186,21 @@ module skomon_model #(
     // Fixed-step integration
     always #(STEP_NS) begin : integrate
         real since, network, previous_el;
+
+        // Unknown inputs, NaN out and the state restarted
+        if (unknown_input) begin
+            if (!reported) report_unknown();
+            reported = 1'b1;
+            dac_current = not_a_number;
+            load_current = not_a_number;
+            EL = not_a_number;
+            OUT = not_a_number;
+            amp_out = CE;
+            disable integrate;
+        end
+        reported = 1'b0;
+        if (EL != EL) EL = CE;
+        if (OUT != OUT) OUT = out_rest;
 
         // DAC current, settling after release
         since = $realtime * 1e-9 - release_time - dac_delay;

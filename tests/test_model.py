@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -162,3 +163,67 @@ def test_model_powered_down_without_logic_supply(model):
     currents = [float(line.split()[3]) for line in output.read_text().splitlines()]
     assert max(abs(value) for value in currents) < 1e-12
     assert math.isfinite(sum(currents))
+
+
+def read_state(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        time, el, out, current, ready, abort = line.split()
+        rows.append((float(time), float(el), float(out), float(current), int(ready), int(abort)))
+    return rows
+
+
+@pytest.mark.parametrize("pin", ["pd", "range", "code"])
+def test_model_unknown_input_gives_error_and_nan(model, pin):
+    folder, binary = model
+    output = folder / f"unknown_{pin}.dat"
+    result = run_model(folder, binary, "+mode=unknown", f"+pin={pin}", "+end_us=110", "+record_ns=500", f"+out={output}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"error.*unknown", result.stdout + result.stderr, re.IGNORECASE)
+    rows = read_state(output)
+    before = [row for row in rows if 50e-6 < row[0] < 100e-6]
+    after = [row for row in rows if row[0] > 100.5e-6]
+    assert before and after
+    assert all(math.isfinite(row[1]) and math.isfinite(row[2]) for row in before)
+    assert all(math.isnan(row[1]) and math.isnan(row[2]) for row in after)
+
+
+def test_model_known_inputs_give_no_error(model):
+    folder, binary = model
+    result = run_model(folder, binary, "+mode=sine", "+end_us=60", f"+out={folder / 'known.dat'}")
+    assert result.returncode == 0
+    assert not re.search(r"error", result.stdout + result.stderr, re.IGNORECASE)
+
+
+def test_model_supervisor_trips_until_pd(model):
+    folder, binary = model
+    output = folder / "dip.dat"
+    result = run_model(folder, binary, "+mode=supervisor", "+dip_v=0.9", "+end_us=150", "+record_ns=500", f"+out={output}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = read_state(output)
+
+    # running before the dip, tripped from the dip until PD, running again after PD
+    def window(start, stop):
+        return [row for row in rows if start <= row[0] <= stop]
+    assert all(row[5] == 0 and row[3] > 5e-6 for row in window(40e-6, 59e-6))
+    assert all(row[5] == 1 and row[3] == 0.0 for row in window(60.5e-6, 119e-6))
+    assert all(row[5] == 0 for row in window(120.5e-6, 150e-6))
+    assert all(row[3] > 5e-6 for row in window(140e-6, 150e-6))
+
+
+def test_model_supervisor_holds_above_threshold(model):
+    folder, binary = model
+    output = folder / "shallow.dat"
+    result = run_model(folder, binary, "+mode=supervisor", "+dip_v=0.975", "+end_us=100", "+record_ns=500", f"+out={output}")
+    assert result.returncode == 0
+    rows = read_state(output)
+    assert all(row[5] == 0 for row in rows)
+    assert all(row[3] > 5e-6 for row in rows if 40e-6 <= row[0] <= 100e-6)
+
+
+def test_model_parameter_file_comments(model, tmp_path):
+    folder, binary = model
+    parameters = tmp_path / "commented.txt"
+    parameters.write_text("# generated\n\namp_gain 4.0\n")
+    result = run_model(folder, binary, f"+skomon_params={parameters}", "+mode=sine", "+end_us=30", f"+out={folder / 'commented.dat'}")
+    assert result.returncode == 0 and "FATAL" not in result.stdout

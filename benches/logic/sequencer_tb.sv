@@ -16,7 +16,7 @@ module sequencer_tb;
     logic [2:0] range_sel = 3'd1;
     logic       test_en = 1'b0;
     logic [4:0] test_code = 5'd16;
-    logic       ready;
+    logic       ready, abort;
 
     // Step the model's analog side coarsely, because only its logic is checked here
     skomon_model #(.STEP_NS(1000.0)) dut (
@@ -24,7 +24,7 @@ module sequencer_tb;
         .EL(el), .OUT(out),
         .CLK(clk), .PD(pd), .RANGE(range_sel),
         .TEST_EN(test_en), .TEST_CODE(test_code),
-        .READY(ready)
+        .READY(ready), .ABORT(abort)
     );
 
     // Clock with a gate for stopped-clock episodes

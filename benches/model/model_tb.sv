@@ -9,7 +9,7 @@ module model_tb #(
 
     real  vdda = 3.3, vddd = 1.2, vss = 0.0, vref = 1.26, ce = 1.5;
     real  el, out;
-    logic clk = 1'b0, pd, test_en = 1'b0, ready;
+    logic clk = 1'b0, pd, test_en = 1'b0, ready, abort;
     logic [2:0] range_select = 3'd1;
     logic [4:0] test_code = 5'd0;
 
@@ -18,7 +18,7 @@ module model_tb #(
         .EL(el), .OUT(out),
         .CLK(clk), .PD(pd), .RANGE(range_select),
         .TEST_EN(test_en), .TEST_CODE(test_code),
-        .READY(ready)
+        .READY(ready), .ABORT(abort)
     );
 
     // 160 kHz clock, first rising edge at 3.125 us
@@ -32,7 +32,7 @@ module model_tb #(
         end
     end
 
-    string mode, path;
+    string mode, path, pin;
     real   end_us, record_ns, charge;
     integer file, number;
 
@@ -42,6 +42,14 @@ module model_tb #(
             $fwrite(file, "%.9e %.9e %.9e %.9e %.9e %.9e\n",
                     $realtime * 1e-9, out, $realtime * 1e-9, dut.load_current,
                     $realtime * 1e-9, ready ? vddd : 0.0);
+            #(record_ns);
+        end
+    endtask
+
+    // Write EL, OUT, the DAC current, READY and ABORT
+    task automatic record_state(input real stop_ns);
+        while ($realtime <= stop_ns) begin
+            $fwrite(file, "%.9e %.9e %.9e %.9e %0d %0d\n", $realtime * 1e-9, el, out, dut.dac_current, ready, abort);
             #(record_ns);
         end
     endtask
@@ -99,6 +107,40 @@ module model_tb #(
             for (int r = 1; r <= 7; r++)
                 for (int c = 0; c < 32; c++)
                     $fwrite(file, "current %0d %0d %.9e\n", r, c, dut.current[r][c]);
+        end
+
+        // One pin made unknown at 100 us, test code 31 until then
+        else if (mode == "unknown") begin
+            if (!$value$plusargs("pin=%s", pin)) pin = "range";
+            $display("model_tb: %s unknown from 100 us", pin);
+            test_en = 1'b1;
+            test_code = 5'd31;
+            #20000 pd = 1'b0;
+            record_state(100000.0 - record_ns);
+            if (pin == "pd") pd = 1'bx;
+            else if (pin == "range") range_select = 3'bz1z;
+            else if (pin == "code") test_code = 5'b1x111;
+            else $fatal(1, "model_tb: unknown pin %s", pin);
+            record_state(end_us * 1000.0);
+        end
+
+        // VDDD dip to +dip_v from 60 to 70 us with test code 31, PD pulsed at 120 us
+        else if (mode == "supervisor") begin
+            real dip;
+            if (!$value$plusargs("dip_v=%f", dip)) dip = 0.9;
+            $display("model_tb: VDDD dip to %0.3f V", dip);
+            test_en = 1'b1;
+            test_code = 5'd31;
+            #20000 pd = 1'b0;
+            record_state(60000.0 - record_ns);
+            vddd = dip;
+            record_state(70000.0 - record_ns);
+            vddd = 1.2;
+            record_state(120000.0 - record_ns);
+            pd = 1'b1;
+            record_state(130000.0 - record_ns);
+            pd = 1'b0;
+            record_state(end_us * 1000.0);
         end
 
         else $fatal(1, "model_tb: unknown mode %s", mode);

@@ -15,7 +15,15 @@ import measure  # noqa: E402
 RANGES = range(1, 8)
 CODES = range(32)
 SINE_END = 250e-6
-MODEL_SOURCES = ["rtl/skomon_model.sv", "rtl/skomon_seq.sv", "benches/model/model_tb.sv"]
+
+
+def model_sources():
+    """The model's file list, then its testbench."""
+    with open(os.path.join(ROOT, "rtl", "skomon_model.f")) as stream:
+        return [line.strip() for line in stream if line.strip()] + ["benches/model/model_tb.sv"]
+
+
+MODEL_SOURCES = model_sources()
 
 # EL compliance of both DAC stacks, from the architecture's budget
 # (both stacks saturated for EL from 0.95 V to 2.05 V at VDDA = 3.0 V).
@@ -277,8 +285,10 @@ def sense_wake(folder, parameters):
     return {"buffer_slew": slew, "amp_delay": max(0.0, low - release - 0.1 * step / slew)}
 
 
-def write_parameters(path, table, scalars):
+def write_parameters(path, table, scalars, title=None):
     with open(path, "w") as stream:
+        if title:
+            stream.write(f"# {title}\n")
         for name, value in scalars.items():
             stream.write(f"{name} {value:.9e}\n")
         for r in RANGES:
@@ -298,16 +308,23 @@ def run_command(arguments, folder, name):
     return text
 
 
-def model_runs(folder, parameters, vdd, vddl):
+def build_model(folder):
     binary = os.path.join(folder, "model.vvp")
     run_command(["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, source) for source in MODEL_SOURCES], folder, "model_build")
-    common = ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
+    return binary
 
+
+def model_sine(folder, binary, parameters, vdd, vddl):
     log("running the model's sine")
+    common = ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
     run_command(common + ["+mode=sine", "+range=1", "+out=model_sine.dat"], folder, "model_sine")
-    sine = measure.measure_sine(os.path.join(folder, "model_sine.dat"), SINE_END)
+    return measure.measure_sine(os.path.join(folder, "model_sine.dat"), SINE_END)
 
+
+def model_lsb(folder, binary, parameters, vdd, vddl):
+    """LSB of each range from the model's codes 0 and 31."""
     log("running the model's codes 0 and 31")
+    common = ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
     run_command(common + ["+mode=codes", "+out=model_codes.dat"], folder, "model_codes")
     ends = {}
     with open(os.path.join(folder, "model_codes.dat")) as stream:
@@ -316,8 +333,7 @@ def model_runs(folder, parameters, vdd, vddl):
             ends[int(r), int(c)] = float(value)
     if len(ends) != 14:
         raise BenchError(f"model_codes: {len(ends)} of 14 values")
-    lsb = {r: (ends[r, 31] - ends[r, 0]) / 31 for r in RANGES}
-    return sine, lsb
+    return {r: (ends[r, 31] - ends[r, 0]) / 31 for r in RANGES}
 
 
 def transistor_sine(folder):
@@ -335,16 +351,8 @@ def range_ratio(lsb):
     return max(abs(lsb[r] / (r * lsb[1]) - 1) * 100 for r in RANGES if r > 1)
 
 
-def main():
-    folder = environment("SIGNOFF_DIR")
-    corner = environment("SIGNOFF_CORNER")
-    vdd = float(environment("SIGNOFF_VDD"))
-    vddl = float(environment("SIGNOFF_VDDL"))
-    header = environment("SIGNOFF_HEADER")
-    log(f"corner {corner}, VDDA {vdd} V, VDDD {vddl} V")
-    write_spiceinit(folder, header)
-
-    # take the parameters from the blocks
+def block_parameters(folder, vdd):
+    """Every model parameter from the block simulations at the corner."""
     table = dac_codes(folder, vdd)
     scalars = {"sink_headroom": SINK_HEADROOM, "source_headroom": SOURCE_HEADROOM}
     scalars.update(dac_wake(folder, table[1, 31]))
@@ -352,23 +360,68 @@ def main():
     scalars.update(sense_wake(folder, scalars))
     for name, value in scalars.items():
         log(f"parameter {name} {value:.6g}")
+    return table, scalars
+
+
+def agreement(folder, vdd, vddl):
+    """Model against the whole circuit through the sine bench's sequence."""
+    table, scalars = block_parameters(folder, vdd)
     parameters = os.path.join(folder, "model_parameters.txt")
     write_parameters(parameters, table, scalars)
 
-    # run the model and the whole circuit through the same sequence
-    model, lsb = model_runs(folder, parameters, vdd, vddl)
+    binary = build_model(folder)
+    model = model_sine(folder, binary, parameters, vdd, vddl)
     log("running the whole circuit's sine")
     circuit = transistor_sine(folder)
 
     error = (model["amplitude_v"] / circuit["amplitude_v"] - 1) * 100
-    ratio = range_ratio(lsb)
     print(f"amplitude_error_pct = {error:.6g}")
     print(f"model_amplitude_v = {model['amplitude_v']:.6g}")
     print(f"transistor_amplitude_v = {circuit['amplitude_v']:.6g}")
     print(f"model_lsb_error_pct = {(model['lsb_ua'] / circuit['lsb_ua'] - 1) * 100:.6g}")
+
+
+def dac_ratio(folder, vdd, vddl):
+    """The model's per-range LSB, from the DAC block's codes alone."""
+    table = dac_codes(folder, vdd)
+    parameters = os.path.join(folder, "model_parameters.txt")
+    write_parameters(parameters, table, {})
+
+    binary = build_model(folder)
+    lsb = model_lsb(folder, binary, parameters, vdd, vddl)
     for r in RANGES:
         print(f"lsb_range{r}_ua = {lsb[r] * 1e6:.6g}")
-    print(f"range_ratio_err_pct = {ratio:.6g}")
+    print(f"range_ratio_err_pct = {range_ratio(lsb):.6g}")
+
+
+def parameter_file(folder, vdd, corner):
+    """The corner's whole parameter file, without the whole-circuit run."""
+    table, scalars = block_parameters(folder, vdd)
+    title = f"generated at corner {corner} by make model-params (benches/model/run.py parameters), do not edit"
+    write_parameters(os.path.join(folder, "model_parameters.txt"), table, scalars, title)
+    print(f"parameters = {len(scalars) + len(table)}")
+
+
+MODES = ("agreement", "dac", "parameters")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "agreement"
+    if mode not in MODES:
+        raise BenchError(f"unknown mode {mode}, expected one of {', '.join(MODES)}")
+    folder = environment("SIGNOFF_DIR")
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    vddl = float(environment("SIGNOFF_VDDL"))
+    header = environment("SIGNOFF_HEADER")
+    log(f"{mode} at corner {corner}, VDDA {vdd} V, VDDD {vddl} V")
+    write_spiceinit(folder, header)
+    if mode == "parameters":
+        parameter_file(folder, vdd, corner)
+    elif mode == "dac":
+        dac_ratio(folder, vdd, vddl)
+    else:
+        agreement(folder, vdd, vddl)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+rtl/skomon_seq.sv
+rtl/skomon_model.sv

@@ -52,7 +52,7 @@ The figures come from the CI run of commit a57b67f (`.ci/run` on a clean clone w
 | amplitude into the Randles cell, range 7 (V) | reported | 0.213 | 0.172 | 0.262 | loads |
 | charge left by PD in mid-sine, range 1 (LSB us) | at most 533 | 475.9 | 475.2 | 476.7 | pdcut |
 | model amplitude against the transistors (%) | -2 to 2 | 0.075 | 0.157 | 0.013 | model |
-| model range ratio error (%) | at most 3 | 0.112 | 0.120 | 0.052 | model |
+| model range ratio error (%) | at most 3 | 0.112 | 0.120 | 0.052 | model_dac |
 | source-sink offset of the drawn core alone, code 16 (LSB) | at most 0.05 | 0.0065 | 0.018 | 0.0042 | core_offset (dac_core) |
 | sequencer testbench failures | 0 | 0 |  |  | logic |
 | unknown outputs after reset | 0 | 0 |  |  | logic |
@@ -90,7 +90,7 @@ Run the model's longer records, DNL and net DC under mismatch and the amplitude 
 
 While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`. `make crossings` runs the shortest benches at the corner crossings outside CI.
 
-`make flow` puts the sequencer through the stock OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2) into build/flow. It runs on one thread and takes about 1.5 minutes. The routed block is then timed in one session with the slow Liberty of sg13g2_stdcell and in another with the fast one, each with a 5% derate. Wiring is extracted with the platform's rules, scaled by 1.1 for the slow corner and 0.9 for the fast one. The script prints the routing violations (detailed-route DRC, antenna and unrouted nets) and the worst setup and hold slack at each corner. `flow/run.sh DIR` does the same into another folder outside `$FLOW_HOME`.
+`make flow` puts the sequencer through the stock OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2) into build/flow. It runs on one thread and takes about 1.5 minutes. The routed block is then timed in one session with the slow Liberty of sg13g2_stdcell and in another with the fast one, each with a 5% derate. Wiring is extracted with the platform's rules, scaled by 1.1 for the slow corner and 0.9 for the fast one. The script prints the violations (detailed-route DRC, antenna, unrouted nets, and the max-slew, max-capacitance and max-fanout violators at each Liberty corner, each by name) and the worst setup and hold slack at each corner. The host's pins are asynchronous, so the constraints time only paths from the sequencer's flip-flops. `flow/run.sh DIR` does the same into another folder outside `$FLOW_HOME`.
 
 ## Layout of the repository
 
