@@ -508,3 +508,19 @@ Unknown code after the model's first release
    model's guide tells users to do the same or to hold PD across a CLK edge.
    The reset test raises PD the same way, and from PD low at power-up it
    asserts a 1 us PD pulse.
+
+TEST_EN sample cleared by PD
+   The first form of the TEST_EN sample was a flip-flop cleared by PD and
+   loaded at the edge on which the release synchroniser rose. A release inside
+   that edge's recovery window could let the synchroniser take the edge while
+   the sample kept its cleared value, and the measurement would then run no
+   sine with TEST_EN low. The sample now runs freely like the RANGE samples,
+   so the start edge always reads TEST_EN from the edge before it, and only
+   the release synchroniser sees the release near an edge.
+
+Range read at READY's rise in the same time step
+   The first run of the new logic bench reported "range changed while the
+   sine runs" at every code of the sine in the directed case with RANGE
+   changed 0.5 ns after edge 1. The bench read the range lines at READY's rising edge, in the same
+   time step in which the range register took its value, and got the pins'
+   range. The bench now reads the range 2 ps after READY rises.

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed by reading and hand calculation before any
 circuit was drawn, and a second reading of the plan added cases C1 to C3. A
-review of the first circuit at its limits and mode changes added F1 and F2. Each
+review of the first circuit at its limits and mode changes added F1 and F2, and
+the review of the signed-off specification added T3 to T6. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -132,8 +133,8 @@ names fewer corners.
        because deferring it made wake-up late, left a stopped clock holding
        DC with PD high, and left the flip-flops without a reset. Every other
        cut is removed: RANGE follows its pin until the sine starts and is
-       held in a register while it runs, the sine starts only when TEST_EN is
-       low at the second clock edge after release, the code comes from the
+       held in a register while it runs, the sine starts only when TEST_EN
+       was low at the first clock edge after release (T3), the code comes from the
        pins whenever no sine runs, and READY is high exactly while the sine
        runs, so it falls on the edge that returns the lines to code 16.
      - ``logic`` (row ``logic_bench``): random PD, RANGE, TEST_EN and
@@ -195,6 +196,49 @@ names fewer corners.
        cascode (341 devices instead of 465), and ``balance`` takes a 0.5 us
        maximum step, which moved no range's net DC by more than 1e-5 LSB.
      - The whole sign-off run, timed in CI (README).
+   * - T3
+     - TEST_EN was read at the second edge after release. Released with
+       TEST_EN high and TEST_CODE 31, with TEST_EN falling 1 us later, the
+       macro ran a whole sine, where the datasheet promised none. The logic
+       bench's reference copied the RTL's condition and could not see it.
+     - Breaks a documented behaviour
+     - TEST_EN is sampled at the first edge after release and the start
+       decision at the second edge reads that sample. The datasheet's
+       operation section lists the sequencer's rules, and the bench's
+       reference follows them.
+     - ``logic``: directed cases with TEST_EN rising and falling between
+       release and edge 1, between edges 1 and 2, 0.5 ns from edge 1 and on
+       it.
+   * - T4
+     - TEST_EN and RANGE reached the running flag, the code, the phase and the
+       range register at the start edge. A change inside that edge's capture
+       window could give READY for one cycle without a sine, a sine on range
+       0, or a sine on a range that was never on the pins.
+     - Breaks the product in use
+     - TEST_EN and RANGE each reach one free-running sampling flip-flop. The
+       range register is loaded only when the RANGE samples of two successive
+       edges agree, and the start waits for such an edge. The SDC declares
+       PD, RANGE, TEST_EN and TEST_CODE asynchronous.
+     - ``logic``: directed RANGE changes on and 0.5 ns from edges 0 to 2, and
+       random pin changes on the clock edge and within 1 ns of it. A change
+       on the edge itself may be taken either way, and the reference accepts
+       either outcome that the rules allow.
+   * - T5
+     - The model turned unknown inputs into definite currents: an undriven
+       RANGE gave a normal sine with no current, TEST_CODE 1x111 gave code 0,
+       and an undriven PD gave 0 A.
+     - Hides faults in chip simulations
+     - An unknown PD, or an unknown RANGE or code while PD is low, reports an
+       error and drives NaN on EL and OUT.
+     - ``tests/test_model.py``: one case each for PD, RANGE and TEST_CODE.
+   * - T6
+     - The flow printed max-slew, max-capacitance and max-fanout violators to
+       its log but left them out of its violation count.
+     - Hides electrical violations
+     - ``flow/report.tcl`` prints OpenSTA's three counts at each Liberty
+       corner and ``flow/run.sh`` adds them to ``violations``. A missing count
+       fails the script.
+     - ``flow`` (row ``flow_violations``).
 
 Cases not yet reviewed
 ----------------------

@@ -227,3 +227,14 @@ def test_model_parameter_file_comments(model, tmp_path):
     parameters.write_text("# generated\n\namp_gain 4.0\n")
     result = run_model(folder, binary, f"+skomon_params={parameters}", "+mode=sine", "+end_us=30", f"+out={folder / 'commented.dat'}")
     assert result.returncode == 0 and "FATAL" not in result.stdout
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_cold", "fast_hot"])
+def test_model_corner_parameter_files(model, corner):
+    folder, binary = model
+    parameters = os.path.join(ROOT, "rtl", "params", f"{corner}.txt")
+    with open(parameters) as stream:
+        assert stream.readline().startswith(f"# generated at corner {corner} by make model-params")
+    figures = sine_amplitude(folder, binary, parameters)
+    assert 0.2 < figures["amplitude_v"] < 0.45
+    assert 0.35 < figures["lsb_ua"] < 0.7
