@@ -23,8 +23,10 @@ and a folded-cascode buffer give OUT = VREF + 4 (V(EL) - V(CE)) into the ADC's
 2 pF sampling capacitor.
 
 Every analog device is 3.3 V sg13_hv MOS, rppd, rhigh or cap_cmim. The
-sequencer is synthesised on sg13g2_stdcell at 1.2 V, and 35 sg13_hv level
-shifters carry its lines into the analog supply.
+sequencer is synthesised on sg13g2_stdcell at 1.2 V, and 36 sg13_hv level
+shifters carry its lines and PD into the analog supply. A supervisor on VDDA
+powers the analog part down and raises ABORT when the logic supply sags while
+PD is low.
 
 Pins
 ----
@@ -91,6 +93,11 @@ Pins
      - output
      - VDDD
      - 1 exactly while the sine runs
+   * - ABORT
+     - output
+     - VDDD
+     - 1 from a supervisor trip (VDDD low while PD is low, or VDDD absent) until
+       PD rises; the analog part is powered down meanwhile
 
 Operation
 ---------
@@ -137,13 +144,28 @@ by one cycle for each change and leaves the DAC at code 16 meanwhile.
    * - analog on, code 16 or TEST_CODE on the DAC
      - a few gate delays
    * - OUT settled within 3 mV (test code 31, range 1, 10 kOhm)
-     - 1.1 to 1.6 us (wake)
+     - the wake-up row of the electrical characteristics
    * - TEST_EN sampled
      - first rising CLK edge, 0 to 6.25 us
    * - sine starts, READY rises
      - second rising CLK edge, 6.25 to 12.5 us, with RANGE held
    * - sine ends, code 16, READY falls
      - 32 clock cycles (200 us) after READY rose
+
+Each code takes effect about 10 ns after its rising CLK edge, and OUT then
+settles within 3 mV of its level late in the phase in SETTLE_TT us at tt,
+SETTLE_SC us at slow_cold and SETTLE_FH us at fast_hot (``sine``, figure
+``phase_settle_us``, worst of the 16 phases of the second period). Sample OUT
+once a phase in its second half, for example on the falling CLK edge, 3.1 us
+after the code edge. A sample taken within 0.5 us of a rising edge can catch
+the step.
+
+.. figure:: timing.png
+
+   A measurement on range 1 into 10 kOhm at tt: the host's pins, READY, ABORT,
+   the code (load current over the LSB, plus 16) and OUT, from the ``sine``
+   bench on the whole circuit (DAC core extracted, other blocks from their
+   schematics) by ``make plots``.
 
 Power-down cuts a sine
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -205,18 +227,39 @@ Stopped clock
 
 If CLK stops, the sequencer holds the code on the DAC, and the electrode keeps
 receiving (code - 16) LSB until you assert PD or the clock returns. With CLK
-stopped in the positive half of the sine on range 7 this is up to 52.5 uA of
-DC. Assert PD whenever the clock may stop.
+stopped at code 31 on range 7 this is 15 LSB of DC, 52.5 uA at the nominal LSB
+and 64.3 uA at fast_hot, whose LSB on range 1 is 0.6125 uA. Nothing in the
+macro stops it yet, so assert PD whenever the clock may stop. A static test
+code needs the clock only for the sequencer's start decision.
 
 Power-up and the logic supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 PD is the sequencer's only reset. Hold PD high while VDDD comes up, or assert it
-once before the first measurement. Until PD has been high once, the
-sequencer's flip-flops hold whatever state they powered up in, so the DAC can
-start a sine of its own, which ends within 35 clock cycles. The PD level shifter
-forces power-down whenever VDDD is absent or below about 0.4 to 0.6 V, so the
-macro stays off when VDDA comes up first and when VDDD is lost while it runs.
+once before the first measurement. The PD level shifter forces power-down
+whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays off
+when VDDA comes up first and when VDDD is lost while it runs.
+
+Between that level and the logic's own range, a sagging VDDD could leave the
+DAC on its last code, so a supervisor on VDDA watches VDDD while PD is low. It
+trips when VDDD falls below TRIP_RANGE V and releases its comparator above
+RELEASE_RANGE V. A trip, or a power-down forced by the PD level shifter, sets a
+latch that powers the analog part down exactly as PD does and raises ABORT.
+Only PD high clears the latch, so the macro never restarts by itself in the
+middle of a measurement, and a dip that passed through the fail-safe band is
+still reported when VDDD returns. The comparator starts at the release of PD
+and has decided within 0.5 us, well inside the two-cycle hold at code 16, so a
+release with VDDD low stops before any unbalanced current flows. When you see
+ABORT high, treat the measurement as lost, raise PD, and release it again once
+VDDD is back in range. If VDDA comes up before VDDD with PD low, the latch
+powers up set and ABORT rises with VDDD, so pulse PD once after power-up. This
+case follows from the circuit and is not covered by a bench, because
+``failsafe`` raises PD together with VDDD.
+
+The supervisor draws about 1 uA from VDDA and VREF while PD is low and only
+leakage in power-down. With the supervisor tripped, the analog part draws at
+most BROWNOUT_SUPPLY uA from VDDA and VREF, and the electrode carries at most
+BROWNOUT_EL nA (``brownout``).
 
 Operating conditions
 --------------------
@@ -261,6 +304,86 @@ Operating conditions
      -
      - 2
      -
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pin
+     - Behaviour
+   * - EL, active
+     - The gain-of-4 network loads EL with 16.5 MOhm to VREF, so it draws
+       (V(EL) - VREF) / 16.5 MOhm, NETWORK_TT of a range-1 LSB at EL = CE at tt
+       and NETWORK_FH at fast_hot (``window``, row ``network_dc``). Its
+       capacitance is dominated by the DAC's output and the 150 fF wire
+       estimate.
+   * - CE, active
+     - A sense input only: 3.3 MOhm to the amplifier's inverting input, which
+       sits at VREF + 0.8 (V(EL) - VREF), about 15 nA at EL = CE = 1.5 V. The
+       chip holds CE.
+   * - EL and CE in power-down
+     - Every network node rests at CE and the DAC is off, so a stimulator
+       can drive EL anywhere from VSS to VDDA. At fast_hot EL then takes
+       PDEL_VSS nA at VSS, PDEL_CE nA at CE and PDEL_VDDA nA at VDDA, and CE
+       PDCE nA (``pd_electrode``). 0.3 V beyond either rail a junction
+       conducts: PDEL_BELOW nA at VSS - 0.3 V and PDEL_ABOVE nA at
+       VDDA + 0.3 V at fast_hot.
+   * - VREF
+     - Loaded by the reference's 310 kOhm divider and the supervisor, VREF_TT uA
+       at tt while active and VREF_PD nA in power-down (``supply``). The load
+       steps at the release of PD. The benches drive VREF through 100 Ohm, so
+       keep the source impedance at 100 Ohm or below, or decouple VREF, to
+       keep the step under 0.4 mV.
+   * - OUT
+     - Swings from OUT_LOW to OUT_HIGH V when EL is driven far outside the
+       window (``window``, lowest and highest at the three corners). In
+       power-down the buffer pulls OUT to VSS through a 2 um NMOS.
+   * - CLK, PD, RANGE, TEST_EN, TEST_CODE
+     - CMOS inputs of sg13g2_stdcell gates at VDDD. Drive them from VSS to
+       VDDD. The sequencer uses rising CLK edges only, and the sine runs at
+       CLK / 16. The figures here are taken at 160 kHz. Any duty cycle from 30
+       to 70% serves, because the flow times the sequencer with more than 4 us
+       of slack at a 6.25 us period.
+   * - READY
+     - Driven by a kit cell of the sequencer's routed block at VDDD.
+   * - ABORT
+     - Driven at VDDD by an sg13_hv inverter (PMOS 4 um by 0.4 um, NMOS 1 um
+       by 0.45 um) from the supervisor's latch, for one kit-cell input. It
+       rises ABORT_UP us after a release with VDDD at 0.88 V and falls within
+       ABORT_CLEAR ns of PD (``supervisor``, tt). Without VDDD it cannot drive.
+
+Absolute maximum ratings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Min
+     - Max
+   * - VDDA (V)
+     - -0.3
+     - 3.6
+   * - VDDD (V)
+     - -0.3
+     - 1.32
+   * - EL, CE, VREF, OUT (V)
+     - VSS - 0.3
+     - VDDA + 0.3
+   * - CLK, PD, RANGE, TEST_EN, TEST_CODE (V)
+     - VSS - 0.3
+     - VDDD + 0.3
+   * - current into EL beyond the rails, power-down (uA)
+     -
+     - 10
+
+The limits beyond the operating conditions are those of the kit's sg13_hv
+devices and junctions and were not simulated for stress. Only the EL currents
+above were simulated beyond the rails.
 
 Electrical characteristics
 --------------------------
