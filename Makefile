@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe supervisor brownout pd_electrode loads pdcut model model_dac logic
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads model-params
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads balance-chain model-params
 
 all: rtl
 
@@ -83,6 +83,11 @@ plots: rtl layout
 	signoff sim $(CONFIG) dac_lin --corner tt --samples 8 -j 2 --out build/plots/dac_lin || exit 1
 	signoff sim $(CONFIG) sine --corner tt --samples 0 --out build/plots/sine || exit 1
 	python3 benches/plots.py build/plots doc
+
+# Lean balance bench against the whole chain on four tt samples, outside CI
+balance-chain: rtl layout
+	signoff sim benches/chain.toml balance balance_chain --corner tt --samples 4 --seed 1 -j 2 --out build/chain
+	grep -H "^range" build/chain/spec/balance*/tt_sample_*/post.log
 
 # Records from the real-number model, outside CI
 model-dnl: layout
