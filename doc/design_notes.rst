@@ -480,10 +480,10 @@ Stopped at the end of the boost
    after each release.
 
 Lean bench against the whole chain
-   Four tt samples (seeds 10001 to 10004, ``signoff sim --samples 4 --seed 1``)
-   were run through both benches. The chain was run before the supervisor was
-   added to ``skomon_top``, which moves only the PD line by a few ns. Net DC
-   in LSB, lean minus chain:
+   Four tt samples (seeds 10001 to 10004, ``make balance-chain``, which runs
+   ``signoff sim --samples 4 --seed 1``) were run through both benches, the
+   chain with the supervisor in ``skomon_top``. Net DC in LSB, lean minus
+   chain:
 
    .. list-table::
       :header-rows: 1
@@ -513,8 +513,8 @@ Lean bench against the whole chain
         - +0.0007
         - -0.0004
       * - 10003
-        - +0.0041
-        - +0.0022
+        - +0.0042
+        - +0.0023
         - +0.0039
         - +0.0020
         - +0.0019
@@ -530,10 +530,12 @@ Lean bench against the whole chain
         - -0.0004
 
    The difference is the same for every seed, so it comes from the drive of the
-   lines rather than from mismatch, and the lean bench reads up to 0.0041 LSB
-   less negative than the chain (the plan allows 0.01 LSB). The worst range of
-   these samples was range 1 in both benches: 0.0411 to 0.1101 LSB lean and
-   0.0453 to 0.1141 LSB chain. A chain sample took 479 CPU-s and a lean one 120.
+   lines rather than from mismatch, and the lean bench reads up to 0.0042 LSB
+   less negative than the chain (the plan allows 0.01 LSB). The LSBs of the two
+   benches agree within 0.011%, because the supervisor's load on VREF moves
+   the reference slightly. The worst range of these samples was range 1 in
+   both benches: 0.0411 to 0.1101 LSB lean and 0.0453 to 0.1142 LSB chain. A
+   chain sample took 491 CPU-s and a lean one 120.
 
 Loads
 -----
