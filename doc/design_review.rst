@@ -281,7 +281,7 @@ names fewer corners.
        CPU time of each configuration and of the whole run, and the longest
        single simulations.
      - The CI run recorded in the README. The lean bench against the whole
-       chain on four seeds is in the design notes (0.0041 LSB worst
+       chain on four seeds is in the design notes (0.0042 LSB worst
        difference).
    * - U1
      - With the fail-safe PD shifter's forced PD as the only PD that the
