@@ -7,16 +7,17 @@ Skomon is an electrode-contact monitor, an analog hard macro on IHP SG13G2 for a
              │                   ▲ RNG, RNGB     ▲ TH, THB                       │                 │
              │ IBAMP, IBBUF      │               │                               ▼                 ▼
              └───────────────────┼───────────────┼───────────────────►  diff_amp (gain 4) ◄────────
-                                 │               │                               │ AOUT
- PD, CLK, RANGE, TEST_EN, ──► skomon_seq ──► level_shifter x34, level_shifter_pd  buffer ──► OUT (2 pF)
- TEST_CODE                     (1.2 V)
+                                 │               │    PD, PDB                    │ AOUT
+ PD, CLK, RANGE, TEST_EN, ──► skomon_seq ──► level_shifter x35 ──► supervisor     buffer ──► OUT (2 pF)
+ TEST_CODE                     (1.2 V)       level_shifter_pd ──►  (VDDD low)
+                                                                      └──► ABORT
 ```
 
 The electrode receives (code - 16) LSB, with LSB = 0.5 uA x RANGE, and OUT = VREF + 4 (V(EL) - V(CE)).
 
-The sequencer lets only PD cut a sine: RANGE is held while the sine runs, a TEST_EN or TEST_CODE change waits for its end, and READY is high exactly while it runs, so the host can assert PD without leaving charge in the electrode.
+The sequencer lets only PD cut a sine: RANGE is held while the sine runs, TEST_EN is sampled once at the first clock edge after release, a TEST_EN or TEST_CODE change waits for the sine's end, and READY is high exactly while it runs, so the host can assert PD without leaving charge in the electrode.
 
-The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays powered down when VDDA comes up first or VDDD is lost while it runs.
+The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays powered down when VDDA comes up first or VDDD is lost while it runs. Above that, the supervisor powers the analog part down and raises ABORT when VDDD falls below about 0.94 V while PD is low, and only PD clears it.
 
 ## Results
 
@@ -84,9 +85,11 @@ The project needs `signoff`, the project's sign-off command, which is installed 
 
 Draw the DAC core into build/gds/dac_core.gds, and redraw doc/dac_core_layout.png, with `make layout` and `make layout-png` (both need `PYTHON_EXE`, a Python with the klayout module). `make signoff` draws the core and runs `signoff run` on every configuration in signoff/.
 
-Redraw the datasheet's wake-up, IREF and DNL plots from fresh runs with `make plots` (it installs matplotlib, runs `wake` and `ref` at every corner and eight `dac_lin` samples at tt, and takes about 10 minutes on two cores). The sequencer's testbench around the model and its reset test run with `make logic`.
+Redraw the datasheet's wake-up, IREF, DNL and timing plots from fresh runs with `make plots` (it installs matplotlib, runs `wake` and `ref` at every corner, eight `dac_lin` samples and one `sine` at tt, and takes about 10 minutes on two cores). The sequencer's testbench around the model and its reset test run with `make logic`.
 
-Run the model's longer records, DNL and net DC under mismatch and the amplitude against load, with `make model-dnl` and `make model-loads`. Their results are in doc/records.
+Run the model's longer records, DNL and net DC under mismatch and the amplitude against load, with `make model-dnl` and `make model-loads`. Their results are in doc/records. `make model-params` regenerates the model's corner parameter files in rtl/params from block runs, and `iverilog -g2012 -f rtl/skomon_model.f` compiles the model.
+
+`make balance-chain` runs the lean balance bench and the whole chain (sequencer in d_cosim, kit cells and level shifters) on the same four tt mismatch samples and prints each range's net DC, for the comparison in doc/design_notes.rst. It costs about 40 CPU-minutes. After a change to the sequencer's table or timing, rewrite the lean bench's lines with `python3 benches/lines.py balance --output benches/balance_lines.spice`; a test fails while they differ.
 
 While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`. `make crossings` runs the shortest benches at the corner crossings outside CI.
 
@@ -96,11 +99,11 @@ While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` 
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and skomon_top.spice, which wires them |
+| cells/ | one SPICE subcircuit a block, skomon_core.spice, which wires the analog blocks, and skomon_top.spice, which adds the level shifters and the supervisor |
 | rtl/ | the sequencer, skomon_seq.sv, and the macro's real-number model, skomon_model.sv (doc/model.rst) |
 | flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and report |
-| benches/ | ngspice benches, the whole-circuit fixture, measure.py, which reads the whole-circuit waveforms, logic/, the sequencer's testbench and reset test, and model/, the model's agreement bench and records |
+| benches/ | ngspice benches, the whole-circuit fixture (chip_bench.spice) and the lean fixture of the analog core (lean_bench.spice), lines.py, which writes the lean benches' control lines (balance_lines.spice), measure.py, which reads the whole-circuit waveforms, cpu_report.py, which prints CI's cost, chain.toml, the whole-chain balance bench outside CI, logic/, the sequencer's testbench and reset test, and model/, the model's benches and records |
 | layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of measure.py, of the DAC linearity deck's completeness checks and of the model bench's reductions and the model, and planted faults under tests/faults |
+| tests/ | tests of measure.py, lines.py, cpu_report.py, the DAC linearity deck's completeness checks, the model bench's reductions and the model, and planted faults under tests/faults |
 | doc/ | the datasheet, the model's guide, the design review table, the design notes, the plots and records/, the model's long records |
