@@ -54,6 +54,17 @@ def longest_runs(folder):
     return sorted(runs, reverse=True)
 
 
+def bench_totals(runs):
+    """Runs and summed wall seconds of each bench, from run folders named spec/BENCH/RUN."""
+    totals = {}
+    for seconds, name in runs:
+        parts = name.split(os.sep)
+        bench = parts[-2] if len(parts) >= 2 else name
+        count, total, longest = totals.get(bench, (0, 0.0, 0.0))
+        totals[bench] = (count + 1, total + seconds, max(longest, seconds))
+    return sorted(totals.items(), key=lambda item: -item[1][1])
+
+
 def main(arguments):
     if len(arguments) != 3:
         raise ReportError("usage: cpu_report.py TIME_FILE SIGNOFF_FOLDER TIMES_OUTPUT")
@@ -66,7 +77,10 @@ def main(arguments):
     print(f"cpu: whole run: {total / 60:.1f} CPU-minutes (budget {TOTAL_BUDGET_MINUTES})")
 
     # A single-threaded run never uses more CPU than its wall time
-    print(f"cpu: longest single simulations by wall time, an upper bound of their CPU time ({len(runs)} runs):")
+    print(f"cpu: wall time of each bench's runs, an upper bound of their CPU time ({len(runs)} runs):")
+    for bench, (count, total, longest) in bench_totals(runs):
+        print(f"cpu:   {bench}: {count} runs, {total / 60:.1f} minutes, longest {longest / 60:.2f}")
+    print("cpu: longest single simulations:")
     for seconds, name in runs[:LONGEST_SHOWN]:
         print(f"cpu:   {seconds / 60:.1f} minutes  {name}")
 

@@ -72,3 +72,14 @@ def test_over_budget_fails(tmp_path, capsys):
     assert cpu_report.main([str(path), str(tmp_path / "signoff"), "0m1.0s 0m0.0s\n100m0.0s 0m0.0s\n"]) == 0
     assert cpu_report.main([str(path), str(tmp_path / "signoff"), "0m1.0s 0m0.0s\n200m0.0s 0m0.0s\n"]) == 1
     assert "over budget" in capsys.readouterr().out
+
+
+def test_bench_totals_add_each_bench_runs(tmp_path):
+    make_run(tmp_path / "spec" / "balance" / "tt", 100)
+    make_run(tmp_path / "spec" / "balance" / "tt_sample_1", 120)
+    make_run(tmp_path / "spec" / "wake" / "tt", 40)
+    totals = dict(cpu_report.bench_totals(cpu_report.longest_runs(tmp_path)))
+    assert totals["balance"][0] == 2
+    assert totals["balance"][1] == pytest.approx(220, abs=2)
+    assert totals["balance"][2] == pytest.approx(120, abs=1)
+    assert totals["wake"][0] == 1
