@@ -78,8 +78,8 @@ def main(arguments):
 
     # A single-threaded run never uses more CPU than its wall time
     print(f"cpu: wall time of each bench's runs, an upper bound of their CPU time ({len(runs)} runs):")
-    for bench, (count, total, longest) in bench_totals(runs):
-        print(f"cpu:   {bench}: {count} runs, {total / 60:.1f} minutes, longest {longest / 60:.2f}")
+    for bench, (count, seconds, longest) in bench_totals(runs):
+        print(f"cpu:   {bench}: {count} runs, {seconds / 60:.1f} minutes, longest {longest / 60:.2f}")
     print("cpu: longest single simulations:")
     for seconds, name in runs[:LONGEST_SHOWN]:
         print(f"cpu:   {seconds / 60:.1f} minutes  {name}")
