@@ -729,14 +729,23 @@ slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C,
 bcs passives), with VDDD at 1.2, 1.08 and 1.32 V. DNL, monotonicity, range
 ratio and net DC also take 30 fixed-seed mismatch samples at tt, every one of
 which must run to its end. The whole-circuit benches (``wake``, ``sine``,
-``supply``, ``balance``, ``failsafe``, ``loads``, ``pdcut``) run the
-sequencer in Icarus through ngspice's d_cosim and kit buffers at VDDD, so the
-level shifters see real edges. ``signoff run signoff/dac_core.toml`` checks
-the drawn core alone (DRC, LVS and its source-sink offset). The sequencer's
-testbench, reset test and OpenROAD flow run in the same sign-off, and four
-planted faults (a wrong ZTC tap, swapped x2 and x4 range switches, a range
-register bypassed in the sequencer, and a dummy on a live gate line in the
-layout) must each be caught.
+``supply``, ``failsafe``, ``brownout``, ``pd_electrode``, ``loads``,
+``pdcut``) run the sequencer in Icarus through ngspice's d_cosim and kit
+buffers at VDDD, so the level shifters see real edges. The mismatch bench
+``balance`` holds the analog core alone, every device that bears on net DC,
+with its control lines driven at VDDA from the sequencer's table and the
+level shifter's edge times. On four tt samples it read within 0.0042 LSB of
+the whole chain on every range (``make balance-chain``, in
+``doc/design_notes.rst``), and ``loads`` keeps a full-sequence net DC figure
+of the whole chain at every corner. ``signoff run signoff/dac_core.toml``
+checks the drawn core alone (DRC, LVS and its source-sink offset). The
+sequencer's testbench, reset test and OpenROAD flow run in the same sign-off.
+
+Five planted faults must each be caught, each by a short bench: a wrong ZTC
+tap (``ref``), a gain-of-4 network cut to 200 kOhm (``window``), swapped x2
+and x4 range switches (``model_dac``, a figure of the model), a range register
+bypassed in the sequencer (``logic``), and a dummy on a live gate line in the
+layout (LVS of ``dac_core``).
 
 The shortest bench of each block was also run outside the sign-off at the
 crossings of the operating conditions (``make crossings``, in
