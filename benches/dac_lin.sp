@@ -10,148 +10,163 @@ VCES CES 0 1.5
 RCE CES CE 10
 VIEL EL CE 0
 
-* Drive the control lines at VDDA level
-* The level shifters stay out of this bench, so each code is a plain operating point.
+* Hold power-down released at VDDA level
 VPD PDS 0 0
 RPD PDS PD 1k
 VPDB PDBS 0 {vdd}
 RPDB PDBS PDB 1k
-VRNG0 RNGS0 0 0
-RRNG0 RNGS0 RNG0 1k
-VRNGB0 RNGBS0 0 {vdd}
-RRNGB0 RNGBS0 RNG0B 1k
-VRNG1 RNGS1 0 0
-RRNG1 RNGS1 RNG1 1k
-VRNGB1 RNGBS1 0 {vdd}
-RRNGB1 RNGBS1 RNG1B 1k
-VRNG2 RNGS2 0 0
-RRNG2 RNGS2 RNG2 1k
-VRNGB2 RNGBS2 0 {vdd}
-RRNGB2 RNGBS2 RNG2B 1k
-VTH0 THS0 0 0
+
+* Drive the code lines from one swept level
+* Line n turns on as CODELEVEL rises from n to n + 1, so a sweep in quarter steps moves one
+* line a quarter of the way at a time and lands on whole codes at every fourth point.
+VCODE CODELEVEL 0 0
+BTH0 THS0 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 0))
 RTH0 THS0 TH0 1k
-VTHB0 THBS0 0 {vdd}
+BTHB0 THBS0 0 V = {vdd} - V(THS0)
 RTHB0 THBS0 THB0 1k
-VTH1 THS1 0 0
+BTH1 THS1 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 1))
 RTH1 THS1 TH1 1k
-VTHB1 THBS1 0 {vdd}
+BTHB1 THBS1 0 V = {vdd} - V(THS1)
 RTHB1 THBS1 THB1 1k
-VTH2 THS2 0 0
+BTH2 THS2 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 2))
 RTH2 THS2 TH2 1k
-VTHB2 THBS2 0 {vdd}
+BTHB2 THBS2 0 V = {vdd} - V(THS2)
 RTHB2 THBS2 THB2 1k
-VTH3 THS3 0 0
+BTH3 THS3 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 3))
 RTH3 THS3 TH3 1k
-VTHB3 THBS3 0 {vdd}
+BTHB3 THBS3 0 V = {vdd} - V(THS3)
 RTHB3 THBS3 THB3 1k
-VTH4 THS4 0 0
+BTH4 THS4 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 4))
 RTH4 THS4 TH4 1k
-VTHB4 THBS4 0 {vdd}
+BTHB4 THBS4 0 V = {vdd} - V(THS4)
 RTHB4 THBS4 THB4 1k
-VTH5 THS5 0 0
+BTH5 THS5 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 5))
 RTH5 THS5 TH5 1k
-VTHB5 THBS5 0 {vdd}
+BTHB5 THBS5 0 V = {vdd} - V(THS5)
 RTHB5 THBS5 THB5 1k
-VTH6 THS6 0 0
+BTH6 THS6 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 6))
 RTH6 THS6 TH6 1k
-VTHB6 THBS6 0 {vdd}
+BTHB6 THBS6 0 V = {vdd} - V(THS6)
 RTHB6 THBS6 THB6 1k
-VTH7 THS7 0 0
+BTH7 THS7 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 7))
 RTH7 THS7 TH7 1k
-VTHB7 THBS7 0 {vdd}
+BTHB7 THBS7 0 V = {vdd} - V(THS7)
 RTHB7 THBS7 THB7 1k
-VTH8 THS8 0 0
+BTH8 THS8 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 8))
 RTH8 THS8 TH8 1k
-VTHB8 THBS8 0 {vdd}
+BTHB8 THBS8 0 V = {vdd} - V(THS8)
 RTHB8 THBS8 THB8 1k
-VTH9 THS9 0 0
+BTH9 THS9 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 9))
 RTH9 THS9 TH9 1k
-VTHB9 THBS9 0 {vdd}
+BTHB9 THBS9 0 V = {vdd} - V(THS9)
 RTHB9 THBS9 THB9 1k
-VTH10 THS10 0 0
+BTH10 THS10 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 10))
 RTH10 THS10 TH10 1k
-VTHB10 THBS10 0 {vdd}
+BTHB10 THBS10 0 V = {vdd} - V(THS10)
 RTHB10 THBS10 THB10 1k
-VTH11 THS11 0 0
+BTH11 THS11 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 11))
 RTH11 THS11 TH11 1k
-VTHB11 THBS11 0 {vdd}
+BTHB11 THBS11 0 V = {vdd} - V(THS11)
 RTHB11 THBS11 THB11 1k
-VTH12 THS12 0 0
+BTH12 THS12 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 12))
 RTH12 THS12 TH12 1k
-VTHB12 THBS12 0 {vdd}
+BTHB12 THBS12 0 V = {vdd} - V(THS12)
 RTHB12 THBS12 THB12 1k
-VTH13 THS13 0 0
+BTH13 THS13 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 13))
 RTH13 THS13 TH13 1k
-VTHB13 THBS13 0 {vdd}
+BTHB13 THBS13 0 V = {vdd} - V(THS13)
 RTHB13 THBS13 THB13 1k
-VTH14 THS14 0 0
+BTH14 THS14 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 14))
 RTH14 THS14 TH14 1k
-VTHB14 THBS14 0 {vdd}
+BTHB14 THBS14 0 V = {vdd} - V(THS14)
 RTHB14 THBS14 THB14 1k
-VTH15 THS15 0 0
+BTH15 THS15 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 15))
 RTH15 THS15 TH15 1k
-VTHB15 THBS15 0 {vdd}
+BTHB15 THBS15 0 V = {vdd} - V(THS15)
 RTHB15 THBS15 THB15 1k
-VTH16 THS16 0 0
+BTH16 THS16 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 16))
 RTH16 THS16 TH16 1k
-VTHB16 THBS16 0 {vdd}
+BTHB16 THBS16 0 V = {vdd} - V(THS16)
 RTHB16 THBS16 THB16 1k
-VTH17 THS17 0 0
+BTH17 THS17 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 17))
 RTH17 THS17 TH17 1k
-VTHB17 THBS17 0 {vdd}
+BTHB17 THBS17 0 V = {vdd} - V(THS17)
 RTHB17 THBS17 THB17 1k
-VTH18 THS18 0 0
+BTH18 THS18 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 18))
 RTH18 THS18 TH18 1k
-VTHB18 THBS18 0 {vdd}
+BTHB18 THBS18 0 V = {vdd} - V(THS18)
 RTHB18 THBS18 THB18 1k
-VTH19 THS19 0 0
+BTH19 THS19 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 19))
 RTH19 THS19 TH19 1k
-VTHB19 THBS19 0 {vdd}
+BTHB19 THBS19 0 V = {vdd} - V(THS19)
 RTHB19 THBS19 THB19 1k
-VTH20 THS20 0 0
+BTH20 THS20 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 20))
 RTH20 THS20 TH20 1k
-VTHB20 THBS20 0 {vdd}
+BTHB20 THBS20 0 V = {vdd} - V(THS20)
 RTHB20 THBS20 THB20 1k
-VTH21 THS21 0 0
+BTH21 THS21 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 21))
 RTH21 THS21 TH21 1k
-VTHB21 THBS21 0 {vdd}
+BTHB21 THBS21 0 V = {vdd} - V(THS21)
 RTHB21 THBS21 THB21 1k
-VTH22 THS22 0 0
+BTH22 THS22 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 22))
 RTH22 THS22 TH22 1k
-VTHB22 THBS22 0 {vdd}
+BTHB22 THBS22 0 V = {vdd} - V(THS22)
 RTHB22 THBS22 THB22 1k
-VTH23 THS23 0 0
+BTH23 THS23 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 23))
 RTH23 THS23 TH23 1k
-VTHB23 THBS23 0 {vdd}
+BTHB23 THBS23 0 V = {vdd} - V(THS23)
 RTHB23 THBS23 THB23 1k
-VTH24 THS24 0 0
+BTH24 THS24 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 24))
 RTH24 THS24 TH24 1k
-VTHB24 THBS24 0 {vdd}
+BTHB24 THBS24 0 V = {vdd} - V(THS24)
 RTHB24 THBS24 THB24 1k
-VTH25 THS25 0 0
+BTH25 THS25 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 25))
 RTH25 THS25 TH25 1k
-VTHB25 THBS25 0 {vdd}
+BTHB25 THBS25 0 V = {vdd} - V(THS25)
 RTHB25 THBS25 THB25 1k
-VTH26 THS26 0 0
+BTH26 THS26 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 26))
 RTH26 THS26 TH26 1k
-VTHB26 THBS26 0 {vdd}
+BTHB26 THBS26 0 V = {vdd} - V(THS26)
 RTHB26 THBS26 THB26 1k
-VTH27 THS27 0 0
+BTH27 THS27 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 27))
 RTH27 THS27 TH27 1k
-VTHB27 THBS27 0 {vdd}
+BTHB27 THBS27 0 V = {vdd} - V(THS27)
 RTHB27 THBS27 THB27 1k
-VTH28 THS28 0 0
+BTH28 THS28 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 28))
 RTH28 THS28 TH28 1k
-VTHB28 THBS28 0 {vdd}
+BTHB28 THBS28 0 V = {vdd} - V(THS28)
 RTHB28 THBS28 THB28 1k
-VTH29 THS29 0 0
+BTH29 THS29 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 29))
 RTH29 THS29 TH29 1k
-VTHB29 THBS29 0 {vdd}
+BTHB29 THBS29 0 V = {vdd} - V(THS29)
 RTHB29 THBS29 THB29 1k
-VTH30 THS30 0 0
+BTH30 THS30 0 V = {vdd} * max(0, min(1, V(CODELEVEL) - 30))
 RTH30 THS30 TH30 1k
-VTHB30 THBS30 0 {vdd}
+BTHB30 THBS30 0 V = {vdd} - V(THS30)
 RTHB30 THBS30 THB30 1k
+
+* Lead each sweep in from range 1
+* Every sweep starts on range 1, where the first point converges from the nodesets at
+* every corner, and moves to its own range while CODELEVEL runs from -4 to 0 with every
+* code line off. A bit is added first (its grounding switch opens, then its IREF switch
+* closes) and range 1's bit is dropped last, so a cascode gate is never left without
+* IREF and never shorts IREF to ground. Ranges 6 and 7 found no operating point of their
+* own at slow_cold.
+VGROW1 GROW1 0 0
+VGROW2 GROW2 0 0
+VDROP0 DROP0 0 0
+BRNG0 RNGS0 0 V = {vdd} * (1 - V(DROP0) * max(0, min(1, V(CODELEVEL) + 2)))
+RRNG0 RNGS0 RNG0 1k
+BRNGB0 RNGBS0 0 V = {vdd} * V(DROP0) * max(0, min(1, V(CODELEVEL) + 1))
+RRNGB0 RNGBS0 RNG0B 1k
+BRNG1 RNGS1 0 V = {vdd} * V(GROW1) * max(0, min(1, V(CODELEVEL) + 3))
+RRNG1 RNGS1 RNG1 1k
+BRNGB1 RNGBS1 0 V = {vdd} * (1 - V(GROW1) * max(0, min(1, V(CODELEVEL) + 4)))
+RRNGB1 RNGBS1 RNG1B 1k
+BRNG2 RNGS2 0 V = {vdd} * V(GROW2) * max(0, min(1, V(CODELEVEL) + 3))
+RRNG2 RNGS2 RNG2 1k
+BRNGB2 RNGBS2 0 V = {vdd} * (1 - V(GROW2) * max(0, min(1, V(CODELEVEL) + 4)))
+RRNGB2 RNGBS2 RNG2B 1k
 
 * Reference, range mirror and array
 XREF VDDA 0 VREF PD PDB IREF IBAMP IBBUF ztc_ref
@@ -164,7 +179,7 @@ XDAC VDDA 0 EL IREF RNG0 RNG1 RNG2 RNG0B RNG1B RNG2B PD PDB
 XDA IBAMP IBAMP 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDB IBBUF IBBUF 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Land every operating point with the boost ended
+* Land every point with the boost ended
 * The wake-up timer is a latch, so its settled state is set here and checked below.
 .nodeset v(xdac.xbias.timer)={vdd} v(xdac.xbias.timerb)=0
 .nodeset v(xdac.xbias.boostb)={vdd} v(xdac.xbias.boost)=0
@@ -185,68 +200,59 @@ XDB IBBUF IBBUF 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .control
 set num_threads=1
 
-* Step gmin and the sources, then ramp through a 10 us pseudo-transient
-* At ss with bcs passives both steppings failed on ranges 5 to 7, and only the ramp
-* converged. A ramp can leave the timer latch between its states, so every point
-* is also checked to be settled below. A failure leaves empty vectors.
-optran 1 1 1 100n 10u 0
-save i(VIEL) v(VDDA) v(xdac.xbias.timer) v(xdac.xbias.timerb) v(xdac.xbias.boost) v(xdac.xbias.boostb)
+* Turn the transient fallback off
+* A failed operating point would otherwise end as a 10 us pseudo-transient, whose end
+* can leave the timer latch between its states. With a zero step it fails instead, the
+* sweep stops there, and the points that it holds are counted below.
+optran 0 1 1 0 10u 0
+save i(VIEL) v(CODELEVEL) v(xdac.xbias.timer) v(xdac.xbias.timerb) v(xdac.xbias.boost) v(xdac.xbias.boostb)
 
 let high = @vvdda[dc]
 let ranges = 7
 let codes = 32
+let last = codes - 1
 let current = vector(224)
 let solved = 0
 let settled = 0
 
-* take every code on every range
+* sweep the codes on each range
+* Each later point starts Newton from the one before. Codes stepped a whole line at a
+* time failed Newton from the previous point on range 3 at tt, and both range switches of
+* a bit ramped together shorted IREF to ground and flipped the timer latch.
 let range = 1
 while range le ranges
   let bit0 = range - 2 * floor(range / 2)
   let bit1 = floor(range / 2) - 2 * floor(range / 4)
   let bit2 = floor(range / 4)
-  let level = bit0 * high
-  let levelb = high - level
-  alter vrng0 dc = $&level
-  alter vrngb0 dc = $&levelb
-  let level = bit1 * high
-  let levelb = high - level
-  alter vrng1 dc = $&level
-  alter vrngb1 dc = $&levelb
-  let level = bit2 * high
-  let levelb = high - level
-  alter vrng2 dc = $&level
-  alter vrngb2 dc = $&levelb
+  let drop = 1 - bit0
+  alter vdrop0 dc = $&drop
+  alter vgrow1 dc = $&bit1
+  alter vgrow2 dc = $&bit2
   echo "dac_lin: range $&range"
+  dc VCODE -4 $&last 0.25
+  let points = length(viel#branch)
 
+  * count whole codes that converged and those with the boost ended
   let code = 0
   while code lt codes
-    let line = 0
-    while line lt 31
-      let level = (code gt line) * high
-      let levelb = high - level
-      alter vth$&line dc = $&level
-      alter vthb$&line dc = $&levelb
-      let line = line + 1
-    end
-    op
-
-    * count converged points and those with the boost ended
-    if length(viel#branch) eq 1
-      let solved = solved + 1
-      let index = (range - 1) * 32 + code
-      let current[index] = viel#branch
-      let timer_high = v(xdac.xbias.timer) gt 0.9 * high
-      let timerb_low = v(xdac.xbias.timerb) lt 0.1 * high
-      let boost_low = v(xdac.xbias.boost) lt 0.1 * high
-      let boostb_high = v(xdac.xbias.boostb) gt 0.9 * high
-      if timer_high * timerb_low * boost_low * boostb_high
-        let settled = settled + 1
+    let point = 4 * code + 16
+    if point lt points
+      if abs(v(codelevel)[point] - code) lt 1e-6
+        let solved = solved + 1
+        let index = (range - 1) * 32 + code
+        let current[index] = viel#branch[point]
+        let timer_high = v(xdac.xbias.timer)[point] gt 0.9 * high
+        let timerb_low = v(xdac.xbias.timerb)[point] lt 0.1 * high
+        let boost_low = v(xdac.xbias.boost)[point] lt 0.1 * high
+        let boostb_high = v(xdac.xbias.boostb)[point] gt 0.9 * high
+        if timer_high * timerb_low * boost_low * boostb_high
+          let settled = settled + 1
+        end
       end
     end
-    destroy $curplot
     let code = code + 1
   end
+  destroy $curplot
   let range = range + 1
 end
 echo "dac_lin: $&solved of 224 operating points converged, $&settled settled"

@@ -62,6 +62,7 @@ def printed(log):
 def test_short_transfer_prints_no_figure(tmp_path):
     patched(tmp_path, ("let ranges = 7\n", "let ranges = 1\n"), ("let codes = 32\n", "let codes = 3\n"))
     log = simulate(tmp_path)
+    assert "Transient op started" not in log
     assert "dac_lin: 3 of 224 operating points converged, 3 settled" in log
     assert "an operating point failed or was not taken, nothing printed" in log
     assert printed(log) == []
@@ -70,8 +71,8 @@ def test_short_transfer_prints_no_figure(tmp_path):
 # Failed operating points
 
 def test_failed_operating_points_print_no_figure(tmp_path):
-    # with every way to an operating point turned off, each op fails and leaves empty vectors
-    patched(tmp_path, ("optran 1 1 1 100n 10u 0\n", "optran 0 0 0 0 10u 0\n"),
+    # a second source across the counter electrode leaves no operating point at all
+    patched(tmp_path, ("VCES CES 0 1.5\n", "VCES CES 0 1.5\nVCLASH CES 0 1.4\n"),
             ("let ranges = 7\n", "let ranges = 1\n"), ("let codes = 32\n", "let codes = 2\n"))
     log = simulate(tmp_path)
     assert "Transient op started" not in log
