@@ -177,6 +177,28 @@ Unnamed sink nodes in the extracted core
    leaves the stretch INL row unmeasured there. Why a net label moved that
    stop is not found.
 
+DC sweeps in dac_lin
+   One operating point for each code cost up to 12.6 CPU-minutes at
+   slow_cold, because most points went through gmin stepping or the ramp.
+   ``dac_lin`` now runs one DC sweep for each range with the transient
+   fallback turned off (``optran 0 1 1 0 10u 0``), so that each point starts
+   Newton from the one before. Three things had to be met. Code lines stepped
+   a whole line at a time failed Newton from the previous point on every code
+   of range 3 at tt, so each line is ramped over four quarter steps and whole
+   codes are read at every fourth point. Ramping both range switches of a bit
+   together left both half on, which shorted IREF to ground and flipped the
+   timer latch into the boost state, so ranges are not swept through. Ranges
+   6 and 7 found no first point from the nodesets at slow_cold, even with
+   1000 Newton iterations, so every sweep starts on range 1 and leads into
+   its own range with every code line off: an added bit first opens its
+   grounding switch and then closes its IREF switch, and range 1's bit is
+   dropped last. Nominal runs then converge at every point (224 of 224 at tt
+   and slow_cold, 34 and 19 CPU-s), and the figures agree with the old bench
+   to within 1e-6 LSB at tt. Under mismatch, tt samples 10001 to 10004 still
+   lost 4 to 36 points at high codes of ranges 5 to 7, where Newton from the
+   previous point and both steppings failed, so they print nothing. This is
+   open.
+
 Corner crossings
 ----------------
 
