@@ -195,6 +195,11 @@ XDB IBBUF IBBUF 0 0 sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .nodeset v(xdac.xcore.sb0)=1.4 v(xdac.xcore.sb1)=1.4 v(xdac.xcore.sb2)=1.4 v(xdac.xcore.sb3)=1.4 v(xdac.xcore.sb4)=1.4 v(xdac.xcore.sb5)=1.4 v(xdac.xcore.sb6)=1.4 v(xdac.xcore.sb7)=1.4 v(xdac.xcore.sb8)=1.4 v(xdac.xcore.sb9)=1.4 v(xdac.xcore.sb10)=1.4 v(xdac.xcore.sb11)=1.4 v(xdac.xcore.sb12)=1.4 v(xdac.xcore.sb13)=1.4 v(xdac.xcore.sb14)=1.4 v(xdac.xcore.sb15)=1.4 v(xdac.xcore.sb16)=1.4 v(xdac.xcore.sb17)=1.4 v(xdac.xcore.sb18)=1.4 v(xdac.xcore.sb19)=1.4 v(xdac.xcore.sb20)=1.4 v(xdac.xcore.sb21)=1.4 v(xdac.xcore.sb22)=1.4 v(xdac.xcore.sb23)=1.4 v(xdac.xcore.sb24)=1.4 v(xdac.xcore.sb25)=1.4 v(xdac.xcore.sb26)=1.4 v(xdac.xcore.sb27)=1.4 v(xdac.xcore.sb28)=1.4 v(xdac.xcore.sb29)=1.4 v(xdac.xcore.sb30)=1.4
 .nodeset v(xdac.xcore.nb0)=0.26 v(xdac.xcore.nb1)=0.26 v(xdac.xcore.nb2)=0.26 v(xdac.xcore.nb3)=0.26 v(xdac.xcore.nb4)=0.26 v(xdac.xcore.nb5)=0.26 v(xdac.xcore.nb6)=0.26 v(xdac.xcore.nb7)=0.26 v(xdac.xcore.nb8)=0.26 v(xdac.xcore.nb9)=0.26 v(xdac.xcore.nb10)=0.26 v(xdac.xcore.nb11)=0.26 v(xdac.xcore.nb12)=0.26 v(xdac.xcore.nb13)=0.26 v(xdac.xcore.nb14)=0.26 v(xdac.xcore.nb15)=0.26
 
+* Give Newton room on every sweep point
+* Each point starts from the one before, and 200 iterations let a point through where the
+* default 50 ran out.
+.option itl2=200
+
 .include cells/dac.spice
 
 .control
@@ -229,13 +234,38 @@ while range le ranges
   alter vgrow1 dc = $&bit1
   alter vgrow2 dc = $&bit2
   echo "dac_lin: range $&range"
-  dc VCODE -4 $&last 0.25
-  let points = length(viel#branch)
+
+  * halve the step until the sweep runs through
+  * A quarter step failed Newton from the previous point on ranges 5 to 7 of some mismatch
+  * samples, and gmin and source stepping from the nodesets failed there too, so those
+  * ranges start in eighths. A failed sweep is run again from range 1 with half the step,
+  * down to 1/16.
+  let divisions = 4
+  if range ge 5
+    let divisions = 8
+  end
+  while divisions le 16
+    let step = 1 / divisions
+    let full = (last + 4) * divisions + 1
+    dc VCODE -4 $&last $&step
+    let points = length(viel#branch)
+    if points ge full
+      break
+    end
+    if divisions lt 16
+      echo "dac_lin: range $&range stopped after $&points of $&full points, step halved"
+      destroy $curplot
+    end
+    let divisions = 2 * divisions
+  end
+  if divisions gt 16
+    let divisions = 16
+  end
 
   * count whole codes that converged and those with the boost ended
   let code = 0
   while code lt codes
-    let point = 4 * code + 16
+    let point = divisions * (code + 4)
     if point lt points
       if abs(v(codelevel)[point] - code) lt 1e-6
         let solved = solved + 1
