@@ -247,6 +247,8 @@ while range le ranges
   while divisions le 16
     let step = 1 / divisions
     let full = (last + 4) * divisions + 1
+    * A sweep whose first point fails makes no plot, so the count starts at zero.
+    let points = 0
     dc VCODE -4 $&last $&step
     let points = length(viel#branch)
     if points ge full

@@ -97,11 +97,14 @@ DAC linearity bench
 Transient fallback of a failed operating point
    When Newton, gmin stepping and source stepping all fail, ngspice runs a
    10 us transient and reports its end as the operating point, which can leave
-   the wake-up timer latch between its states. The old compliance bench
-   converged only this way. The DC benches run ``optran 1 1 1 0 10u 0`` in
-   their control block, which turns the fallback off, so a failed point
-   leaves empty vectors that the bench counts. The option spelled as
-   ``.options optran`` is accepted and does nothing.
+   the wake-up timer latch between its states. ``dac_lin`` runs
+   ``optran 0 1 1 0 10u 0`` in its control block, which keeps Newton, gmin
+   stepping and source stepping and turns the fallback off with a zero step,
+   so a failed point ends the sweep and the bench counts the points that it
+   holds. ``compliance`` still runs ``optran 1 1 1 100n 10u 0``, which keeps
+   the fallback, because its top range converged only that way, and it checks
+   the latch at every point. The option spelled as ``.options optran`` is
+   accepted and does nothing.
 
 Newton lost from zero
    Started from zero, Newton drove the source cascode nodes tens of volts
@@ -195,9 +198,32 @@ DC sweeps in dac_lin
    dropped last. Nominal runs then converge at every point (224 of 224 at tt
    and slow_cold, 34 and 19 CPU-s), and the figures agree with the old bench
    to within 1e-6 LSB at tt. Under mismatch, tt samples 10001 to 10004 still
-   lost 4 to 36 points at high codes of ranges 5 to 7, where Newton from the
-   previous point and both steppings failed, so they print nothing. This is
-   open.
+   lost 4 to 36 points at ranges 5 to 7 (197, 188, 219 and 220 of 224),
+   where Newton from the previous point and both steppings failed, so they
+   printed nothing.
+
+   The cure is a finer step on the upper ranges. With ``.option itl2=200``
+   and a failed sweep run again from range 1 at half the step, samples 10001
+   and 10002 converged at every point, but ranges 5 and 6 of the first and
+   ranges 6 and 7 of the second stopped once in quarters and were run again
+   in eighths, which cost 76 and 75 CPU-s. Ranges 5 to 7 therefore start in eighths, and the halving down
+   to 1/16 stays as a guard. Samples 10001 to 10008 then converged at every
+   point with no sweep run again, at 33 CPU-s a run on average (296 CPU-s
+   for the nominal run and eight samples). Nominal runs took 23 CPU-s at
+   slow_cold and 36 CPU-s at fast_hot. The figures of samples 10001 and
+   10002 and of tt agree with the old bench to within 2e-6 (DNL, smallest
+   step and INL in LSB, range ratio in %).
+
+DC sweep in compliance
+   A ``compliance`` deck in the manner of ``dac_lin`` was tried at tt: one
+   DC sweep a code, led in from range 1 with every code line off, the code
+   ramped in quarter steps and the electrode then moved from 1.5 V to 0.95 V
+   and up to 2.05 V, with ``dac_lin``'s nodesets and the transient fallback
+   turned off. Its first point, with the difference amplifier and the buffer
+   in the deck, failed Newton, gmin stepping and source stepping at every
+   code (0 of 115 points, 192 CPU-s), so the deck was not kept. Nodesets for
+   the amplifier and the buffer, or a first point with them powered down, are
+   not tried yet.
 
 Corner crossings
 ----------------
