@@ -236,14 +236,12 @@ while range le ranges
   echo "dac_lin: range $&range"
 
   * halve the step until the sweep runs through
-  * A quarter step failed Newton from the previous point on ranges 5 to 7 of some mismatch
-  * samples, and gmin and source stepping from the nodesets failed there too, so those
-  * ranges start in eighths. A failed sweep is run again from range 1 with half the step,
-  * down to 1/16.
-  let divisions = 4
-  if range ge 5
-    let divisions = 8
-  end
+  * A quarter step failed Newton from the previous point on every range of some mismatch
+  * samples, and gmin and source stepping from the nodesets failed there too, so every
+  * range starts in eighths. A failed sweep is run again from range 1 with half the step,
+  * down to 1/16. Its error line still voids a sign-off run, so only a sweep that
+  * runs through in eighths counts there.
+  let divisions = 8
   while divisions le 16
     let step = 1 / divisions
     let full = (last + 4) * divisions + 1

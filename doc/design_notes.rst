@@ -214,6 +214,14 @@ DC sweeps in dac_lin
    10002 and of tt agree with the old bench to within 2e-6 (DNL, smallest
    step and INL in LSB, range ratio in %).
 
+   Sample 30001 (``--seed 3``) then stopped on range 4 in quarters. The bench
+   ran it again in eighths and printed its figures, but the sign-off voids a
+   run whose log holds an ngspice error, and a stopped sweep prints one. Every
+   range now starts in eighths: the nominal run and samples 30001 to 30006
+   took 147 CPU-s in all, the nominal run and samples 10001 to 10030 622
+   CPU-s (20 s a run), slow_cold 26 s and fast_hot 40 s, with no sweep run
+   again. The halving stays only as a help for runs by hand.
+
 DC sweep in compliance
    A ``compliance`` deck in the manner of ``dac_lin`` was tried at tt: one
    DC sweep a code, led in from range 1 with every code line off, the code
