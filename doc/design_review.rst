@@ -276,7 +276,11 @@ names fewer corners.
      - Blocks landing on a small machine
      - ``balance`` holds the analog core alone with its lines driven at VDDA
        from the sequencer's table and the shifter's edge times, so a sample
-       costs about 2 CPU-minutes. ``sine`` runs with reltol=1e-3 and KLU.
+       costs about 2 CPU-minutes. ``dac_lin`` takes one DC sweep a range in
+       eighths of a code with the transient fallback off, about 20 CPU-s a
+       run. ``sine`` runs with reltol=1e-3 and KLU. ``compliance`` still
+       reaches its first point through ngspice's transient fallback (design
+       notes).
        Every planted fault is aimed at a short bench. ``.ci/run`` prints the
        CPU time of each configuration and of the whole run, and the longest
        single simulations.
