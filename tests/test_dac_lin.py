@@ -76,7 +76,7 @@ def test_failed_operating_points_print_no_figure(tmp_path):
             ("let ranges = 7\n", "let ranges = 1\n"), ("let codes = 32\n", "let codes = 2\n"))
     log = simulate(tmp_path)
     assert "Transient op started" not in log
-    assert "dac_lin: range 1 stopped after 0 of 21 points, step halved" in log
+    assert "dac_lin: range 1 stopped after 0 of 41 points, step halved" in log
     assert "dac_lin: 0 of 224 operating points converged, 0 settled" in log
     assert printed(log) == []
 
