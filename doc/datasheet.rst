@@ -153,8 +153,8 @@ by one cycle for each change and leaves the DAC at code 16 meanwhile.
      - 32 clock cycles (200 us) after READY rose
 
 Each code takes effect about 10 ns after its rising CLK edge, and OUT then
-settles within 3 mV of its level late in the phase in SETTLE_TT us at tt,
-SETTLE_SC us at slow_cold and SETTLE_FH us at fast_hot (``sine``, figure
+settles within 3 mV of its level late in the phase in 0.30 us at tt,
+0.35 us at slow_cold and 0.27 us at fast_hot (``sine``, figure
 ``phase_settle_us``, worst of the 16 phases of the second period). Sample OUT
 once a phase in its second half, for example on the falling CLK edge, 3.1 us
 after the code edge. A sample taken within 0.5 us of a rising edge can catch
@@ -216,8 +216,8 @@ Assert PD only while READY is low to leave no charge behind.
 The ``pdcut`` bench asserts PD in the middle of phase 8 of the first period on
 range 1 into 10 kOhm, on the whole circuit with the DAC core extracted, and
 takes the charge in the load until the current has died out. In the CI run of
-commit a57b67f it left 475.9,
-475.2 and 476.7 LSB us at tt, slow_cold and fast_hot, which is 237, 191 and
+commit e2b0178 it left 475.9,
+475.3 and 476.7 LSB us at tt, slow_cold and fast_hot, which is 237, 191 and
 292 pC because the LSB follows the reference current's spread. The rows above
 RANGE 1 scale the tt figure by RANGE. The current after PD adds less than
 0.3 LSB us.
@@ -242,8 +242,8 @@ when VDDA comes up first and when VDDD is lost while it runs.
 
 Between that level and the logic's own range, a sagging VDDD could leave the
 DAC on its last code, so a supervisor on VDDA watches VDDD while PD is low. It
-trips when VDDD falls below TRIP_RANGE V and releases its comparator above
-RELEASE_RANGE V. A trip, or a power-down forced by the PD level shifter, sets a
+trips when VDDD falls below 0.940 to 0.941 V and releases its comparator above
+0.981 to 0.982 V. A trip, or a power-down forced by the PD level shifter, sets a
 latch that powers the analog part down exactly as PD does and raises ABORT.
 Only PD high clears the latch, so the macro never restarts by itself in the
 middle of a measurement, and a dip that passed through the fail-safe band is
@@ -258,8 +258,8 @@ case follows from the circuit and is not covered by a bench, because
 
 The supervisor draws about 1 uA from VDDA and VREF while PD is low and only
 leakage in power-down. With the supervisor tripped, the analog part draws at
-most BROWNOUT_SUPPLY uA from VDDA and VREF, and the electrode carries at most
-BROWNOUT_EL nA (``brownout``).
+most 2.1 uA from VDDA and VREF, and the electrode carries at most
+0.43 nA (``brownout``).
 
 Operating conditions
 --------------------
@@ -316,8 +316,8 @@ Interface
      - Behaviour
    * - EL, active
      - The gain-of-4 network loads EL with 16.5 MOhm to VREF, so it draws
-       (V(EL) - VREF) / 16.5 MOhm, NETWORK_TT of a range-1 LSB at EL = CE at tt
-       and NETWORK_FH at fast_hot (``window``, row ``network_dc``). Its
+       (V(EL) - VREF) / 16.5 MOhm, 0.029 of a range-1 LSB at EL = CE at tt
+       and 0.044 at fast_hot (``window``, row ``network_dc``). Its
        capacitance is dominated by the DAC's output and the 150 fF wire
        estimate.
    * - CE, active
@@ -327,19 +327,20 @@ Interface
    * - EL and CE in power-down
      - Every network node rests at CE and the DAC is off, so a stimulator
        can drive EL anywhere from VSS to VDDA. At fast_hot EL then takes
-       PDEL_VSS nA at VSS, PDEL_CE nA at CE and PDEL_VDDA nA at VDDA, and CE
-       PDCE nA (``pd_electrode``). 0.3 V beyond either rail a junction
-       conducts: PDEL_BELOW nA at VSS - 0.3 V and PDEL_ABOVE nA at
+       0.20 nA at VSS, 0.10 nA at CE and 1.36 nA at VDDA, and CE
+       0.04 nA (``pd_electrode``). 0.3 V beyond either rail a junction
+       conducts: 0.69 uA out of EL at VSS - 0.3 V and 9.0 uA into it at
        VDDA + 0.3 V at fast_hot.
    * - VREF
-     - Loaded by the reference's 310 kOhm divider and the supervisor, VREF_TT uA
-       at tt while active and VREF_PD nA in power-down (``supply``). The load
+     - Loaded by the reference's 310 kOhm divider and the supervisor, 4.5 uA
+       at tt while active and 0.07 nA in power-down (0.12 nA at fast_hot) (``supply``). The load
        steps at the release of PD. The benches drive VREF through 100 Ohm, so
        keep the source impedance at 100 Ohm or below, or decouple VREF, to
        keep the step under 0.4 mV.
    * - OUT
-     - Swings from OUT_LOW to OUT_HIGH V when EL is driven far outside the
-       window (``window``, lowest and highest at the three corners). In
+     - Swings from 0.07 to 2.74 V at tt, 0.06 to 2.35 V at slow_cold and
+       0.09 to 3.13 V at fast_hot when EL is driven far outside the window
+       (``window``). In
        power-down the buffer pulls OUT to VSS through a 2 um NMOS.
    * - CLK, PD, RANGE, TEST_EN, TEST_CODE
      - CMOS inputs of sg13g2_stdcell gates at VDDD. Drive them from VSS to
@@ -352,8 +353,9 @@ Interface
    * - ABORT
      - Driven at VDDD by an sg13_hv inverter (PMOS 4 um by 0.4 um, NMOS 1 um
        by 0.45 um) from the supervisor's latch, for one kit-cell input. It
-       rises ABORT_UP us after a release with VDDD at 0.88 V and falls within
-       ABORT_CLEAR ns of PD (``supervisor``, tt). Without VDDD it cannot drive.
+       rises 0.23 to 0.46 us after a release with VDDD at 0.88 V and falls within
+       1 ns of PD (``supervisor``, row ``brownout_decision`` and the printed
+       figure ``abort_clear_ns``, 0.95 ns at tt). Without VDDD it cannot drive.
 
 Absolute maximum ratings
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -388,13 +390,14 @@ above were simulated beyond the rails.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit a57b67f (``.ci/run`` on a clean clone with an empty
-HOME, SIGNOFF PASS) for ``signoff/skomon.toml``, and from the same run's
-``signoff/dac_core.toml`` for the core's own offset. Every bench that contains the DAC core
-simulates its drawn layout, extracted with wiring capacitance, and every other
-block is simulated from its schematic with estimated wire loads. Figures are
-nominal unless the row names mismatch samples. The model rows compare the
-real-number model with the transistors.
+The figures below come from the CI run of commit e2b0178 (``.ci/run`` on a
+clean clone with an empty HOME), whose ``signoff run`` ended in SIGNOFF PASS
+for ``signoff/skomon.toml`` and ``signoff/dac_core.toml``. Every bench that
+contains the DAC core simulates its drawn layout, extracted with wiring
+capacitance, and every other block is simulated from its schematic with
+estimated wire loads. Figures are nominal unless the row names mismatch
+samples. The model rows compare the real-number model with the transistors.
+Rows marked reported or printed have no limit.
 
 .. list-table::
    :header-rows: 1
@@ -408,9 +411,9 @@ real-number model with the transistors.
      - Bench
    * - wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us)
      - at most 5
-     - 1.33
-     - 1.54
-     - 1.14
+     - 1.32
+     - 1.55
+     - 1.15
      - wake
    * - 10 kHz amplitude of OUT, range 1, 10 kOhm (V)
      - 0.285 to 0.315 at tt
@@ -420,19 +423,25 @@ real-number model with the transistors.
      - sine
    * - amplitude against 4 x 10 kOhm x 15 LSB of the corner (%)
      - -5 to 5
-     - 0.89
+     - 0.88
      - 0.80
      - 0.94
+     - sine
+   * - OUT settled within 3 mV after a code edge (us)
+     - reported
+     - 0.30
+     - 0.35
+     - 0.27
      - sine
    * - LSB on range 1 (uA), untrimmed
      - reported
      - 0.498
-     - 0.403
+     - 0.402
      - 0.613
-     - dac_lin, model
+     - sine
    * - active current less the DAC sources, range 1 (uA)
      - at most 400 at tt
-     - 142
+     - 143
      -
      -
      - supply
@@ -440,17 +449,17 @@ real-number model with the transistors.
      - at most 100 at fast_hot
      -
      -
-     - 12.9
+     - 13.8
      - supply
    * - net DC, full sequence, worst range (LSB)
      - at most 0.25
-     - 0.053
-     - 0.055
-     - 0.054
+     - 0.049
+     - 0.051
+     - 0.050
      - balance
    * - net DC, worst of 30 tt samples (LSB)
      - at most 0.25
-     - 0.132
+     - 0.152
      -
      -
      - balance
@@ -475,8 +484,14 @@ real-number model with the transistors.
    * - worst INL, end-point line (LSB)
      - at most 0.5 (stretch)
      - 7e-8
-     - 4.5e-6
-     - 3.5e-6
+     - 6.7e-8
+     - 7.9e-8
+     - dac_lin
+   * - worst INL, 30 tt samples (LSB), printed
+     -
+     - 0.043
+     -
+     -
      - dac_lin
    * - top-range compliance, EL 1.0 to 2.0 V (LSB)
      - at most 1 (stretch)
@@ -514,6 +529,12 @@ real-number model with the transistors.
      - 0.73
      - 1.16
      - window
+   * - network DC from EL at EL = CE, range-1 LSB
+     - at most 0.05
+     - 0.029
+     - 0.021
+     - 0.044
+     - window
    * - level shifter delay, PD shifter included (ns)
      - at most 50
      - 5.4
@@ -522,21 +543,93 @@ real-number model with the transistors.
      - level_shifter
    * - electrode current without VDDD, ranges 1 and 7 (nA)
      - at most 1
-     - 0.044
-     - 0.013
-     - 0.23
+     - 0.14
+     - 0.15
+     - 0.22
      - failsafe
    * - VDDA and VREF current without VDDD (nA)
      - at most 100
-     - 6.2
-     - 6.5
-     - 15.3
+     - 6.7
+     - 6.9
+     - 16.2
      - failsafe
+   * - supervisor trip, VDDD falling (V)
+     - 0.90 to 1.03
+     - 0.941
+     - 0.941
+     - 0.940
+     - supervisor
+   * - supervisor release, VDDD rising (V)
+     - at most 1.08
+     - 0.982
+     - 0.981
+     - 0.982
+     - supervisor
+   * - supervisor hysteresis (mV)
+     - at least 20
+     - 41.6
+     - 40.2
+     - 41.8
+     - supervisor
+   * - supervisor decision after a release with VDDD at 0.88 V (us)
+     - at most 5
+     - 0.33
+     - 0.46
+     - 0.23
+     - supervisor
+   * - supervisor current, VDDA and VREF, PD low (uA)
+     - at most 2
+     - 0.97
+     - 0.67
+     - 1.57
+     - supervisor
+   * - electrode current change with VDDD at 1.08 V (%)
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - brownout
+   * - electrode current, VDDD at 0.75 and 0.3 V, ranges 1 and 7 (nA)
+     - at most 1
+     - 0.37
+     - 0.38
+     - 0.43
+     - brownout
+   * - VDDA and VREF current, supervisor tripped (uA)
+     - at most 3
+     - 1.39
+     - 0.98
+     - 2.08
+     - brownout
+   * - electrode current after a dip to 0.3 V, PD low (nA)
+     - at most 1
+     - 0.13
+     - 0.13
+     - 0.22
+     - brownout
+   * - ABORT and PDA held after the dip, lower of the two over its rail
+     - at least 0.9
+     - 1
+     - 1
+     - 1
+     - brownout
+   * - restart after PD, against the first range-7 run
+     - 0.95 to 1.05
+     - 1
+     - 1
+     - 1
+     - brownout
+   * - EL current in power-down, EL at VSS, CE or VDDA (nA)
+     - reported
+     - 0.25
+     - 0.11
+     - 1.36
+     - pd_electrode
    * - net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB)
      - at most 0.25
      - 0.052
      - 0.055
-     - 0.054
+     - 0.055
      - loads
    * - amplitude into 10 kOhm after an open, against 4 x 10 kOhm x 15 LSB (%)
      - -5 to 5
@@ -553,14 +646,14 @@ real-number model with the transistors.
    * - charge left by PD in mid-sine, range 1 (LSB us)
      - at most 533
      - 475.9
-     - 475.2
+     - 475.3
      - 476.7
      - pdcut
    * - model amplitude against the transistors (%)
      - -2 to 2
-     - 0.075
-     - 0.157
-     - 0.013
+     - 0.086
+     - 0.166
+     - 0.028
      - model
    * - model range ratio error (%)
      - at most 3
@@ -586,7 +679,7 @@ real-number model with the transistors.
      -
      -
      - logic
-   * - routing violations of the sequencer
+   * - violations of the sequencer (routing, antenna, slew, capacitance, fanout)
      - 0
      - 0
      -
@@ -594,13 +687,13 @@ real-number model with the transistors.
      - flow
    * - setup and hold slack, slow Liberty, 5% derate (ns)
      - at least 0
-     - 2498 and 0.331
+     - 4373 and 0.302
      -
      -
      - flow
    * - setup and hold slack, fast Liberty, 5% derate (ns)
      - at least 0
-     - 2499 and 0.149
+     - 4374 and 0.097
      -
      -
      - flow
@@ -665,12 +758,12 @@ The ``loads`` bench runs the whole circuit, DAC core extracted, through five
 full sequences in one transient: the Randles cell on range 7, 10 kOhm on
 range 1, a short on range 7, an open on range 7 and 10 kOhm on range 1 again.
 
-In the CI run of commit a57b67f (DAC core extracted, other blocks schematic),
+In the CI run of commit e2b0178 (DAC core extracted, other blocks schematic),
 OUT swung 0.213 V into the Randles cell on range 7 at tt (0.172 V at
 slow_cold, 0.262 V at fast_hot), 1.1% above 4 x 1005.7 Ohm x 15 LSB, where
 1005.7 Ohm is the cell's impedance at 10 kHz and the staircase adds 1.04%.
-Into the short OUT moves by less than 0.6 mV. Into the open OUT swings from
-0.06 to 2.74 V at tt (single ``signoff sim`` run), and the next measurement
+Into the short OUT moves by less than 0.6 mV. Into the open OUT's 10 kHz
+component is 1.70 V at tt, and the next measurement
 into 10 kOhm matches the one before the open within 0.01%. The net DC into every load is in the table
 above.
 

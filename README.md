@@ -23,45 +23,66 @@ The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 t
 
 doc/datasheet.rst is the user guide: pins, operation and timing, the charge that a power-down in mid-sine leaves, loads, layout, the model and the plots. Its table of electrical characteristics and the one below hold the same figures.
 
-The figures come from the CI run of commit a57b67f (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ended in SIGNOFF PASS for both signoff/skomon.toml and signoff/dac_core.toml. Every bench that contains the DAC core (`dac_core`) simulates its drawn layout, extracted with wiring capacitance; every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples. The model rows compare the real-number model with the transistors at the same corner.
+The figures come from the CI run of commit e2b0178 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ended in SIGNOFF PASS for both signoff/skomon.toml and signoff/dac_core.toml. Every bench that contains the DAC core (`dac_core`) simulates its drawn layout, extracted with wiring capacitance; every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples. The model rows compare the real-number model with the transistors at the same corner.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us) | at most 5 | 1.33 | 1.54 | 1.14 | wake |
+| wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us) | at most 5 | 1.32 | 1.55 | 1.15 | wake |
 | 10 kHz amplitude of OUT, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.301 | 0.243 | 0.371 | sine |
-| amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.89 | 0.80 | 0.94 | sine |
-| LSB on range 1 (uA), untrimmed | reported | 0.498 | 0.403 | 0.613 | dac_lin, model |
-| active current less the DAC sources, range 1 (uA) | at most 400 at tt | 142 |  |  | supply |
-| power-down current, VDDA and VREF (nA) | at most 100 at fast_hot |  |  | 12.9 | supply |
-| net DC, full sequence, worst range (LSB) | at most 0.25 | 0.053 | 0.055 | 0.054 | balance |
-| net DC, worst of 30 tt samples (LSB) | at most 0.25 | 0.132 |  |  | balance |
+| amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | 0.88 | 0.80 | 0.94 | sine |
+| OUT settled within 3 mV after a code edge (us) | reported | 0.30 | 0.35 | 0.27 | sine |
+| LSB on range 1 (uA), untrimmed | reported | 0.498 | 0.402 | 0.613 | sine |
+| active current less the DAC sources, range 1 (uA) | at most 400 at tt | 143 |  |  | supply |
+| power-down current, VDDA and VREF (nA) | at most 100 at fast_hot |  |  | 13.8 | supply |
+| net DC, full sequence, worst range (LSB) | at most 0.25 | 0.049 | 0.051 | 0.050 | balance |
+| net DC, worst of 30 tt samples (LSB) | at most 0.25 | 0.152 |  |  | balance |
 | worst DNL, all codes and ranges, 30 tt samples (LSB) | at most 0.5 | 0.019 |  |  | dac_lin |
 | smallest step, 30 tt samples (LSB) | at least 0 | 0.984 |  |  | dac_lin |
 | range ratio error, ranges 2 to 7, 30 tt samples (%) | at most 3 | 1.10 |  |  | dac_lin |
-| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | 4.5e-6 | 3.5e-6 | dac_lin |
+| worst INL, end-point line (LSB) | at most 0.5 (stretch) | 7e-8 | 6.7e-8 | 7.9e-8 | dac_lin |
+| worst INL, 30 tt samples (LSB), printed |  | 0.043 |  |  | dac_lin |
 | top-range compliance, EL 1.0 to 2.0 V (LSB) | at most 1 (stretch) | 0.016 | 0.015 | 0.018 | compliance |
 | IREF drift, -10 to 85 C (%) | at most 5 | 0.72 | 2.02 | 2.01 | ref |
 | IREF at 27 C (uA), untrimmed | reported | 4.00 | 3.24 | 4.94 | ref |
 | amplifier phase margin, loaded by the buffer (deg) | at least 55 | 85.3 | 86.0 | 84.0 | amp_loop |
 | buffer phase margin into 2 pF (deg) | at least 55 | 80.3 | 81.5 | 78.8 | buf_loop |
 | OUT deviation from VREF + 4 (EL - CE), EL = CE +/- 0.15 V (mV) | at most 12 | 0.91 | 0.73 | 1.16 | window |
+| network DC from EL at EL = CE, range-1 LSB | at most 0.05 | 0.029 | 0.021 | 0.044 | window |
 | level shifter delay, PD shifter included (ns) | at most 50 | 5.4 | 7.8 | 4.6 | level_shifter |
-| electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.044 | 0.013 | 0.23 | failsafe |
-| VDDA and VREF current without VDDD (nA) | at most 100 | 6.2 | 6.5 | 15.3 | failsafe |
-| net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB) | at most 0.25 | 0.052 | 0.055 | 0.054 | loads |
+| electrode current without VDDD, ranges 1 and 7 (nA) | at most 1 | 0.14 | 0.15 | 0.22 | failsafe |
+| VDDA and VREF current without VDDD (nA) | at most 100 | 6.7 | 6.9 | 16.2 | failsafe |
+| supervisor trip, VDDD falling (V) | 0.90 to 1.03 | 0.941 | 0.941 | 0.940 | supervisor |
+| supervisor release, VDDD rising (V) | at most 1.08 | 0.982 | 0.981 | 0.982 | supervisor |
+| supervisor hysteresis (mV) | at least 20 | 41.6 | 40.2 | 41.8 | supervisor |
+| supervisor decision after a release with VDDD at 0.88 V (us) | at most 5 | 0.33 | 0.46 | 0.23 | supervisor |
+| supervisor current, VDDA and VREF, PD low (uA) | at most 2 | 0.97 | 0.67 | 1.57 | supervisor |
+| electrode current change with VDDD at 1.08 V (%) | at most 2 | 0 | 0 | 0 | brownout |
+| electrode current, VDDD at 0.75 and 0.3 V, ranges 1 and 7 (nA) | at most 1 | 0.37 | 0.38 | 0.43 | brownout |
+| VDDA and VREF current, supervisor tripped (uA) | at most 3 | 1.39 | 0.98 | 2.08 | brownout |
+| electrode current after a dip to 0.3 V, PD low (nA) | at most 1 | 0.13 | 0.13 | 0.22 | brownout |
+| ABORT and PDA held after the dip, lower of the two over its rail | at least 0.9 | 1 | 1 | 1 | brownout |
+| restart after PD, against the first range-7 run | 0.95 to 1.05 | 1 | 1 | 1 | brownout |
+| EL current in power-down, EL at VSS, CE or VDDA (nA) | reported | 0.25 | 0.11 | 1.36 | pd_electrode |
+| net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB) | at most 0.25 | 0.052 | 0.055 | 0.055 | loads |
 | amplitude into 10 kOhm after an open, against 4 x 10 kOhm x 15 LSB (%) | -5 to 5 | 0.89 | 0.80 | 0.95 | loads |
 | amplitude into the Randles cell, range 7 (V) | reported | 0.213 | 0.172 | 0.262 | loads |
-| charge left by PD in mid-sine, range 1 (LSB us) | at most 533 | 475.9 | 475.2 | 476.7 | pdcut |
-| model amplitude against the transistors (%) | -2 to 2 | 0.075 | 0.157 | 0.013 | model |
+| charge left by PD in mid-sine, range 1 (LSB us) | at most 533 | 475.9 | 475.3 | 476.7 | pdcut |
+| model amplitude against the transistors (%) | -2 to 2 | 0.086 | 0.166 | 0.028 | model |
 | model range ratio error (%) | at most 3 | 0.112 | 0.120 | 0.052 | model_dac |
 | source-sink offset of the drawn core alone, code 16 (LSB) | at most 0.05 | 0.0065 | 0.018 | 0.0042 | core_offset (dac_core) |
 | sequencer testbench failures | 0 | 0 |  |  | logic |
 | unknown outputs after reset | 0 | 0 |  |  | logic |
-| routing violations of the sequencer | 0 | 0 |  |  | flow |
-| setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 2498 and 0.331 |  |  | flow |
-| setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 2499 and 0.149 |  |  | flow |
+| violations of the sequencer (routing, antenna, slew, capacitance, fanout) | 0 | 0 |  |  | flow |
+| setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 4373 and 0.302 |  |  | flow |
+| setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 4374 and 0.097 |  |  | flow |
 
-The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and every sample must run to its end. In that run all 30 samples of each finished. The run took 4034 s (67 minutes) on 8 cores for signoff/skomon.toml, 548 s of it for the three planted faults, and 13 s for signoff/dac_core.toml; the whole `.ci/run` took 4055 s. This misses the aim of 30 and the bound of 45 minutes, because each of the 33 balance runs takes about 10 to 15 CPU-minutes on the extracted core. The planted faults were each caught: `ztc_wrong_tap` by iref_drift (9.6 to 23.7%), `range_x2_x4_swapped` by model_range_ratio (100.1%), `range_unfrozen` by logic_bench (2831 failures) and, in signoff/dac_core.toml, `dac_core_dummy_on_gp` by LVS.
+The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and all 30 samples of each ran to their end. The net DC samples come from the lean `balance` bench, which holds the analog core alone with its control lines driven at VDDA; on four seeds it read within 0.0042 LSB of the whole chain on every range (doc/design_notes.rst, `make balance-chain`). The planted faults were each caught: `ztc_wrong_tap` by iref_drift, `network_r1_200k` by network_dc, `range_x2_x4_swapped` by model_range_ratio, `range_unfrozen` by logic_bench and, in signoff/dac_core.toml, `dac_core_dummy_on_gp` by LVS.
+
+## CI cost
+
+`.ci/run` prints the CPU time (user plus system) of each signoff configuration and of the whole run, and the wall time of each bench's runs, which bounds their CPU time from above because every simulation runs on one thread. The whole run must stay within 180 CPU-minutes, so that it fits CI's 120 minutes on a 2-core machine, and no single simulation may take more than 10.
+
+CPU_TABLE
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
