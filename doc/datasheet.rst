@@ -802,8 +802,9 @@ sequencer inside is reset. An unknown PD, or an unknown RANGE or code while PD
 is low, stops no simulation but reports an error and drives NaN on EL and OUT.
 ``doc/model.rst`` lists the equations and parameters.
 
-The ``model`` bench took about 5 CPU-minutes a corner. Its amplitude agreed
-with the whole circuit's within 0.16% at every corner (table above). The
+The ``model`` bench took about 3.6 CPU-minutes at tt in a single run. Its
+amplitude agreed with the whole circuit's within 0.17% at every corner (table
+above). The
 model's range ratio comes from the shorter ``model_dac`` bench, which
 simulates the DAC block alone.
 

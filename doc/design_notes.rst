@@ -421,6 +421,12 @@ Timestep too small at the slow_cold trip
    change alone let the run through, and with both the bench runs without KLU
    at every corner.
 
+Brown-out bench at the looser tolerance
+   ``brownout`` costs about 3.3 CPU-minutes a corner at the default
+   reltol=1e-4. With reltol=1e-3, as ``sine`` and ``loads`` run, it stopped
+   with a timestep too small at tt 67 us in, as VDDD fell from 1.08 to 0.75 V
+   through the comparator's trip, so the bench keeps the default.
+
 Reductions in ``let``
    The first ``brownout`` run voided itself on ``max(abs(currents))``,
    because ngspice's ``max`` and ``min`` take two arguments. A vector is
