@@ -82,7 +82,21 @@ The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch s
 
 `.ci/run` prints the CPU time (user plus system) of each signoff configuration and of the whole run, and the wall time of each bench's runs, which bounds their CPU time from above because every simulation runs on one thread. The whole run must stay within 180 CPU-minutes, so that it fits CI's 120 minutes on a 2-core machine, and no single simulation may take more than 10.
 
-CPU_TABLE
+The second clean-clone CI run, of commit 5dc4c33 (which changed only how `.ci/run` reads its own CPU time), printed 167.1 CPU-minutes for the whole run on 8 cores: 166.4 for signoff/skomon.toml and 0.5 for signoff/dac_core.toml, with 1577 s of wall time for skomon. Its benches, by the wall time of their runs:
+
+| bench | runs | minutes, all runs | one run (CPU, measured alone with /usr/bin/time) |
+|---|---|---|---|
+| balance | 33 | 68.1 | 2.0 (a tt sample) |
+| loads | 3 | 22.5 | 5.3 to 5.7 |
+| brownout | 3 | 12.8 | 3.2 to 3.3 |
+| dac_lin | 33 | 10.3 | 0.3 (a tt sample), 0.4 at slow_cold, 0.7 at fast_hot |
+| failsafe | 3 | 6.8 | 1.9 at tt |
+| compliance | 3 | 5.3 | up to 2.3 at slow_cold |
+| sine | 3 | 4.1 | 1.3 to 1.4 |
+| wake, pdcut, supply, pd_electrode | 11 | 8.7 | under 0.9 |
+| every other deck | 27 | 1.9 | under 0.3 |
+
+The command benches `model` (3.6 CPU-minutes at tt), `model_dac` (1.2 to 1.8 a corner), `flow` (2.7) and `logic` (under 0.2) and the five planted faults (238 s of wall time) are inside the configuration's total. The longest single simulation was `loads` at 7.6 minutes of wall time under full load. The plan's per-run targets are met by `dac_lin` (at most 1 CPU-minute a sample) and missed by a `balance` sample (2.0 against 1.5) and by `loads` (5.3 to 5.7 against 5 a corner); doc/design_notes.rst records the tolerance settings that were tried. `.ci/run` fails when the whole run passes 180 CPU-minutes or a single simulation passes 10 minutes.
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
