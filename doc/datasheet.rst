@@ -308,6 +308,10 @@ Operating conditions
 Interface
 ---------
 
+The figures in this section and in the operation sections above come from the
+CI run of commit e2b0178, with the DAC core extracted wherever a bench holds it
+and every other block simulated from its schematic.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
