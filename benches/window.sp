@@ -46,7 +46,6 @@ if elmin < -0.149 & elmax > 0.149
   let current = vecmax(supply)
   echo "max_dev_mv = $&worst"
   echo "supply_ua = $&current"
-
 else
   echo "sweep did not cover the window"
 end

@@ -308,24 +308,23 @@ def run_command(arguments, folder, name):
     return text
 
 
-def build_model(folder):
+def build_model(folder, parameters, vdd, vddl):
+    """Compile the model and return the command that runs it with the corner's parameters."""
     binary = os.path.join(folder, "model.vvp")
     run_command(["iverilog", "-g2012", "-o", binary] + [os.path.join(ROOT, source) for source in MODEL_SOURCES], folder, "model_build")
-    return binary
+    return ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
 
 
-def model_sine(folder, binary, parameters, vdd, vddl):
+def model_sine(folder, model):
     log("running the model's sine")
-    common = ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
-    run_command(common + ["+mode=sine", "+range=1", "+out=model_sine.dat"], folder, "model_sine")
+    run_command(model + ["+mode=sine", "+range=1", "+out=model_sine.dat"], folder, "model_sine")
     return measure.measure_sine(os.path.join(folder, "model_sine.dat"), SINE_END)
 
 
-def model_lsb(folder, binary, parameters, vdd, vddl):
+def model_lsb(folder, model):
     """LSB of each range from the model's codes 0 and 31."""
     log("running the model's codes 0 and 31")
-    common = ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
-    run_command(common + ["+mode=codes", "+out=model_codes.dat"], folder, "model_codes")
+    run_command(model + ["+mode=codes", "+out=model_codes.dat"], folder, "model_codes")
     ends = {}
     with open(os.path.join(folder, "model_codes.dat")) as stream:
         for line in stream:
@@ -369,8 +368,7 @@ def agreement(folder, vdd, vddl):
     parameters = os.path.join(folder, "model_parameters.txt")
     write_parameters(parameters, table, scalars)
 
-    binary = build_model(folder)
-    model = model_sine(folder, binary, parameters, vdd, vddl)
+    model = model_sine(folder, build_model(folder, parameters, vdd, vddl))
     log("running the whole circuit's sine")
     circuit = transistor_sine(folder)
 
@@ -387,8 +385,7 @@ def dac_ratio(folder, vdd, vddl):
     parameters = os.path.join(folder, "model_parameters.txt")
     write_parameters(parameters, table, {})
 
-    binary = build_model(folder)
-    lsb = model_lsb(folder, binary, parameters, vdd, vddl)
+    lsb = model_lsb(folder, build_model(folder, parameters, vdd, vddl))
     for r in RANGES:
         print(f"lsb_range{r}_ua = {lsb[r] * 1e6:.6g}")
     print(f"range_ratio_err_pct = {range_ratio(lsb):.6g}")
