@@ -96,6 +96,8 @@ The second clean-clone CI run, of commit 5dc4c33 (which changed only how `.ci/ru
 | wake, pdcut, supply, pd_electrode | 11 | 8.7 | under 0.9 |
 | every other deck | 27 | 1.9 | under 0.3 |
 
+A third clean-clone run, of commit 7b36a9c, was green with the same verdicts and printed 146.7 CPU-minutes for the whole run (146.0 for skomon, 0.6 for dac_core); its longest single simulation was `loads` at tt, 6.5 minutes of wall time. The two totals differ by how loaded the machine was, so take the larger one, 167.1, as the figure to budget against.
+
 The command benches `model` (3.6 CPU-minutes at tt), `model_dac` (1.2 to 1.8 a corner), `flow` (2.7) and `logic` (under 0.2) and the five planted faults (238 s of wall time) are inside the configuration's total. The longest single simulation was `loads` at 7.6 minutes of wall time under full load. The plan's per-run targets are met by `dac_lin` (at most 1 CPU-minute a sample) and missed by a `balance` sample (2.0 against 1.5) and by `loads` (5.3 to 5.7 against 5 a corner); doc/design_notes.rst records the tolerance settings that were tried. `.ci/run` fails when the whole run passes 180 CPU-minutes or a single simulation passes 10 minutes.
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
