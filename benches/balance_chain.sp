@@ -15,6 +15,11 @@ VPDS PDS 0 pwl(
 + 1520u {vddl} 1520.005u 0 1730u 0 1730.005u {vddl})
 RPD PDS PD 1k
 
+* Frequency, 10 kHz
+VFREQ2 FREQ2 0 0
+VFREQ1 FREQ1 0 0
+VFREQ0 FREQ0 0 0
+
 * Range steps in power-down
 VRANGE0S RANGE0S 0 pwl(
 + 0 {vddl} 245u {vddl} 245.005u 0 495u 0 495.005u {vddl} 745u {vddl} 745.005u 0

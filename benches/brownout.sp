@@ -19,6 +19,11 @@ VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0 140u 0 140.005u {vddl} 160u {vddl} 
 + 280u 0 280.005u {vddl} 300u {vddl} 300.005u 0 360u 0 360.005u {vddl} 380u {vddl} 380.005u 0)
 RPD PDS PD 1k
 
+* Frequency, 10 kHz
+VFREQ2 FREQ2 0 0
+VFREQ1 FREQ1 0 0
+VFREQ0 FREQ0 0 0
+
 * Range 1, then range 7 from 145 us, test code 31
 VRANGE0S RANGE0S 0 {vddl}
 RRANGE0 RANGE0S RANGE0 1k

@@ -12,7 +12,7 @@
 VCLKS CLKS 0 pulse(0 {vddl} 3.125u 5n 5n 3.12u 6.25u)
 RCLK CLKS CLK 1k
 
-XCHIP VDDA VDDD 0 VREF EL CE OUT CLK PD RANGE2 RANGE1 RANGE0
+XCHIP VDDA VDDD 0 VREF EL CE OUT CLK PD RANGE2 RANGE1 RANGE0 FREQ2 FREQ1 FREQ0
 + TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0 READY ABORT skomon_chip
 
 * ABORT into a kit cell's input

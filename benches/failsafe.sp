@@ -20,6 +20,11 @@ VLOAD ELM CE 0
 VPDS PDS 0 pwl(0 0 50u 0 55u {vddl} 70u {vddl} 70.005u 0 140u 0 145u {vddl} 160u {vddl} 160.005u 0)
 RPD PDS PD 1k
 
+* Frequency, 10 kHz
+VFREQ2 FREQ2 0 0
+VFREQ1 FREQ1 0 0
+VFREQ0 FREQ0 0 0
+
 * Range 1, then range 7 from 140 us, test code 31
 VRANGE0S RANGE0S 0 {vddl}
 RRANGE0 RANGE0S RANGE0 1k

@@ -34,6 +34,11 @@ VPDS PDS 0 pwl(
 + 1230u 0 1230.005u {vddl})
 RPD PDS PD 1k
 
+* Frequency, 10 kHz
+VFREQ2 FREQ2 0 0
+VFREQ1 FREQ1 0 0
+VFREQ0 FREQ0 0 0
+
 * Ranges 7, 1, 7, 7, 1, stepped in power-down
 VRANGE0S RANGE0S 0 {vddl}
 RRANGE0 RANGE0S RANGE0 1k

@@ -10,6 +10,11 @@ VELS ELS 0 0
 REL ELS ELD 100
 VEL ELD EL 0
 
+* Frequency, 10 kHz
+VFREQ2 FREQ2 0 0
+VFREQ1 FREQ1 0 0
+VFREQ0 FREQ0 0 0
+
 * Host pins: power-down throughout, range 7, test code 31
 VPD PD 0 {vddl}
 VRANGE RANGES 0 {vddl}

@@ -1,6 +1,6 @@
 * Skomon with its sequencer
 
-.subckt skomon_chip VDDA VDDD VSS VREF EL CE OUT CLK PD RANGE2 RANGE1 RANGE0
+.subckt skomon_chip VDDA VDDD VSS VREF EL CE OUT CLK PD RANGE2 RANGE1 RANGE0 FREQ2 FREQ1 FREQ0
 + TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0 READY ABORT
 
 * Macro
@@ -11,9 +11,9 @@ XTOP VDDA VDDD VSS VREF EL CE OUT ABORT PDL RNGL0 RNGL1 RNGL2
 
 * Sequencer in Icarus
 * Vector ports reach d_cosim most significant bit first.
-ACLKIN [CLK PD RANGE2 RANGE1 RANGE0 TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0]
-+ [dclk dpd drange2 drange1 drange0 dtest_en dcode4 dcode3 dcode2 dcode1 dcode0] seq_input
-ASEQ [dclk dpd drange2 drange1 drange0 dtest_en dcode4 dcode3 dcode2 dcode1 dcode0]
+ACLKIN [CLK PD RANGE2 RANGE1 RANGE0 FREQ2 FREQ1 FREQ0 TEST_EN TEST_CODE4 TEST_CODE3 TEST_CODE2 TEST_CODE1 TEST_CODE0]
++ [dclk dpd drange2 drange1 drange0 dfreq2 dfreq1 dfreq0 dtest_en dcode4 dcode3 dcode2 dcode1 dcode0] seq_input
+ASEQ [dclk dpd drange2 drange1 drange0 dfreq2 dfreq1 dfreq0 dtest_en dcode4 dcode3 dcode2 dcode1 dcode0]
 + [dth30 dth29 dth28 dth27 dth26 dth25 dth24 dth23 dth22 dth21 dth20 dth19 dth18 dth17 dth16 dth15 dth14 dth13 dth12 dth11 dth10 dth9 dth8 dth7 dth6 dth5 dth4 dth3 dth2 dth1 dth0
 + drng2 drng1 drng0 dready] skomon_seq_cosim
 ASEQOUT [dth30 dth29 dth28 dth27 dth26 dth25 dth24 dth23 dth22 dth21 dth20 dth19 dth18 dth17 dth16 dth15 dth14 dth13 dth12 dth11 dth10 dth9 dth8 dth7 dth6 dth5 dth4 dth3 dth2 dth1 dth0

@@ -10,6 +10,11 @@ VLOAD ELM CE 0
 VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0)
 RPD PDS PD 1k
 
+* Frequency, 10 kHz
+VFREQ2 FREQ2 0 0
+VFREQ1 FREQ1 0 0
+VFREQ0 FREQ0 0 0
+
 * Range 1, test code 31
 VRANGE2 RANGE2 0 0
 VRANGE1 RANGE1 0 0

@@ -5,6 +5,7 @@ module skomon_seq (
     input  logic        clk,
     input  logic        pd,
     input  logic [2:0]  range_sel,
+    input  logic [2:0]  freq_sel,
     input  logic        test_en,
     input  logic [4:0]  test_code,
     output logic [30:0] therm,
@@ -17,33 +18,33 @@ module skomon_seq (
     logic [1:0] wake_sync;
     logic       test_sample;
     logic [2:0] range_new, range_old;
+    logic [2:0] freq_new, freq_old;
     logic       start_wait;
     logic       running;
     logic [4:0] phase;
     logic [4:0] seq_code;
     logic [2:0] range_hold;
+    logic [2:0] freq_hold;
+    logic [6:0] dwell;
     logic [4:0] code;
 
-    // 16 + round(15 sin(2 pi k / 16)), mean exactly 16
+    // 16 + round(15 cos(2 pi (k + 1/2) / 16)), mean exactly 16
     function automatic logic [4:0] sine_code(input logic [3:0] k);
         case (k)
-            4'd0:    sine_code = 5'd16;
-            4'd1:    sine_code = 5'd22;
-            4'd2:    sine_code = 5'd27;
-            4'd3:    sine_code = 5'd30;
-            4'd4:    sine_code = 5'd31;
-            4'd5:    sine_code = 5'd30;
-            4'd6:    sine_code = 5'd27;
-            4'd7:    sine_code = 5'd22;
-            4'd8:    sine_code = 5'd16;
-            4'd9:    sine_code = 5'd10;
-            4'd10:   sine_code = 5'd5;
-            4'd11:   sine_code = 5'd2;
-            4'd12:   sine_code = 5'd1;
-            4'd13:   sine_code = 5'd2;
-            4'd14:   sine_code = 5'd5;
-            default: sine_code = 5'd10;
+            4'd0, 4'd15: sine_code = 5'd31;
+            4'd1, 4'd14: sine_code = 5'd28;
+            4'd2, 4'd13: sine_code = 5'd24;
+            4'd3, 4'd12: sine_code = 5'd19;
+            4'd4, 4'd11: sine_code = 5'd13;
+            4'd5, 4'd10: sine_code = 5'd8;
+            4'd6, 4'd9:  sine_code = 5'd4;
+            default:     sine_code = 5'd1;
         endcase
+    endfunction
+
+    // Cycles of a phase after its first, 2^FREQ - 1
+    function automatic logic [6:0] extra_cycles(input logic [2:0] freq);
+        extra_cycles = 7'((8'd1 << freq) - 8'd1);
     endfunction
 
     // Synchronise power-down release
@@ -59,46 +60,56 @@ module skomon_seq (
         end
     end
 
-    // Sample TEST_EN and RANGE at every edge
+    // Sample TEST_EN, RANGE and FREQ at every edge
     // These flip-flops run freely and PD does not clear them, so that the start
     // edge reads TEST_EN as it was at the edge on which wake_sync[0] rose. The
-    // range register is loaded only from two successive samples that agree, so a
-    // RANGE change at the start edge delays the start by one edge instead of
-    // splitting the range between bits.
+    // range and frequency registers are loaded only from two successive samples
+    // that agree, so a pin change at the start edge delays the start by one edge
+    // instead of splitting a value between bits.
     always_ff @(posedge clk) begin
         test_sample <= test_en;
         range_new   <= range_sel;
         range_old   <= range_new;
+        freq_new    <= freq_sel;
+        freq_old    <= freq_new;
     end
 
     // Step two sine periods from the second edge after release
     // The sine starts at the second edge after release, or at the first later
-    // edge at which both RANGE samples agree, and only when the TEST_EN sample
-    // was low. Nothing but PD stops it early. Phase counts the codes still to
-    // come and wraps to 0 after the 32nd, when the sine ends on the same edge
-    // as READY falls.
+    // edge at which both RANGE samples and both FREQ samples agree, and only
+    // when the TEST_EN sample was low. Nothing but PD stops it early. Each
+    // phase lasts 2^FREQ cycles, counted down in dwell. Phase counts the codes
+    // still to come and wraps to 0 after the 32nd, when the sine ends on the
+    // same edge as READY falls.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             start_wait <= 1'b0;
             running    <= 1'b0;
             phase      <= 5'd0;
+            dwell      <= 7'd0;
             seq_code   <= MID_CODE;
             range_hold <= 3'd0;
+            freq_hold  <= 3'd0;
         end else if (running) begin
-            if (phase == 5'd0) begin
+            if (dwell != 7'd0) begin
+                dwell <= dwell - 7'd1;
+            end else if (phase == 5'd0) begin
                 running  <= 1'b0;
                 seq_code <= MID_CODE;
             end else begin
                 seq_code <= sine_code(phase[3:0]);
                 phase    <= phase + 5'd1;
+                dwell    <= extra_cycles(freq_hold);
             end
         end else if (start_wait || (wake_sync == 2'b01 && !test_sample)) begin
-            if (range_new == range_old) begin
+            if (range_new == range_old && freq_new == freq_old) begin
                 start_wait <= 1'b0;
                 running    <= 1'b1;
                 seq_code   <= sine_code(4'd0);
                 phase      <= 5'd1;
+                dwell      <= extra_cycles(freq_new);
                 range_hold <= range_new;
+                freq_hold  <= freq_new;
             end else begin
                 start_wait <= 1'b1;
             end

@@ -15,7 +15,7 @@ module reset_tb;
     logic        ready;
 
     skomon_seq sequencer (
-        .clk(clk), .pd(pd), .range_sel(range_sel), .test_en(test_en),
+        .clk(clk), .pd(pd), .range_sel(range_sel), .freq_sel(3'd0), .test_en(test_en),
         .test_code(test_code), .therm(therm), .rng(rng), .ready(ready)
     );
 

@@ -22,7 +22,7 @@ module sequencer_tb;
     skomon_model #(.STEP_NS(1000.0)) dut (
         .VDDA(vdda), .VDDD(vddd), .VSS(vss), .VREF(vref), .CE(ce),
         .EL(el), .OUT(out),
-        .CLK(clk), .PD(pd), .RANGE(range_sel),
+        .CLK(clk), .PD(pd), .RANGE(range_sel), .FREQ(3'd0),
         .TEST_EN(test_en), .TEST_CODE(test_code),
         .READY(ready), .ABORT(abort)
     );

@@ -16,7 +16,7 @@ module model_tb #(
     skomon_model #(.LOAD(LOAD), .LOAD_OHMS(LOAD_OHMS), .STEP_NS(STEP_NS)) dut (
         .VDDA(vdda), .VDDD(vddd), .VSS(vss), .VREF(vref), .CE(ce),
         .EL(el), .OUT(out),
-        .CLK(clk), .PD(pd), .RANGE(range_select),
+        .CLK(clk), .PD(pd), .RANGE(range_select), .FREQ(3'd0),
         .TEST_EN(test_en), .TEST_CODE(test_code),
         .READY(ready), .ABORT(abort)
     );
