@@ -28,8 +28,8 @@ set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # Asynchronous pins
-# The host may change PD, RANGE, TEST_EN and TEST_CODE at any time. Each reaches
-# one flip-flop stage that resolves within a clock period (the release
-# synchroniser, the TEST_EN and RANGE samples) or the code and range lines at
-# once, so no path from them is timed.
-set_false_path -from [get_ports {pd range_sel[*] test_en test_code[*]}]
+# The host may change PD, RANGE, FREQ, TEST_EN and TEST_CODE at any time. Each
+# reaches one flip-flop stage that resolves within a clock period (the release
+# synchroniser, the TEST_EN, RANGE and FREQ samples) or the code and range lines
+# at once, so no path from them is timed.
+set_false_path -from [get_ports {pd range_sel[*] freq_sel[*] test_en test_code[*]}]

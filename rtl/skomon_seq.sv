@@ -78,9 +78,9 @@ module skomon_seq (
     // The sine starts at the second edge after release, or at the first later
     // edge at which both RANGE samples and both FREQ samples agree, and only
     // when the TEST_EN sample was low. Nothing but PD stops it early. Each
-    // phase lasts 2^FREQ cycles, counted down in dwell. Phase counts the codes
-    // still to come and wraps to 0 after the 32nd, when the sine ends on the
-    // same edge as READY falls.
+    // phase lasts 2^FREQ cycles of the frozen FREQ, counted down in dwell.
+    // Phase indexes the next code and wraps to 0 with the 32nd, and the sine
+    // ends when that code's dwell runs out.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             start_wait <= 1'b0;
