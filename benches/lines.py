@@ -10,8 +10,8 @@ CLOCK_PERIOD = 6.25e-6
 MID_CODE = 16
 LINES = 31
 
-# Sequencer's sine table, 16 + round(15 sin(2 pi k / 16))
-SINE_TABLE = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+# Sequencer's sine table, 16 + round(15 cos(2 pi (k + 1/2) / 16))
+SINE_TABLE = [31, 28, 24, 19, 13, 8, 4, 1, 1, 4, 8, 13, 19, 24, 28, 31]
 SINE_PERIODS = 2
 
 # Level shifter at tt: about 5 ns from the clock edge, 6.1 ns rise and 1.3 ns fall (10 to 90%)

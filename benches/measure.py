@@ -173,7 +173,10 @@ def logic_threshold():
 
 
 # Sequence phase p runs from READY's edge plus p clock periods.
-# Second sine period: phases 16 to 31, codes 31 and 1 at phases 20 and 28.
+# Second sine period: phases 16 to 31, codes 31 and 1 at phases 16 and 24, each
+# the second of its pair, so both are settled best.
+TOP_PHASE = 16
+BOTTOM_PHASE = 24
 
 def phase_settle(time, out, ready, phases, band):
     """Worst time from a phase's start until OUT stays within band of its value late in the phase."""
@@ -190,7 +193,7 @@ def measure_sine(path, end):
     ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
     start = ready + 16 * CLOCK_PERIOD
     amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY, start, 1)
-    lsb = step_lsb(time, data["iload"], ready, 20, 28)
+    lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE)
     expected = GAIN * LOAD_OHMS * PEAK_CODES * lsb
     return {
         "amplitude_v": amplitude,
@@ -214,7 +217,7 @@ def measure_balance(path, end, releases, sequence_length):
     worst = []
     for number, release in enumerate(releases, 1):
         ready = first_crossing(time, data["ready"], logic_threshold(), release)
-        lsb = step_lsb(time, data["iload"], ready, 4, 12)
+        lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE)
         net = mean(time, data["iload"], release, release + sequence_length)
         print(f"range {number}: lsb {lsb * 1e6:.4f} uA, net {net * 1e9:.3f} nA, {net / lsb:+.4f} LSB")
         worst.append(net / lsb)
@@ -246,7 +249,7 @@ def measure_loads(path, end, releases, sequence_length):
             print(f"{load}: amplitude {amplitude:.4f} V")
             continue
 
-        lsb = step_lsb(time, data["iload"], ready, 20, 28)
+        lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE)
         net = mean(time, data["iload"], release, release + sequence_length)
         print(f"{load}: lsb {lsb * 1e6:.4f} uA, net {net * 1e9:.3f} nA, {net / lsb:+.4f} LSB, "
               f"amplitude {amplitude:.4f} V")
@@ -275,10 +278,10 @@ def measure_pdcut(path, end, release, cut, quiet):
     if any(value < logic_threshold() for t, value in zip(time, data["ready"]) if ready < t < cut):
         raise MeasureError("READY fell before power-down")
 
-    # LSB from codes 31 and 16, clear of the edges
-    if ready + 4.9 * CLOCK_PERIOD > cut:
-        raise MeasureError("power-down came before code 31")
-    lsb = (phase_level(time, data["iload"], ready, 4) - phase_level(time, data["iload"], ready, 0)) / PEAK_CODES
+    # LSB from codes 31 and 19 of phases 0 and 3, clear of the edges
+    if ready + 3.9 * CLOCK_PERIOD > cut:
+        raise MeasureError("power-down came before the end of phase 3")
+    lsb = (phase_level(time, data["iload"], ready, 0) - phase_level(time, data["iload"], ready, 3)) / (31 - 19)
     charge = mean(time, data["iload"], release, end) * (end - release)
     tail = mean(time, data["iload"], cut, end) * (end - cut)
 

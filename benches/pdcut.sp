@@ -6,10 +6,10 @@
 RLOAD EL ELM 10k
 VLOAD ELM CE 0
 
-* Power-down released at 20 us and asserted again in the middle of phase 8
-* READY rises at 28.125 us, so phase 8 (code 16) runs from 78.125 to 84.375 us
-* and the running sum of the code has reached its peak of 77 LSB cycles.
-VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0 81.25u 0 81.255u {vddl})
+* Power-down released at 20 us and asserted again at the end of phase 3
+* READY rises at 28.125 us, so phase 3 (code 19) ends on the clock edge at
+* 53.125 us, where the running sum of the code peaks at 38 LSB cycles.
+VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0 53.125u 0 53.13u {vddl})
 RPD PDS PD 1k
 
 * Frequency, 10 kHz
@@ -35,7 +35,7 @@ VCODE0 TEST_CODE0 0 0
 .control
 set num_threads=1
 save i(VLOAD) v(READY)
-tran 10n 130u 0 0.2u
+tran 10n 105u 0 0.2u
 wrdata pdcut.dat i(VLOAD) v(READY)
 .endc
 .end

@@ -9,7 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure import CLOCK_PERIOD, MeasureError, first_crossing, logic_threshold, read_wrdata, step_lsb
+from measure import (BOTTOM_PHASE, CLOCK_PERIOD, TOP_PHASE, MeasureError, first_crossing, logic_threshold,
+                     read_wrdata, step_lsb)
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 TEMPERATURES = [-10, 10, 27, 45, 65, 85]
@@ -119,7 +120,7 @@ def plot_timing(runs, out):
         time, data = read_wrdata(str(folder / "sine.dat"), ["out", "iload", "ready"], SINE_END)
         pin_time, pins = read_wrdata(str(folder / "sine_pins.dat"), ["pd", "clk", "abort"], SINE_END)
         ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
-        lsb = step_lsb(time, data["iload"], ready, 4, 12)
+        lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE)
     except MeasureError as error:
         sys.exit(f"error: {error}")
     traces = [

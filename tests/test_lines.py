@@ -1,6 +1,7 @@
 """Tests of the lean benches' line generator."""
 
 import io
+import math
 import os
 import sys
 
@@ -38,11 +39,23 @@ def test_sine_table_mean_is_mid_code():
     assert sum(lines.SINE_TABLE) == 16 * len(lines.SINE_TABLE)
 
 
+def test_sine_table_is_the_cosine_sampled_mid_phase():
+    assert lines.SINE_TABLE == [16 + round(15 * math.cos(2 * math.pi * (k + 0.5) / 16)) for k in range(16)]
+
+
+def test_running_sum_is_symmetric_about_zero():
+    total, sums = 0, []
+    for code in lines.SINE_TABLE:
+        total += code - 16
+        sums.append(total)
+    assert max(sums) == 38 and min(sums) == -38 and sums[-1] == 0
+
+
 def test_sequence_starts_at_second_edge_and_returns_to_mid_code():
     start, end, codes = lines.sequence_codes(20e-6)
     assert start == pytest.approx(28.125e-6)
     assert end == pytest.approx(228.125e-6)
-    assert [code for _, code in codes[:5]] == [16, 22, 27, 30, 31]
+    assert [code for _, code in codes[:5]] == [31, 28, 24, 19, 13]
     assert codes[-1] == (pytest.approx(end), 16)
     assert len(codes) == 33
 

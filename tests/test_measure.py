@@ -10,6 +10,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import measure  # noqa: E402
 
+# Sequencer's sine table, 16 + round(15 cos(2 pi (k + 1/2) / 16))
+SINE_CODES = [31, 28, 24, 19, 13, 8, 4, 1, 1, 4, 8, 13, 19, 24, 28, 31]
+
 
 def write_columns(path, time, *columns):
     with open(path, "w") as stream:
@@ -38,8 +41,8 @@ def test_amplitude_ignores_harmonics_and_offset():
 
 
 def test_amplitude_of_staircase_sine():
-    # the 16-step code table's fundamental is 1.0104 times its peak step
-    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    # the 16-step code table's fundamental is 0.9843 times its peak step
+    codes = SINE_CODES
     time, values = [], []
     for index, code in enumerate(codes):
         start = index * 6.25e-6
@@ -48,7 +51,7 @@ def test_amplitude_of_staircase_sine():
     time.append(100e-6)
     values.append(0)
     amplitude = measure.fundamental_amplitude(time, values, 10e3, 0, 1)
-    assert amplitude / 15 == pytest.approx(1.0104, abs=2e-4)
+    assert amplitude / 15 == pytest.approx(0.9843, abs=2e-4)
 
 
 def test_amplitude_needs_whole_periods():
@@ -179,7 +182,7 @@ def test_read_wrdata_nan_fails(tmp_path):
 
 def staircase_run(path, lsb, gain_error=0.0, swap_edge=False):
     """OUT and load current of an ideal circuit through the sequence."""
-    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    codes = SINE_CODES
     period = measure.CLOCK_PERIOD
     ready_at = 20e-6
     time, out, current, ready = [], [], [], []
@@ -206,9 +209,9 @@ def test_sine_exact_circuit(tmp_path, monkeypatch):
     staircase_run(path, 0.5e-6)
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     figures = measure.measure_sine(str(path), 265e-6)
-    assert figures["amplitude_v"] == pytest.approx(0.3 * 1.0104, rel=2e-3)
+    assert figures["amplitude_v"] == pytest.approx(0.3 * 0.9843, rel=2e-3)
     assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["amplitude_error_pct"] == pytest.approx(1.04, abs=0.05)
+    assert figures["amplitude_error_pct"] == pytest.approx(-1.57, abs=0.05)
 
 
 def test_sine_gain_error_shows(tmp_path, monkeypatch):
@@ -217,7 +220,7 @@ def test_sine_gain_error_shows(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     figures = measure.measure_sine(str(path), 265e-6)
     assert figures["lsb_ua"] == pytest.approx(1.0, rel=1e-6)
-    assert figures["amplitude_error_pct"] == pytest.approx(-49.5, abs=0.1)
+    assert figures["amplitude_error_pct"] == pytest.approx(-50.79, abs=0.1)
 
 
 def test_sine_swapped_ready_edge_fails(tmp_path, monkeypatch):
@@ -239,7 +242,7 @@ def test_sine_sign_of_current_matters(tmp_path, monkeypatch):
 
 def settling_run(path, slow_phase, slow_tau, tau=0.1e-6):
     """OUT settling exponentially after each code edge, one phase slower than the rest."""
-    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    codes = SINE_CODES
     period = measure.CLOCK_PERIOD
     ready_at = 20e-6
     time, out, current, ready = [0.0, ready_at - 1e-9], [1.26, 1.26], [0.0, 0.0], [0.0, 0.0]
@@ -265,7 +268,7 @@ def test_phase_settling_takes_the_slowest_phase(tmp_path, monkeypatch, slow_phas
     settling_run(path, slow_phase, 0.4e-6)
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     figures = measure.measure_sine(str(path), 265e-6)
-    step = {17: 6, 30: 3}[slow_phase] * 4 * 10e3 * 0.5e-6
+    step = {17: 3, 30: 4}[slow_phase] * 4 * 10e3 * 0.5e-6
     expected = 0.4 * math.log(step / measure.SETTLE_BAND)
     assert figures["phase_settle_us"] == pytest.approx(expected, abs=0.04)
 
@@ -286,7 +289,7 @@ def test_main_without_arguments_fails():
 
 def balance_run(path, offsets):
     """Load current and READY of sequences on ranges 1, 2, ... with DC offsets in LSB."""
-    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    codes = SINE_CODES
     period = measure.CLOCK_PERIOD
     time, current, ready = [0.0], [0.0], [0.0]
     releases = []
@@ -391,7 +394,7 @@ def test_main_garbled_end_fails():
 
 def loads_run(path, offsets=None, gains=None, sign=1.0, drop_ready=None):
     """OUT, load current and READY through the five sequences of the loads bench."""
-    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    codes = SINE_CODES
     ohms = {"randles": measure.randles_ohms(10e3), "resistor": 10e3, "short": 0.1, "open": 0.0, "recovery": 10e3}
     ranges = {"randles": 7, "resistor": 1, "short": 7, "open": 7, "recovery": 1}
     offsets = offsets or {}
@@ -447,13 +450,13 @@ def test_randles_impedance_at_10khz():
 
 def test_loads_exact_circuit(tmp_path, monkeypatch):
     figures = measure_loads_run(tmp_path, monkeypatch)
-    staircase = 1.0104
+    staircase = 0.9843
     assert figures["randles_amplitude_v"] == pytest.approx(4 * 1005.73 * 15 * 3.5e-6 * staircase, rel=2e-3)
     assert figures["resistor_amplitude_v"] == pytest.approx(0.3 * staircase, rel=2e-3)
     assert figures["short_amplitude_v"] == pytest.approx(4 * 0.1 * 15 * 3.5e-6 * staircase, rel=2e-3)
     assert figures["open_amplitude_v"] > 0.5
-    assert figures["randles_amplitude_error_pct"] == pytest.approx(1.04, abs=0.05)
-    assert figures["recovery_error_pct"] == pytest.approx(1.04, abs=0.05)
+    assert figures["randles_amplitude_error_pct"] == pytest.approx(-1.57, abs=0.05)
+    assert figures["recovery_error_pct"] == pytest.approx(-1.57, abs=0.05)
     assert figures["recovery_shift_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["net_dc_lsb"] < 1e-3
 
@@ -475,7 +478,7 @@ def test_loads_worst_in_either_order(tmp_path, monkeypatch):
 
 def test_loads_halved_recovery_shows(tmp_path, monkeypatch):
     figures = measure_loads_run(tmp_path, monkeypatch, gains={"recovery": 0.5})
-    assert figures["recovery_error_pct"] == pytest.approx(-49.5, abs=0.1)
+    assert figures["recovery_error_pct"] == pytest.approx(-50.79, abs=0.1)
     assert figures["recovery_shift_pct"] == pytest.approx(-50, abs=0.1)
 
 
@@ -527,9 +530,9 @@ def test_loads_main_garbled_arguments_fail(tmp_path, monkeypatch):
 
 # Power-down in the middle of a sine
 
-def pdcut_run(path, lsb=0.5e-6, cut=81.25e-6, tail=0.0, tau=0.2e-6, end=130e-6, swap_edge=False):
+def pdcut_run(path, lsb=0.5e-6, cut=53.125e-6, tail=0.0, tau=0.2e-6, end=105e-6, swap_edge=False):
     """Load current and READY of a sequence cut by power-down, with an exponential tail in LSB us."""
-    codes = [16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5, 10]
+    codes = SINE_CODES
     period = measure.CLOCK_PERIOD
     release, ready_at = 20e-6, 28.125e-6
     time, current, ready = [], [], []
@@ -557,14 +560,14 @@ def pdcut_run(path, lsb=0.5e-6, cut=81.25e-6, tail=0.0, tau=0.2e-6, end=130e-6, 
     write_columns(path, time, current, ready)
 
 
-def test_pdcut_charge_of_half_period(tmp_path, monkeypatch):
+def test_pdcut_charge_at_the_running_sum_peak(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "pdcut.dat"
     pdcut_run(path)
-    figures = measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+    figures = measure.measure_pdcut(str(path), 105e-6, 20e-6, 53.125e-6, 10e-6)
     assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["charge_lsb_us"] == pytest.approx(77 * 6.25, abs=0.1)
-    assert figures["charge_pc"] == pytest.approx(77 * 6.25 * 0.5, abs=0.05)
+    assert figures["charge_lsb_us"] == pytest.approx(38 * 6.25, abs=0.1)
+    assert figures["charge_pc"] == pytest.approx(38 * 6.25 * 0.5, abs=0.05)
     assert figures["tail_lsb_us"] == pytest.approx(0, abs=1e-6)
 
 
@@ -572,17 +575,17 @@ def test_pdcut_tail_adds(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "pdcut.dat"
     pdcut_run(path, lsb=1e-6, tail=4.0)
-    figures = measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
-    assert figures["charge_lsb_us"] == pytest.approx(77 * 6.25 + 4, abs=0.1)
+    figures = measure.measure_pdcut(str(path), 105e-6, 20e-6, 53.125e-6, 10e-6)
+    assert figures["charge_lsb_us"] == pytest.approx(38 * 6.25 + 4, abs=0.1)
     assert figures["tail_lsb_us"] == pytest.approx(4, abs=0.05)
-    assert figures["charge_pc"] == pytest.approx(77 * 6.25 + 4, abs=0.1)
+    assert figures["charge_pc"] == pytest.approx(38 * 6.25 + 4, abs=0.1)
 
 
 def test_pdcut_negative_tail_keeps_sign(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "pdcut.dat"
     pdcut_run(path, tail=-4.0)
-    figures = measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+    figures = measure.measure_pdcut(str(path), 105e-6, 20e-6, 53.125e-6, 10e-6)
     assert figures["tail_lsb_us"] == pytest.approx(-4, abs=0.05)
 
 
@@ -591,7 +594,7 @@ def test_pdcut_current_not_died_out_fails(tmp_path, monkeypatch):
     path = tmp_path / "pdcut.dat"
     pdcut_run(path, tail=4.0, tau=20e-6)
     with pytest.raises(measure.MeasureError, match="still"):
-        measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+        measure.measure_pdcut(str(path), 105e-6, 20e-6, 53.125e-6, 10e-6)
 
 
 def test_pdcut_swapped_ready_edge_fails(tmp_path, monkeypatch):
@@ -599,7 +602,7 @@ def test_pdcut_swapped_ready_edge_fails(tmp_path, monkeypatch):
     path = tmp_path / "pdcut.dat"
     pdcut_run(path, swap_edge=True)
     with pytest.raises(measure.MeasureError):
-        measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+        measure.measure_pdcut(str(path), 105e-6, 20e-6, 53.125e-6, 10e-6)
 
 
 def test_pdcut_ready_falling_early_fails(tmp_path, monkeypatch):
@@ -613,20 +616,20 @@ def test_pdcut_ready_falling_early_fails(tmp_path, monkeypatch):
     lines[middle] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="fell"):
-        measure.measure_pdcut(str(path), 130e-6, 20e-6, 81.25e-6, 10e-6)
+        measure.measure_pdcut(str(path), 105e-6, 20e-6, 53.125e-6, 10e-6)
 
 
 def test_pdcut_early_cut_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "pdcut.dat"
     pdcut_run(path, cut=50e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.measure_pdcut(str(path), 130e-6, 20e-6, 50e-6, 10e-6)
+    with pytest.raises(measure.MeasureError, match="phase 3"):
+        measure.measure_pdcut(str(path), 105e-6, 20e-6, 50e-6, 10e-6)
 
 
 def test_pdcut_main_garbled_arguments_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
-        measure.main(["pdcut", "130e-6", "20e-6", "81.25e-6"])
+        measure.main(["pdcut", "105e-6", "20e-6", "53.125e-6"])
     with pytest.raises(measure.MeasureError, match="missing"):
-        measure.main(["pdcut", "130e-6", "20e-6", "81.25e-6", "10e-6"])
+        measure.main(["pdcut", "105e-6", "20e-6", "53.125e-6", "10e-6"])

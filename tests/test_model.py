@@ -112,9 +112,9 @@ def test_model_sine_amplitude(model):
     write_parameters(parameters, 0.5e-6, 4.0)
     figures = sine_amplitude(folder, binary, parameters)
 
-    # staircase fundamental is 1.0104 times 15 LSB
+    # staircase fundamental is 0.9843 times 15 LSB
     assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-3)
-    assert figures["amplitude_v"] == pytest.approx(4 * 10e3 * 15 * 0.5e-6 * 1.0104, rel=2e-3)
+    assert figures["amplitude_v"] == pytest.approx(4 * 10e3 * 15 * 0.5e-6 * 0.9843, rel=2e-3)
 
 
 def test_model_follows_gain_and_lsb(model):
@@ -122,7 +122,7 @@ def test_model_follows_gain_and_lsb(model):
     parameters = folder / "scaled.txt"
     write_parameters(parameters, 0.6e-6, 2.0)
     figures = sine_amplitude(folder, binary, parameters)
-    assert figures["amplitude_v"] == pytest.approx(2 * 10e3 * 15 * 0.6e-6 * 1.0104, rel=2e-3)
+    assert figures["amplitude_v"] == pytest.approx(2 * 10e3 * 15 * 0.6e-6 * 0.9843, rel=2e-3)
 
 
 def test_model_codes_scale_with_range(model):
