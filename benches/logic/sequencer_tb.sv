@@ -36,7 +36,7 @@ module sequencer_tb;
         clk = 1'b0;
     end
 
-    // Sine table, written out as the specification gives it
+    // Sine table, 16 + round(15 cos(2 pi (k + 1/2) / 16)) written out
     int sine_table [16] = '{31, 28, 24, 19, 13, 8, 4, 1, 1, 4, 8, 13, 19, 24, 28, 31};
 
     // Reference behaviour, from the datasheet's operation section
