@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe supervisor brownout pd_electrode loads pdcut model model_dac logic
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads balance-chain model-params
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads model-spectrum balance-chain model-params
 
 all: rtl
 
@@ -96,6 +96,10 @@ model-dnl: layout
 model-loads:
 	python3 benches/model/records.py loads
 	python3 benches/model/plot_loads.py doc/records/model_loads.txt doc/model_loads.png
+
+model-spectrum:
+	python3 benches/model/records.py spectrum
+	python3 benches/model/plot_spectrum.py doc/records/model_spectrum.txt doc/spectrum.png
 
 # Model parameter files of every corner into rtl/params, from the blocks, outside CI
 MODEL_CORNERS := tt slow_cold fast_hot

@@ -27,9 +27,11 @@ EL                       real out   electrode voltage that the DAC develops acro
 OUT                      real out   buffered output into the 2 pF sampling
                                     capacitor
 CLK, PD, RANGE[2:0]      logic in   as on the macro
+FREQ[2:0]                logic in   as on the macro, sine at 10 kHz / 2^FREQ
 TEST_EN, TEST_CODE[4:0]  logic in   as on the macro
 READY                    logic out  from the sequencer
-ABORT                    logic out  supervisor trip, high until PD rises
+ABORT                    logic out  supervisor trip (VDDD low or clock lost),
+                                    high until PD rises
 =======================  =========  =============================================
 
 A real port cannot carry current, so the electrode load is a parameter of the
@@ -50,8 +52,14 @@ PD is the sequencer's reset, as on the macro. Raise PD at time 0 as an edge
 edge, because a value given in a declaration resets no flip-flop and leaves the
 code unknown after release.
 
+FREQ goes to the sequencer alone. Each phase of the sine lasts 2^FREQ clock
+cycles, and FREQ is sampled and frozen with RANGE, so the model needs nothing
+else to run the slower sines.
+
 STEP_NS (default 10) is the fixed integration step. A step that divides the
-half clock period of 3125 ns keeps every code change on a step.
+half clock period of 3125 ns keeps every code change on a step. The slow sines
+can take a longer step, because the amplifier and buffer have settled long
+before the middle of a phase (the spectrum record below uses 1/1250 of a phase).
 
 Equations
 ---------
@@ -85,24 +93,40 @@ power-down the DAC current is 0 and OUT falls to out_rest.
 
 The supervisor trips when VDDD falls below vddd_threshold while PD is low,
 which covers an absent VDDD as well. Its comparator releases only when VDDD
-rises vddd_hysteresis above the threshold. A trip sets a latch that powers the
-analog blocks down exactly as PD does and drives ABORT high. Only PD high
-clears the latch, so a dip that has passed still keeps the macro down until the
-host asserts PD. The sequencer runs on the PD pin alone and does not see the
-trip, so READY can rise while ABORT is high.
+rises vddd_hysteresis above the threshold. The supervisor's clock-loss
+watchdog trips when no rising CLK edge has come for watchdog_time while PD is
+low. Its timer starts at PD release and every rising edge restarts it, so a
+release without a clock trips too, and it acts in test mode as well. A trip sets
+a latch that powers the analog blocks down exactly as PD does and drives ABORT
+high. Only PD high clears the latch, so a dip that has passed, or a clock that
+has come back, still keeps the macro down until the host asserts PD. The
+sequencer runs on the PD pin alone and does not see the trip, so READY can rise
+while ABORT is high, and READY stays high after a clock stop in mid-sine.
 
 The threshold of 0.96 V and the hysteresis of 30 mV are estimates, the middle
 of the supervisor's budget (0.90 to 1.03 V of VDDD, at least 20 mV of
-hysteresis), because the supervisor has no transistor circuit yet. The model
-has no clock-loss watchdog.
+hysteresis), and so is the watchdog time of 38 us, near the middle of its
+budget of 20 to 60 us. They stand until the supervisor's transistor figures
+replace them.
+
+===============================  ==========================================
+testbench case (``model_tb``)    what the tests check
+===============================  ==========================================
+``+mode=supervisor``             a VDDD dip trips the latch until PD, a
+                                 shallow one does not
+``+mode=clockstop``              the clock stops after its edge at 71.875 us
+                                 (phase 7, code 1), ABORT rises 38 us later
+                                 and the EL current falls to zero until PD
+``+mode=clockstop +code=31``     the same in test mode
+===============================  ==========================================
 
 Unknown inputs
 --------------
 
-An unknown (X or Z) PD, or an unknown RANGE or code while PD is low, makes the
-model report an error (``$error``) and drive NaN on EL and OUT until the input
-is known again. The code is unknown when TEST_EN is, or when TEST_CODE is while
-it is applied. The simulation goes on, so every floating pin in a run is
+An unknown (X or Z) PD, or an unknown RANGE, FREQ or code while PD is low,
+makes the model report an error (``$error``) and drive NaN on EL and OUT until
+the input is known again. The code is unknown when TEST_EN is, or when
+TEST_CODE is while it is applied. The simulation goes on, so every floating pin in a run is
 reported.
 
 Parameters
@@ -143,6 +167,7 @@ sink_headroom, source_headroom      EL compliance                      architect
 el_cap, rest_tau                    EL node, OUT discharge             estimates, at tt
 failsafe_threshold                  PD forced by the shifter           level_shifter, tt
 vddd_threshold, vddd_hysteresis     supervisor trip                    estimates
+watchdog_time                       supervisor clock-loss timer        estimate
 ==================================  =================================  ===================
 
 ``dac_delay`` and ``dac_tau`` are fitted to the last 50% crossing and the 1%
@@ -157,33 +182,38 @@ runs once at each corner. It simulates the blocks with the corner's header and
 netlist, the DAC core extracted, writes the parameter file, and runs the model
 in Icarus through the sequence of the ``sine`` bench (range 1, 10 kOhm, PD
 released at 20 us). It then runs the whole circuit's ``sine`` deck in ngspice at
-the same corner and measures both outputs with ``benches/measure.py``.
+the same corner and measures both outputs alike: the amplitude of OUT's
+10 kHz component over the second sine period, with ``benches/measure.py``, and
+the LSB from the load current at that period's codes 31 and 1 (phases 16 and
+23). Because the amplitude is taken from the whole waveform, an exact circuit
+gives 4 x 10 kOhm x 15 LSB x 0.9843, the held staircase's fundamental.
 
 The ``model_dac`` bench (``benches/model/run.py dac``) runs only
 ``dac_codes.sp`` on the DAC block, writes its current table as a parameter file,
 and takes each range's LSB from the model's codes 0 and 31. It gives the
 model's range ratio row in a little over a CPU-minute a corner, where the
-``model`` bench takes five.
+``model`` bench takes about four.
 
 =====================================  =========  ========  ==========  ========
 figure                                 limit      tt        slow_cold   fast_hot
 =====================================  =========  ========  ==========  ========
-model against transistors (%)          -2 to 2    0.075     0.157       0.013
-model amplitude (V)                               0.30163   0.24372     0.37106
-transistor amplitude (V)                          0.30140   0.24334     0.37101
-CPU time of ``model`` (min)                       4.8       5.5         5.5
+model against transistors (%)          -2 to 2    0.071     0.152       0.013
+model amplitude (V)                               0.29382   0.23742     0.36146
+transistor amplitude (V)                          0.29361   0.23706     0.36141
+CPU time of ``model`` (min)                       3.4       3.8         3.6
 range ratio error of the model (%)     at most 3  0.112     0.120       0.052
 =====================================  =========  ========  ==========  ========
 
-These figures come from ``signoff sim`` of each bench alone at each corner. The
-range ratio was taken in the ``model`` bench from the same DAC table that
-``model_dac`` simulates. ``model_dac`` alone gave 0.112% at tt in 72 CPU-seconds,
-the DAC core's extraction included.
+The first four rows come from ``signoff sim signoff/skomon.toml model
+--corner C``, one corner at a time, with the cosine table. The range ratio
+depends on the DAC table alone and was taken earlier in the ``model`` bench
+from the same table that ``model_dac`` simulates. ``model_dac`` alone gave
+0.112% at tt in 72 CPU-seconds, the DAC core's extraction included.
 
 Records
 -------
 
-Two longer records run the model outside CI. ``make model-dnl`` runs
+Three longer records run the model outside CI. ``make model-dnl`` runs
 ``dac_codes.sp`` on six tt mismatch samples of the DAC block, with the core
 extracted, and takes the unit sigma of each range from the rms of its steps. The
 rms are taken about zero, so they include the block's systematic error. It then
@@ -200,3 +230,72 @@ amplitude against the electrode load on ranges 1 and 7
 Outside the electrode window (EL more than 0.15 V from CE) the model's output is
 its clipped amplifier and buffer, whose levels come from a DC sweep. No
 whole-circuit run has checked those loads yet.
+
+Randles cell spectrum
+---------------------
+
+``make model-spectrum`` runs one sequence for each FREQ from 7 to 0 (78 Hz
+to 10 kHz) into the Randles cell of the loads table, with tt defaults, on the
+highest range whose 15 LSB peak keeps EL within 0.15 V of CE. It samples OUT
+once a phase as a host would, reads the impedance from the second period as
+described below, and compares it with the cell's analytic impedance
+(``doc/records/model_spectrum.txt``). ``benches/model/plot_spectrum.py`` draws
+``doc/spectrum.png`` from that record. The step is the largest divisor of
+3125 ns within 1/1250 of a phase, 5 ns at FREQ 0 to 625 ns at FREQ 7, and the
+whole record took 9.4 CPU-seconds.
+
+Take one sample y_k of OUT in the middle of each phase k of the second period
+(phases 16 to 31 of the sequence), 2^FREQ x 3.125 us after the phase's code
+edge. The impedance is then::
+
+    Y = 2/16 x sum over k = 0 to 15 of y_k exp(-j 2 pi k / 16)
+    Z = Y exp(-j pi / 16) / (4 x 15 x 0.9906 x LSB),  LSB = 0.5 uA x RANGE
+
+and |Z| and arg Z are the magnitude and phase. The bin removes OUT's centre
+and offset. The factor 0.9906 is the fundamental of the 16 table codes over
+15 LSB. Held for a whole phase, the staircase's continuous fundamental is
+0.9843 times 15 LSB (0.9906 times sin(pi/16) / (pi/16)), which is the figure
+that an integrating measurement such as the ``model`` bench sees, but the host
+sees only the samples. The term exp(-j pi / 16) takes back half a phase,
+because each code is the cosine at the middle of its phase.
+
+A resistor reads exactly at any instant of the phase, but the voltage across a
+capacitance ramps through each phase, and only the middle of the phase agrees
+with the half-phase term. Note that a sample late in the phase reads the cell
+up to 7.8% and 9.7 degrees off (columns ``late``, 15/16 of the phase). Even in
+the middle of the phase, an exact circuit reads a pure capacitance 1.28% low
+((pi/16) / tan(pi/16) = 0.9872), and at FREQ 6 and 7 the cell's own transient
+from rest (Rct Cdl = 15 ms) costs about 1% more.
+
+=====  =======  =====  =========  ======  ==========  ===========  =========
+FREQ   f (Hz)   range  |Z| (Ohm)  phase   model |Z|   model phase  exact
+                                  (deg)   error (%)   error (deg)  circuit
+                                                                   (%, deg)
+=====  =======  =====  =========  ======  ==========  ===========  =========
+7      78.1     1      13628      -78.10  -2.63       +0.17        -2.29,
+                                                                   +0.15
+6      156      2      6915       -77.82  -2.03       +0.18        -1.72,
+                                                                   +0.17
+5      313      5      3570       -71.80  -1.63       +0.23        -1.32,
+                                                                   +0.24
+4      625      7      1985       -58.78  -1.29       +0.32        -0.98,
+                                                                   +0.34
+3      1250     7      1317       -40.12  -0.88       +0.34        -0.54,
+                                                                   +0.37
+2      2500     7      1088       -22.96  -0.56       +0.25        -0.20,
+                                                                   +0.27
+1      5000     7      1023       -11.98  -0.43       +0.14        -0.06,
+                                                                   +0.15
+0      10000    7      1006       -6.06   -0.39       +0.07        -0.01,
+                                                                   +0.08
+=====  =======  =====  =========  ======  ==========  ===========  =========
+
+These figures come from ``make model-spectrum`` on the model with its tt
+defaults. The worst errors of the model's reading are -2.63% in magnitude
+(FREQ 7) and +0.34 degrees in phase (FREQ 3). They are the exact circuit's
+errors plus -0.31 to -0.38% in magnitude, mostly the tt LSB of the range
+(-0.24% on range 7 to -0.36% on range 1) and the amplifier and buffer gains
+(-0.09%), and the model's phase stays within 0.03 degrees of the exact
+circuit. EL stayed within 0.142 V of CE (FREQ 5, range 5).
+
+.. image:: spectrum.png

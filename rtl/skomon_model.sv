@@ -49,6 +49,7 @@ module skomon_model #(
     real failsafe_threshold = 0.52;    // PD level shifter, level_shifter bench at tt
     real vddd_threshold     = 0.96;    // estimate: supervisor trip, falling VDDD
     real vddd_hysteresis    = 0.03;    // estimate
+    real watchdog_time      = 38e-6;   // estimate: supervisor clock-loss timer
 
     // Parameter file
     initial begin : load_parameters
@@ -100,6 +101,7 @@ module skomon_model #(
                 else if (name == "failsafe_threshold") failsafe_threshold = value;
                 else if (name == "vddd_threshold") vddd_threshold = value;
                 else if (name == "vddd_hysteresis") vddd_hysteresis = value;
+                else if (name == "watchdog_time") watchdog_time = value;
                 else $fatal(1, "skomon_model: unknown parameter %s", name);
             end
             $fclose(file);
@@ -128,7 +130,8 @@ module skomon_model #(
     // Supervisor
     // VDDD below the fail-safe threshold forces power-down as the PD level
     // shifter does. With PD low, VDDD below vddd_threshold (released
-    // vddd_hysteresis higher) sets the trip latch, which only PD high clears.
+    // vddd_hysteresis higher) or no rising CLK edge for watchdog_time sets the
+    // trip latch, which only PD high clears.
     logic vddd_low = 1'b0;
     logic trip = 1'b0;
     logic vddd_absent;
@@ -141,19 +144,34 @@ module skomon_model #(
         else if (PD === 1'b0 && vddd_low) trip = 1'b1;
     end
 
+    // Clock-loss watchdog
+    // The timer starts at PD release and every rising CLK edge restarts it.
+    always begin : watchdog
+        wait (PD === 1'b0);
+        fork : timer
+            #(watchdog_time * 1e9) if (PD === 1'b0) trip = 1'b1;
+            @(posedge CLK);
+            @(PD);
+        join_any
+        disable timer;
+    end
+
     assign vddd_absent = VDDD < failsafe_threshold;
     assign powered_down = PD === 1'b1 || vddd_absent || trip;
     assign ABORT = trip;
 
     // Unknown inputs
-    // An unknown PD, or an unknown code or range while PD is low, drives NaN on
-    // EL and OUT, because a definite current would hide a floating pin.
+    // An unknown PD, or an unknown code, range or frequency while PD is low,
+    // drives NaN on EL and OUT, because a definite current would hide a
+    // floating pin.
     logic unknown_input;
-    assign unknown_input = $isunknown(PD) || (PD === 1'b0 && ($isunknown(RANGE) || $isunknown(therm)));
+    assign unknown_input = $isunknown(PD)
+        || (PD === 1'b0 && ($isunknown(RANGE) || $isunknown(FREQ) || $isunknown(therm)));
 
     task automatic report_unknown();
         if ($isunknown(PD)) $error("skomon_model: PD is unknown");
         else if ($isunknown(RANGE)) $error("skomon_model: RANGE is unknown (%b)", RANGE);
+        else if ($isunknown(FREQ)) $error("skomon_model: FREQ is unknown (%b)", FREQ);
         else $error("skomon_model: the code is unknown (TEST_EN %b, TEST_CODE %b)", TEST_EN, TEST_CODE);
     endtask
 

@@ -11,21 +11,23 @@ module model_tb #(
     real  el, out;
     logic clk = 1'b0, pd, test_en = 1'b0, ready, abort;
     logic [2:0] range_select = 3'd1;
+    logic [2:0] freq_select = 3'd0;
     logic [4:0] test_code = 5'd0;
+    bit   clock_on = 1'b1;
 
     skomon_model #(.LOAD(LOAD), .LOAD_OHMS(LOAD_OHMS), .STEP_NS(STEP_NS)) dut (
         .VDDA(vdda), .VDDD(vddd), .VSS(vss), .VREF(vref), .CE(ce),
         .EL(el), .OUT(out),
-        .CLK(clk), .PD(pd), .RANGE(range_select), .FREQ(3'd0),
+        .CLK(clk), .PD(pd), .RANGE(range_select), .FREQ(freq_select),
         .TEST_EN(test_en), .TEST_CODE(test_code),
         .READY(ready), .ABORT(abort)
     );
 
-    // 160 kHz clock, first rising edge at 3.125 us
+    // 160 kHz clock, first rising edge at 3.125 us, held low while clock_on is clear
     initial begin
         #3125;
         forever begin
-            clk = 1'b1;
+            if (clock_on) clk = 1'b1;
             #3125;
             clk = 1'b0;
             #3125;
@@ -33,7 +35,7 @@ module model_tb #(
     end
 
     string mode, path, pin;
-    real   end_us, record_ns, charge;
+    real   end_us, record_ns, charge, phase_ns, start_ns;
     integer file, number;
 
     // Write OUT, the load current and READY as the transistor benches do
@@ -46,13 +48,20 @@ module model_tb #(
         end
     endtask
 
-    // Write EL, OUT, the DAC current, READY and ABORT
+    // Write EL, OUT, the DAC and load currents, READY and ABORT
     task automatic record_state(input real stop_ns);
         while ($realtime <= stop_ns) begin
-            $fwrite(file, "%.9e %.9e %.9e %.9e %0d %0d\n", $realtime * 1e-9, el, out, dut.dac_current, ready, abort);
+            $fwrite(file, "%.9e %.9e %.9e %.9e %.9e %0d %0d\n", $realtime * 1e-9, el, out,
+                    dut.dac_current, dut.load_current, ready, abort);
             #(record_ns);
         end
     endtask
+
+    // Largest |EL - CE| while tracked
+    real el_peak = 0.0;
+    bit  track_peak = 1'b0;
+    always @(el)
+        if (track_peak && (el - ce > el_peak || ce - el > el_peak)) el_peak = el > ce ? el - ce : ce - el;
 
     // Raise PD at time 0 as an edge, because a declared value resets no flip-flop
     initial begin
@@ -64,6 +73,7 @@ module model_tb #(
         if ($value$plusargs("vdda=%f", vdda)) ;
         if ($value$plusargs("vddd=%f", vddd)) ;
         if ($value$plusargs("range=%d", number)) range_select = number[2:0];
+        if ($value$plusargs("freq=%d", number)) freq_select = number[2:0];
 
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "model_tb: cannot write %s", path);
@@ -119,6 +129,7 @@ module model_tb #(
             record_state(100000.0 - record_ns);
             if (pin == "pd") pd = 1'bx;
             else if (pin == "range") range_select = 3'bz1z;
+            else if (pin == "freq") freq_select = 3'b0x0;
             else if (pin == "code") test_code = 5'b1x111;
             else $fatal(1, "model_tb: unknown pin %s", pin);
             record_state(end_us * 1000.0);
@@ -141,6 +152,43 @@ module model_tb #(
             record_state(130000.0 - record_ns);
             pd = 1'b0;
             record_state(end_us * 1000.0);
+        end
+
+        // Clock stopped after its rising edge at stop_us, PD raised at pd_us
+        // The test code is applied when +code is given, otherwise the sine runs.
+        else if (mode == "clockstop") begin
+            real stop_us, pd_us;
+            if (!$value$plusargs("stop_us=%f", stop_us)) stop_us = 71.875;
+            if (!$value$plusargs("pd_us=%f", pd_us)) pd_us = 150.0;
+            if ($value$plusargs("code=%d", number)) begin
+                test_en = 1'b1;
+                test_code = number[4:0];
+            end
+            $display("model_tb: clock stopped after %0.3f us, PD at %0.1f us", stop_us, pd_us);
+            #20000 pd = 1'b0;
+            record_state(stop_us * 1000.0);
+            clock_on = 1'b0;
+            record_state(pd_us * 1000.0 - record_ns);
+            pd = 1'b1;
+            record_state(end_us * 1000.0);
+        end
+
+        // OUT and EL at 16 instants of every phase, from READY's rise to its fall
+        // Each sample is taken 1 ps after its instant, so that an integration
+        // step due at that instant has been taken.
+        else if (mode == "spectrum") begin
+            $display("model_tb: spectrum samples on range %0d, FREQ %0d, into %s", range_select, freq_select, LOAD);
+            phase_ns = 6250.0 * (1 << freq_select);
+            #20000 pd = 1'b0;
+            track_peak = 1'b1;
+            @(posedge ready);
+            start_ns = $realtime;
+            for (int k = 0; k < 32; k++)
+                for (int j = 0; j < 16; j++) begin
+                    #(start_ns + (k + j / 16.0) * phase_ns + 0.001 - $realtime);
+                    $fwrite(file, "%0d %0d %.9e %.9e %.9e %0d\n", k, j, $realtime * 1e-9, el, out, ready);
+                end
+            $fwrite(file, "peak %.9e\n", el_peak);
         end
 
         else $fatal(1, "model_tb: unknown mode %s", mode);

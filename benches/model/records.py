@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Skomon model records."""
 
+import cmath
 import math
 import os
 import random
@@ -254,7 +255,7 @@ def record_loads(folder):
         "Command: make model-loads (python3 benches/model/records.py loads)",
         "Model defaults (tt), sequencer running, PD released at 20 us, 10 kHz amplitude of OUT over the",
         "second sine period. The Randles cell is 1 kOhm in series with 150 nF parallel to 100 kOhm.",
-        "In the window the expected amplitude is 4 x 15 LSB x |Z| x 1.0104. The model clips EL at",
+        f"In the window the expected amplitude is 4 x 15 LSB x |Z| x {run.staircase_factor():.4f}. The model clips EL at",
         "0.95 V from either rail and OUT at the buffer's measured swing.",
         "",
         "load      range  amplitude (V)  OUT min (V)  OUT max (V)",
@@ -262,6 +263,182 @@ def record_loads(folder):
     for kind, ohms, r, value, low, high in rows:
         lines.append(f"{load_label(kind, ohms):8s}  {r:5d}  {value:13.4f}  {low:11.4f}  {high:11.4f}")
     write_record("model_loads.txt", lines)
+
+
+# Randles cell spectrum
+
+SPECTRUM_FREQS = range(7, -1, -1)
+WINDOW_V = 0.15
+PEAK_CODES = 15
+MID_INSTANT = 8
+LATE_INSTANT = 15
+INSTANTS = 16
+STEP_DIVISORS = (1, 5, 25, 125, 625, 3125)
+
+
+def sine_frequency(freq):
+    return run.measure.SINE_FREQUENCY / 2 ** freq
+
+
+def phase_seconds(freq):
+    return run.measure.CLOCK_PERIOD * 2 ** freq
+
+
+def spectrum_step(freq):
+    """Largest step that divides the half clock period and stays within 1/1250 of a phase."""
+    return max(step for step in STEP_DIVISORS if step <= phase_seconds(freq) * 1e9 / 1250)
+
+
+def randles_impedance(frequency):
+    omega = 2 * math.pi * frequency
+    parallel = run.measure.FARADAIC_OHMS / complex(1, omega * run.measure.FARADAIC_OHMS * run.measure.DOUBLE_LAYER_FARADS)
+    return run.measure.SERIES_OHMS + parallel
+
+
+def window_range(ohms):
+    """Highest range whose 15 LSB peak keeps EL within the window across ohms."""
+    fitting = [r for r in run.RANGES if PEAK_CODES * 0.5e-6 * r * ohms <= WINDOW_V]
+    if not fitting:
+        raise run.BenchError(f"{ohms:.4g} Ohm is outside the window on every range")
+    return max(fitting)
+
+
+def host_impedance(samples, lsb):
+    """Impedance from the 16 OUT samples of one sine period, as the host takes it.
+
+    The bin of the samples is divided by 4 x 15 LSB and by the code table's own
+    factor, and turned back by half a phase, because each code is the cosine at
+    its phase's middle.
+    """
+    count = len(run.SINE_CODES)
+    if len(samples) != count:
+        raise run.BenchError(f"{len(samples)} samples, expected {count}")
+    step = 2 * math.pi / count
+    bin_value = 2 / count * sum(value * cmath.exp(-1j * step * k) for k, value in enumerate(samples))
+    return bin_value * cmath.exp(-0.5j * step) / (run.measure.GAIN * PEAK_CODES * run.sampled_factor() * lsb)
+
+
+def exact_samples(freq, lsb, instant):
+    """OUT of an exact circuit into the cell at one instant of each phase of the second period."""
+    series = run.measure.SERIES_OHMS
+    faradaic = run.measure.FARADAIC_OHMS
+    tau = faradaic * run.measure.DOUBLE_LAYER_FARADS
+    phase = phase_seconds(freq)
+    fraction = instant / INSTANTS
+
+    # step the double layer from rest through both periods
+    double_layer = 0.0
+    samples = []
+    for k in range(2 * len(run.SINE_CODES)):
+        current = (run.SINE_CODES[k % len(run.SINE_CODES)] - 16) * lsb
+        settled = current * faradaic
+        at_sample = settled + (double_layer - settled) * math.exp(-fraction * phase / tau)
+        if k >= len(run.SINE_CODES):
+            samples.append(run.measure.GAIN * (current * series + at_sample))
+        double_layer = settled + (double_layer - settled) * math.exp(-phase / tau)
+    return samples
+
+
+def read_spectrum(path):
+    samples = {}
+    peak = None
+    with open(path) as stream:
+        for line in stream:
+            fields = line.split()
+            if fields and fields[0] == "peak":
+                peak = float(fields[1])
+                continue
+            if len(fields) != 6:
+                raise run.BenchError(f"{path}: unreadable line {line.strip()}")
+            phase, instant, _, el, out, ready = fields
+            if ready != "1":
+                raise run.BenchError(f"{path}: READY low in phase {phase}")
+            samples[int(phase), int(instant)] = (float(el), float(out))
+    if len(samples) != 2 * len(run.SINE_CODES) * INSTANTS or peak is None:
+        raise run.BenchError(f"{path}: incomplete")
+    if any(math.isnan(value) for pair in samples.values() for value in pair):
+        raise run.BenchError(f"{path}: nan")
+    return samples, peak
+
+
+def reading_errors(measured, true):
+    return (abs(measured) / abs(true) - 1) * 100, math.degrees(cmath.phase(measured / true))
+
+
+def record_spectrum(folder):
+    start = os.times()
+    binaries = {}
+    rows = []
+    for freq in SPECTRUM_FREQS:
+        frequency = sine_frequency(freq)
+        true = randles_impedance(frequency)
+        r = window_range(abs(true))
+        lsb = 0.5e-6 * r
+        step = spectrum_step(freq)
+        if step not in binaries:
+            binaries[step] = build_model(folder, f"model_randles_{step}ns", {"LOAD": '"randles"', "STEP_NS": step})
+
+        # one sequence at the cell's own range, sampled by the testbench
+        output = os.path.join(folder, f"spectrum_{freq}.dat")
+        log(f"FREQ {freq} ({frequency:g} Hz) on range {r}, {step} ns step")
+        run_model(binaries[step], ["+mode=spectrum", f"+range={r}", f"+freq={freq}", f"+out={output}"])
+        samples, peak = read_spectrum(output)
+        os.remove(output)
+        if peak > WINDOW_V:
+            raise run.BenchError(f"FREQ {freq}: EL reached {peak:.4f} V from CE on range {r}")
+
+        # host reading of the second period at two instants, and of an exact circuit
+        second = range(len(run.SINE_CODES), 2 * len(run.SINE_CODES))
+        model = host_impedance([samples[k, MID_INSTANT][1] for k in second], lsb)
+        late = host_impedance([samples[k, LATE_INSTANT][1] for k in second], lsb)
+        exact = host_impedance(exact_samples(freq, lsb, MID_INSTANT), lsb)
+        exact_late = host_impedance(exact_samples(freq, lsb, LATE_INSTANT), lsb)
+        rows.append((freq, frequency, r, step, peak, true, model, late, exact, exact_late))
+        magnitude, phase = reading_errors(model, true)
+        log(f"FREQ {freq}: |Z| {abs(model):.1f} Ohm against {abs(true):.1f} ({magnitude:+.3f}%), "
+            f"phase {math.degrees(cmath.phase(model)):.3f} against {math.degrees(cmath.phase(true)):.3f} deg")
+    finish = os.times()
+    cpu = (finish.children_user + finish.children_system + finish.user + finish.system
+           - start.children_user - start.children_system - start.user - start.system)
+
+    worst_magnitude = max((reading_errors(row[6], row[5])[0] for row in rows), key=abs)
+    worst_phase = max((reading_errors(row[6], row[5])[1] for row in rows), key=abs)
+    worst_late_magnitude = max((reading_errors(row[7], row[5])[0] for row in rows), key=abs)
+    worst_late_phase = max((reading_errors(row[7], row[5])[1] for row in rows), key=abs)
+    lines = [
+        "Skomon Randles cell spectrum from the host's samples, real-number model",
+        "",
+        "Command: make model-spectrum (python3 benches/model/records.py spectrum)",
+        "Model defaults (tt), Randles cell of 1 kOhm in series with 150 nF parallel to 100 kOhm from EL",
+        "to CE, PD released at 20 us, one sequence for each FREQ on the highest range whose 15 LSB peak",
+        f"keeps EL within {WINDOW_V} V of CE. OUT is sampled once a phase at the middle of the phase, and the",
+        "16 samples of the second period give the bin Y = 2/16 sum y_k exp(-j 2 pi k / 16). The reading",
+        f"is Z = Y exp(-j pi / 16) / (4 x 15 x {run.sampled_factor():.4f} x 0.5 uA x RANGE), against the cell's",
+        "analytic impedance. The exact circuit is an ideal staircase of the nominal LSB into the same",
+        "cell from rest, sampled and reduced the same way. The late columns sample the same run at",
+        f"{LATE_INSTANT}/{INSTANTS} of each phase instead.",
+        "",
+        "FREQ  frequency (Hz)  range  step (ns)  peak (V)  |Z| (Ohm)  phase (deg)  model |Z| (Ohm)  "
+        "model phase (deg)  error (%)  error (deg)  exact (%)  exact (deg)  late (%)  late (deg)",
+    ]
+    for freq, frequency, r, step, peak, true, model, late, exact, exact_late in rows:
+        magnitude, phase = reading_errors(model, true)
+        exact_magnitude, exact_phase = reading_errors(exact, true)
+        late_magnitude, late_phase = reading_errors(late, true)
+        lines.append(
+            f"{freq:4d}  {frequency:14.2f}  {r:5d}  {step:9d}  {peak:8.4f}  {abs(true):9.1f}  "
+            f"{math.degrees(cmath.phase(true)):11.3f}  {abs(model):15.1f}  {math.degrees(cmath.phase(model)):17.3f}  "
+            f"{magnitude:9.3f}  {phase:11.3f}  {exact_magnitude:9.3f}  {exact_phase:11.3f}  "
+            f"{late_magnitude:8.3f}  {late_phase:10.3f}")
+    lines += [
+        "",
+        f"worst magnitude error (%)      {worst_magnitude:+.3f}",
+        f"worst phase error (deg)        {worst_phase:+.3f}",
+        f"worst late magnitude error (%) {worst_late_magnitude:+.3f}",
+        f"worst late phase error (deg)   {worst_late_phase:+.3f}",
+        f"CPU time of the record (s)     {cpu:.1f}",
+    ]
+    write_record("model_spectrum.txt", lines)
 
 
 def write_record(name, lines):
@@ -274,14 +451,16 @@ def write_record(name, lines):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("dnl", "loads"):
-        raise run.BenchError("usage: records.py dnl|loads")
+    if len(arguments) != 1 or arguments[0] not in ("dnl", "loads", "spectrum"):
+        raise run.BenchError("usage: records.py dnl|loads|spectrum")
     folder = os.path.join(ROOT, "build", "records", arguments[0])
     os.makedirs(folder, exist_ok=True)
     if arguments[0] == "dnl":
         record_dnl(folder)
-    else:
+    elif arguments[0] == "loads":
         record_loads(folder)
+    else:
+        record_spectrum(folder)
 
 
 if __name__ == "__main__":

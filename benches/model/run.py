@@ -16,6 +16,11 @@ RANGES = range(1, 8)
 CODES = range(32)
 SINE_END = 250e-6
 
+# Sequencer's code table, a cosine sampled at the middle of each phase
+SINE_CODES = (31, 28, 24, 19, 13, 8, 4, 1, 1, 4, 8, 13, 19, 24, 28, 31)
+TOP_PHASE = SINE_CODES.index(31)
+BOTTOM_PHASE = SINE_CODES.index(1)
+
 
 def model_sources():
     """The model's file list, then its testbench."""
@@ -150,6 +155,20 @@ def crossing(time, values, level, after, rising=True, last=False):
     if found is None:
         raise BenchError(f"no crossing of {level:.4g} after {after:.4g} s")
     return found
+
+
+def sampled_factor():
+    """Fundamental of the code table's samples over 15 LSB, about 0.9906."""
+    count = len(SINE_CODES)
+    step = 2 * math.pi / count
+    total = sum((code - 16) * math.cos(step * (k + 0.5)) for k, code in enumerate(SINE_CODES))
+    return 2 * total / count / 15
+
+
+def staircase_factor():
+    """Fundamental of the held staircase over 15 LSB, about 0.9843."""
+    half_step = math.pi / len(SINE_CODES)
+    return sampled_factor() * math.sin(half_step) / half_step
 
 
 def line_fit(xs, ys):
@@ -315,10 +334,21 @@ def build_model(folder, parameters, vdd, vddl):
     return ["vvp", "-n", binary, f"+skomon_params={parameters}", f"+vdda={vdd}", f"+vddd={vddl}"]
 
 
+def sine_figures(path):
+    """Amplitude of OUT over the second sine period, and the LSB from its codes 31 and 1."""
+    time, data = measure.read_wrdata(path, ["out", "iload", "ready"], SINE_END)
+    ready = measure.first_crossing(time, data["ready"], measure.logic_threshold(), time[0])
+    start = ready + len(SINE_CODES) * measure.CLOCK_PERIOD
+    amplitude = measure.fundamental_amplitude(time, data["out"], measure.SINE_FREQUENCY, start, 1)
+    second = len(SINE_CODES)
+    lsb = measure.step_lsb(time, data["iload"], ready, second + TOP_PHASE, second + BOTTOM_PHASE)
+    return {"amplitude_v": amplitude, "lsb_ua": lsb * 1e6}
+
+
 def model_sine(folder, model):
     log("running the model's sine")
     run_command(model + ["+mode=sine", "+range=1", "+out=model_sine.dat"], folder, "model_sine")
-    return measure.measure_sine(os.path.join(folder, "model_sine.dat"), SINE_END)
+    return sine_figures(os.path.join(folder, "model_sine.dat"))
 
 
 def model_lsb(folder, model):
@@ -342,7 +372,7 @@ def transistor_sine(folder):
     if binary not in deck:
         raise BenchError("sine: the deck does not name the sequencer's build")
     run_deck(folder, "sine", deck, extra=kit_cell("sg13g2_buf_1"))
-    return measure.measure_sine(os.path.join(folder, "sine.dat"), SINE_END)
+    return sine_figures(os.path.join(folder, "sine.dat"))
 
 
 def range_ratio(lsb):
