@@ -219,8 +219,8 @@ extracted, and takes the unit sigma of each range from the rms of its steps. The
 rms are taken about zero, so they include the block's systematic error. It then
 draws one normal deviation a unit and one for the sink total, and reports DNL and
 net DC over 1000 model samples (``doc/records/model_dnl.txt``). The unit sigma
-on range 1 is 0.53%, and the worst of 1000 samples is 0.021 LSB of DNL and
-0.120 LSB of net DC, against 0.019 and 0.132 LSB in the worst of the 30
+on range 1 is 0.53%, and the worst of 1000 samples, run with the cosine table,
+is 0.021 LSB of DNL and 0.120 LSB of net DC, against 0.019 and 0.132 LSB in the worst of the 30
 transistor samples of ``dac_lin`` and ``balance``. ``make model-loads`` reports the output
 amplitude against the electrode load on ranges 1 and 7
 (``doc/records/model_loads.txt``) and plots it into ``doc/model_loads.png``.
