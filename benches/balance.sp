@@ -9,11 +9,10 @@ VLOAD ELM CE 0
 * One sequence a range, each released 250 us after the last
 .include benches/balance_lines.spice
 
-* Loosen reltol for this long run, and take trtol=1 as the whole chain's XSPICE
-* devices force it. With the default trtol, large steps onto the end of the wake-up
-* boost stopped the solver; these settings move no net DC by more than 2e-5 LSB
-* against reltol=1e-4.
-.option reltol=1e-3 trtol=1 klu
+* Loosen reltol for this long run
+* The default trtol takes half the steps of trtol=1. It holds only with the lines'
+* breakpoints over each wake-up timer's trip.
+.option reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -149,15 +149,15 @@ def worst_abs(values):
     return max(values, key=abs)
 
 
-def phase_level(time, current, ready, phase):
+def phase_level(time, current, ready, phase, length=CLOCK_PERIOD):
     """Mean load current over the second half of one sequence phase, clear of the next edge."""
-    return mean(time, current, ready + (phase + 0.5) * CLOCK_PERIOD, ready + (phase + 0.9) * CLOCK_PERIOD)
+    return mean(time, current, ready + (phase + 0.5) * length, ready + (phase + 0.9) * length)
 
 
-def step_lsb(time, current, ready, top_phase, bottom_phase):
+def step_lsb(time, current, ready, top_phase, bottom_phase, length=CLOCK_PERIOD):
     """LSB from the load current on two phases of the sequence (codes 31 and 1)."""
-    top = phase_level(time, current, ready, top_phase)
-    bottom = phase_level(time, current, ready, bottom_phase)
+    top = phase_level(time, current, ready, top_phase, length)
+    bottom = phase_level(time, current, ready, bottom_phase, length)
     return (top - bottom) / 30
 
 
@@ -200,6 +200,23 @@ def measure_sine(path, end):
         "lsb_ua": lsb * 1e6,
         "amplitude_error_pct": (amplitude / expected - 1) * 100,
         "phase_settle_us": phase_settle(time, data["out"], ready, range(16, 32), SETTLE_BAND) * 1e6,
+    }
+
+
+def measure_slow_sine(path, end, freq):
+    """Amplitude of the second sine period at FREQ, each phase 2^FREQ clock periods long."""
+    if freq not in range(8):
+        raise MeasureError(f"FREQ {freq} outside 0 to 7")
+    length = CLOCK_PERIOD * 2**freq
+    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
+    ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
+    amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY / 2**freq, ready + 16 * length, 1)
+    lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE, length)
+    expected = GAIN * LOAD_OHMS * PEAK_CODES * lsb
+    return {
+        "amplitude_v": amplitude,
+        "lsb_ua": lsb * 1e6,
+        "amplitude_error_pct": (amplitude / expected - 1) * 100,
     }
 
 
@@ -300,7 +317,7 @@ def measure_pdcut(path, end, release, cut, quiet):
 
 def main(arguments):
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py sine|wake|balance|balance_chain|loads|pdcut END [ARGUMENTS]")
+        raise MeasureError("usage: measure.py sine|slow_sine|wake|balance|balance_chain|loads|pdcut END [ARGUMENTS]")
     bench = arguments[0]
     try:
         numbers = [float(value) for value in arguments[1:]]
@@ -309,6 +326,10 @@ def main(arguments):
     end = numbers[0]
     if bench == "sine":
         figures = measure_sine(environment_file("sine.dat"), end)
+    elif bench == "slow_sine":
+        if len(numbers) != 2:
+            raise MeasureError("usage: measure.py slow_sine END FREQ")
+        figures = measure_slow_sine(environment_file("slow_sine.dat"), end, round(numbers[1]))
     elif bench == "wake":
         if len(numbers) != 2:
             raise MeasureError("usage: measure.py wake END RELEASE")

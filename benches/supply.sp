@@ -29,8 +29,12 @@ RTEST3 UPPERS TEST_CODE3 1k
 RTEST2 UPPERS TEST_CODE2 1k
 RTEST1 UPPERS TEST_CODE1 1k
 
+* Step bounds, as in the loads bench
+.include benches/supply_breakpoints.spice
+
 .control
 set num_threads=1
+set xtrtol=7
 save i(VVDDA) i(VREFS) i(VLOAD)
 tran 10n 150u 0 0.2u
 

@@ -31,5 +31,7 @@ XMPU PG PDB VDDA VDDA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 CWR IREF VSS 30f $ wire load
 CWA IBAMP VSS 30f $ wire load
 CWB IBBUF VSS 30f $ wire load
+CWT VTOP VSS 50f $ divider wire load
+CWP TAP VSS 50f $ divider wire load
 
 .ends ztc_ref

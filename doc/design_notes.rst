@@ -541,6 +541,39 @@ Stopped at the end of the boost
    settings that the chain runs with, and keeps breakpoints every 0.1 us for 3 us
    after each release.
 
+Half the steps, with breakpoints over the trip
+   The CI run of the lean sign-off cost 200.7 CPU-minutes on a slower machine,
+   85 of them in the 33 balance runs at trtol=1, so the bench went back to the
+   default trtol. With it, 12 of 30 tt samples stopped with a timestep too
+   small, always named at node vref, some at the timer's trip and some just after
+   the sine's last code edge. A 1 pF capacitor on VREF, a 0.1 pF capacitor on
+   TIMERB, a keeper gated by BOOST, trtol=4 or 5 and vntol=1e-4 each moved the
+   stops to other samples or events. Replacing the reference divider's three
+   rppd resistors with ideal ones ran two failing samples through, which points
+   at the divider's r3_cmc devices.
+   Two changes together ran all 30 samples and the three corners through:
+   50 fF of wire load on each divider node (VTOP and TAP), which the drawn
+   divider will carry anyway, and a breakpoint every 10 ns from 0.2 to 2.5 us
+   after each release, over the timer's trip at every corner. Breakpoints
+   alone left two samples stopping after the sine's last edge, and the wire loads
+   alone left 27. A sample now takes about 100 CPU-s instead of 168 on the
+   same machine, and the nominal tt net DC reads 0.04937 LSB against 0.04918
+   with trtol=1 on the same circuit.
+
+Whole-circuit runs with the default trtol
+   ngspice cuts trtol to 1 whenever XSPICE devices are present, and
+   ``set xtrtol=7`` restores the default. On the whole chain that stopped every
+   sine, pdcut and loads run at release or at the timer's trip until the divider
+   wire loads and the same breakpoints were added. The sine then took 55 CPU-s
+   instead of 92 with the same amplitude to 0.001%, but its settling time
+   after a code edge read 0.45 us instead of 0.29 us, because the larger steps
+   resolve OUT's edges coarsely. Only the benches that integrate current or
+   average it (loads, pdcut and supply) take the default trtol, each with
+   breakpoints over its releases from ``benches/lines.py``, and wake, sine and
+   the supervisor's benches keep trtol=1. The brown-out bench stopped at the
+   supervisor's trip with the default trtol even with those breakpoints, so it
+   keeps trtol=1 too.
+
 Lean bench against the whole chain
    Four tt samples (seeds 10001 to 10004, ``make balance-chain``, which runs
    ``signoff sim --samples 4 --seed 1``) were run through both benches, the

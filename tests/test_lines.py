@@ -68,7 +68,7 @@ def test_release_just_before_an_edge_waits_for_the_second_edge():
 
 
 def test_thermometer_follows_the_codes():
-    therm, ranges, power_down, ready = lines.build([(20e-6, 5, 240e-6)])
+    therm, ranges, power_down, ready = lines.build([(20e-6, 5, 240e-6, 0)])
     for time, code in lines.sequence_codes(20e-6)[2]:
         assert code_at(therm, time + 1e-6) == code
     assert code_at(therm, 10e-6) == 16
@@ -88,7 +88,7 @@ def test_rising_edges_are_slow_and_falling_edges_fast():
 
 def test_power_down_inside_the_sine_is_refused():
     with pytest.raises(ValueError):
-        lines.build([(20e-6, 1, 200e-6)])
+        lines.build([(20e-6, 1, 200e-6, 0)])
 
 
 def test_edges_out_of_order_are_refused():
@@ -96,3 +96,53 @@ def test_edges_out_of_order_are_refused():
     line.set(2e-6, 1)
     with pytest.raises(ValueError):
         line.set(1e-6, 0)
+
+
+def test_each_phase_lasts_two_to_the_freq_cycles():
+    for freq in range(8):
+        start, end, codes = lines.sequence_codes(20e-6, freq)
+        assert end - start == pytest.approx(32 * 2**freq * lines.CLOCK_PERIOD)
+        assert codes[1][0] - codes[0][0] == pytest.approx(2**freq * lines.CLOCK_PERIOD)
+
+
+def test_slow_sine_runs_at_freq_one():
+    [(release, range_code, cut, freq)] = lines.SCHEDULES["slow_sine"]
+    start, end, _ = lines.sequence_codes(release, freq)
+    assert (range_code, freq) == (1, 1)
+    assert start < end < cut
+
+
+def deck_releases(path):
+    """Times at which a deck's VPDS source falls from the logic supply to 0."""
+    with open(path) as stream:
+        deck = stream.read().split("\n")
+    text = ""
+    for number, row in enumerate(deck):
+        if row.startswith("VPDS "):
+            text = row
+            for following in deck[number + 1:]:
+                if not following.startswith("+"):
+                    break
+                text += " " + following[1:]
+            break
+    assert text, f"{path}: no VPDS source"
+    fields = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    points = [(float(fields[k].rstrip("u")) * 1e-6 if fields[k].endswith("u") else float(fields[k]), fields[k + 1])
+              for k in range(0, len(fields), 2)]
+    return [t1 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == "{vddl}" and v1 == "0"]
+
+
+def test_committed_breakpoints_match_the_generator():
+    for bench in lines.CHAIN_RELEASES:
+        written = io.StringIO()
+        lines.write_breakpoints(bench, written)
+        with open(os.path.join(ROOT, "benches", f"{bench}_breakpoints.spice")) as stream:
+            assert stream.read() == written.getvalue(), f"benches/{bench}_breakpoints.spice is out of date"
+
+
+def test_breakpoints_follow_each_deck_release():
+    for bench, releases in lines.CHAIN_RELEASES.items():
+        found = deck_releases(os.path.join(ROOT, "benches", f"{bench}.sp"))
+        assert len(found) == len(releases), bench
+        for release, edge in zip(releases, found):
+            assert edge == pytest.approx(release, abs=10e-9), bench

@@ -180,10 +180,10 @@ def test_read_wrdata_nan_fails(tmp_path):
 
 # Whole sine measurement
 
-def staircase_run(path, lsb, gain_error=0.0, swap_edge=False):
+def staircase_run(path, lsb, gain_error=0.0, swap_edge=False, freq=0):
     """OUT and load current of an ideal circuit through the sequence."""
     codes = SINE_CODES
-    period = measure.CLOCK_PERIOD
+    period = measure.CLOCK_PERIOD * 2**freq
     ready_at = 20e-6
     time, out, current, ready = [], [], [], []
 
@@ -212,6 +212,24 @@ def test_sine_exact_circuit(tmp_path, monkeypatch):
     assert figures["amplitude_v"] == pytest.approx(0.3 * 0.9843, rel=2e-3)
     assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
     assert figures["amplitude_error_pct"] == pytest.approx(-1.57, abs=0.05)
+
+
+def test_slow_sine_exact_circuit(tmp_path, monkeypatch):
+    path = tmp_path / "slow_sine.dat"
+    staircase_run(path, 0.5e-6, freq=1)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.measure_slow_sine(str(path), 515e-6, 1)
+    assert figures["amplitude_v"] == pytest.approx(0.3 * 0.9843, rel=2e-3)
+    assert figures["lsb_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["amplitude_error_pct"] == pytest.approx(-1.57, abs=0.05)
+
+
+def test_slow_sine_at_the_wrong_freq_misreads(tmp_path, monkeypatch):
+    path = tmp_path / "slow_sine.dat"
+    staircase_run(path, 0.5e-6, freq=1)
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.measure_slow_sine(str(path), 515e-6, 0)
+    assert abs(figures["amplitude_error_pct"]) > 5
 
 
 def test_sine_gain_error_shows(tmp_path, monkeypatch):
