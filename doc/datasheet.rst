@@ -70,7 +70,8 @@ Pins
    * - CLK
      - input
      - VDDD
-     - 160 kHz, one sine phase a cycle (10 kHz sine)
+     - 160 kHz, one sine phase every 2^FREQ cycles (10 kHz / 2^FREQ sine);
+       it must run while PD is low
    * - PD
      - input
      - VDDD
@@ -80,6 +81,10 @@ Pins
      - input
      - VDDD
      - LSB = 0.5 uA x RANGE, 0 keeps the DAC off
+   * - FREQ[2:0]
+     - input
+     - VDDD
+     - each sine phase lasts 2^FREQ clock cycles
    * - TEST_EN
      - input
      - VDDD
@@ -96,8 +101,8 @@ Pins
    * - ABORT
      - output
      - VDDD
-     - 1 from a supervisor trip (VDDD low while PD is low, or VDDD absent) until
-       PD rises; the analog part is powered down meanwhile
+     - 1 from a supervisor trip (VDDD low or CLK stopped while PD is low, or
+       VDDD absent) until PD rises; the analog part is powered down meanwhile
 
 Operation
 ---------
@@ -105,10 +110,13 @@ Operation
 A measurement starts when you release PD. The analog blocks start at once, and
 the DAC takes its code and range straight from the pins. The release is
 synchronised by two flip-flops, and the sine starts on the second rising CLK
-edge after it. The sequencer steps two periods of a 16-phase sine, one phase a
-clock cycle, with codes 16, 22, 27, 30, 31, 30, 27, 22, 16, 10, 5, 2, 1, 2, 5,
-10, whose mean is exactly 16, and READY is high while it runs. The DAC then
-holds code 16 until you assert PD again.
+edge after it. The sequencer steps two periods of a 16-phase sine, each phase
+2^FREQ clock cycles long, with codes 31, 28, 24, 19, 13, 8, 4, 1, 1, 4, 8, 13,
+19, 24, 28, 31. They are 16 + round(15 cos(2 pi (k + 1/2) / 16)), a cosine
+sampled in the middle of each phase, whose mean is exactly 16 and whose running
+sum of (code - 16) is symmetric about zero, so the electrode's double layer
+carries no offset from a measurement. READY is high while the sine runs. The
+DAC then holds code 16 until you assert PD again.
 
 The sequencer follows these rules:
 
@@ -119,21 +127,23 @@ The sequencer follows these rules:
    follows the RANGE pins at once.
 #. TEST_EN is sampled at the first rising CLK edge after the release. If that
    sample is high, no sine runs until the next release.
-#. RANGE is sampled at every rising CLK edge. The sine starts on the second
-   rising edge after the release, or, if the RANGE samples of the two edges
-   before it differ, on the first later edge at which they agree. It runs at
-   that range, and READY rises with it.
-#. The sine lasts 32 codes, one a clock cycle. On the 32nd edge after its start
-   the code returns to the pins' code and READY falls. No second sine runs
-   before the next release.
-#. Only PD cuts a sine. A change of RANGE, TEST_EN or TEST_CODE while the sine
-   runs takes effect when it ends.
+#. RANGE and FREQ are sampled at every rising CLK edge. The sine starts on the
+   second rising edge after the release, or, if the RANGE or FREQ samples of
+   the two edges before it differ, on the first later edge at which both
+   agree. It runs at that range and FREQ, and READY rises with it.
+#. The sine lasts 32 codes of 2^FREQ clock cycles each. On the
+   (32 x 2^FREQ)th edge after its start the code returns to the pins' code
+   and READY falls. No second sine runs before the next release.
+#. Only PD and the supervisor cut a sine. A change of RANGE, FREQ, TEST_EN or
+   TEST_CODE while the sine runs takes effect when it ends, so every sine that
+   is not cut sums (code - 16) to exactly zero.
 #. A pin that changes on a sampling edge itself can be taken at its old or its
    new value.
 
-Set RANGE and TEST_EN before you release PD and leave them alone until the
-second edge. A RANGE change in the two cycles before the start delays the sine
-by one cycle for each change and leaves the DAC at code 16 meanwhile.
+Set RANGE, FREQ and TEST_EN before you release PD and leave them alone until
+the second edge. A RANGE or FREQ change in the two cycles before the start
+delays the sine by one cycle for each change and leaves the DAC at code 16
+meanwhile.
 
 .. list-table:: Timing of a measurement at 160 kHz
    :header-rows: 1
@@ -150,7 +160,7 @@ by one cycle for each change and leaves the DAC at code 16 meanwhile.
    * - sine starts, READY rises
      - second rising CLK edge, 6.25 to 12.5 us, with RANGE held
    * - sine ends, code 16, READY falls
-     - 32 clock cycles (200 us) after READY rose
+     - 32 x 2^FREQ clock cycles (200 us at FREQ = 0) after READY rose
 
 Each code takes effect about 10 ns after its rising CLK edge, and OUT then
 settles within 3 mV of its level late in the phase in 0.30 us at tt,
@@ -173,64 +183,174 @@ Power-down cuts a sine
 PD acts at once whatever the clock does, because it is the one control that
 stops the DAC even with a stopped clock. A PD asserted while READY is high cuts
 the sine and leaves charge in the electrode. The running sum of (code - 16)
-over a period peaks at 77 LSB clock cycles after phase 8, which is 481 LSB us.
-Assert PD only while READY is low to leave no charge behind.
+over a period is 15, 27, 35, 38, 35, 27, 15, 0, -15, -27, -35, -38, -35, -27,
+-15, 0, so a cut leaves at most 38 LSB phases, which is 237.5 LSB us at
+FREQ = 0 and 237.5 x 2^FREQ LSB us in general. Assert PD only while READY is
+low to leave no charge behind.
 
-.. list-table:: Largest charge left by a PD during the sine
+.. list-table:: Largest charge left by a PD during the sine at FREQ = 0
    :header-rows: 1
    :widths: 20 20 30 30
 
    * - RANGE
      - LSB (uA)
-     - bound, 481 LSB us (nC)
+     - bound, 237.5 LSB us (nC)
      - measured (nC)
    * - 1
      - 0.5
-     - 0.24
-     - 0.237 (pdcut, tt)
+     - 0.119
+     - 0.116 (pdcut, tt)
    * - 2
      - 1.0
-     - 0.48
-     - scaled, 0.47
+     - 0.238
+     - scaled, 0.232
    * - 3
      - 1.5
-     - 0.72
-     - scaled, 0.71
+     - 0.356
+     - scaled, 0.348
    * - 4
      - 2.0
-     - 0.96
-     - scaled, 0.95
+     - 0.475
+     - scaled, 0.464
    * - 5
      - 2.5
-     - 1.20
-     - scaled, 1.19
+     - 0.594
+     - scaled, 0.580
    * - 6
      - 3.0
-     - 1.44
-     - scaled, 1.42
+     - 0.713
+     - scaled, 0.696
    * - 7
      - 3.5
-     - 1.68
-     - scaled, 1.66
+     - 0.831
+     - scaled, 0.812
 
-The ``pdcut`` bench asserts PD in the middle of phase 8 of the first period on
-range 1 into 10 kOhm, on the whole circuit with the DAC core extracted, and
-takes the charge in the load until the current has died out. In the CI run of
-commit e2b0178 it left 475.9,
-475.3 and 476.7 LSB us at tt, slow_cold and fast_hot, which is 237, 191 and
-292 pC because the LSB follows the reference current's spread. The rows above
-RANGE 1 scale the tt figure by RANGE. The current after PD adds less than
-0.3 LSB us.
+The ``pdcut`` bench asserts PD on the clock edge that ends phase 3 of the first
+period, where the running sum peaks, on range 1 into 10 kOhm, on the whole
+circuit with the DAC core extracted, and takes the charge in the load until
+the current has died out. In the CI run of commit CIRUN it left PDCUT_LSBUS LSB us
+at tt, slow_cold and fast_hot, which is PDCUT_PC pC because the LSB follows the
+reference current's spread. The rows above RANGE 1 scale the tt figure by
+RANGE. The current after PD adds less than 0.25 LSB us. At a higher FREQ,
+multiply both columns by 2^FREQ.
 
 Stopped clock
 ~~~~~~~~~~~~~
 
-If CLK stops, the sequencer holds the code on the DAC, and the electrode keeps
-receiving (code - 16) LSB until you assert PD or the clock returns. With CLK
-stopped at code 31 on range 7 this is 15 LSB of DC, 52.5 uA at the nominal LSB
-and 64.3 uA at fast_hot, whose LSB on range 1 is 0.6125 uA. Nothing in the
-macro stops it yet, so assert PD whenever the clock may stop. A static test
-code needs the clock only for the sequencer's start decision.
+If CLK stops while PD is low, the sequencer holds its code and the electrode
+receives (code - 16) LSB, up to 15 LSB (64.3 uA on range 7 at fast_hot), until
+the supervisor's clock-loss watchdog acts. The watchdog is reset by every
+rising CLK edge and trips WATCHDOG_RANGE after the last one
+(``supervisor``, figure ``watchdog_us``). Its trip powers the analog part down
+and raises ABORT exactly as a brown-out does, and only PD clears it. It acts in
+test mode too, so a static test code needs the clock running. It does not trip
+at 144 kHz, the slowest clock that the operating conditions allow.
+
+A stopped clock therefore leaves at most the cut sine's charge plus 15 LSB for
+the longest watchdog time, 237.5 x 2^FREQ + 15 x 60 LSB us, which is
+1.14 nC on range 1 and 3.98 nC on range 7 at FREQ = 0. The ``watchdog`` bench
+stops the clock at the running sum's peak on range 1 into 10 kOhm, on the whole
+circuit, and reads CLOCKSTOP_LSBUS LSB us at tt, slow_cold and fast_hot, less
+than the bound because the held code there is 13, which pulls 3 LSB back.
+
+Measurement frequency
+~~~~~~~~~~~~~~~~~~~~~
+
+FREQ slows the sine to 10 kHz / 2^FREQ while the two-cycle hold, the wake-up
+and the watchdog keep their clock timing. Lower frequencies show the double
+layer's capacitance against the series resistance (the Randles cell of the
+loads table has its corners at 1.06 kHz and 10.6 Hz), at the price of a
+longer measurement and a larger charge for a cut sine. The window of |Z| is
+set by the amplifier's linear window of 0.15 V at the 15 LSB peak, so it is
+20 kOhm / RANGE at every FREQ.
+
+.. list-table:: Measurement at each FREQ
+   :header-rows: 1
+   :widths: 10 14 18 22 18 18
+
+   * - FREQ
+     - sine (Hz)
+     - measurement, hold and sine
+     - cut-sine charge (LSB us)
+     - on range 7 (nC)
+     - \|Z\| window
+   * - 0
+     - 10000
+     - 212.5 us
+     - 237.5
+     - 0.83
+     - 20 kOhm / RANGE
+   * - 1
+     - 5000
+     - 412.5 us
+     - 475
+     - 1.66
+     - 20 kOhm / RANGE
+   * - 2
+     - 2500
+     - 812.5 us
+     - 950
+     - 3.33
+     - 20 kOhm / RANGE
+   * - 3
+     - 1250
+     - 1.6125 ms
+     - 1900
+     - 6.65
+     - 20 kOhm / RANGE
+   * - 4
+     - 625
+     - 3.2125 ms
+     - 3800
+     - 13.3
+     - 20 kOhm / RANGE
+   * - 5
+     - 312.5
+     - 6.4125 ms
+     - 7600
+     - 26.6
+     - 20 kOhm / RANGE
+   * - 6
+     - 156.25
+     - 12.8125 ms
+     - 15200
+     - 53.2
+     - 20 kOhm / RANGE
+   * - 7
+     - 78.125
+     - 25.6125 ms
+     - 30400
+     - 106.4
+     - 20 kOhm / RANGE
+
+To take magnitude and phase, sample OUT once in the middle of each phase,
+2^FREQ x 3.125 us after its code edge, and keep the 16 samples y_k of the
+second period (phases 16 to 31, k = 0 to 15). Then
+
+   Y = (2/16) sum of y_k exp(-j 2 pi k / 16),
+   Z = Y exp(-j pi / 16) / (4 x 15 x 0.9906 x LSB)
+
+gives the electrode's impedance, with LSB = 0.5 uA x RANGE. The factor 0.9906
+is the fundamental of the 16 table codes over 15 LSB, and exp(-j pi / 16)
+removes the half phase by which each code leads, because it is the cosine at
+the middle of its phase. A resistor reads exactly. Sample in the middle of the
+phase, because the double layer's voltage ramps through each phase and a
+sample late in the phase reads a capacitive load up to 8% and 10 degrees off.
+
+.. figure:: spectrum.png
+
+   The Randles cell's |Z| and phase from 78 Hz to 10 kHz, taken as above from
+   the real-number model at tt against the cell's analytic impedance, by
+   ``make model-spectrum``. The model reads within -2.63% and +0.34 degrees.
+   An exact circuit reduced the same way reads within -2.29% and +0.37
+   degrees, because mid-phase samples of the double layer's ramp read a pure
+   capacitance 1.28% low and the cell's own 15 ms transient from rest costs
+   about 1% more at FREQ 6 and 7.
+
+The transistors are judged at FREQ = 1 once: the ``slow_sine`` bench, the
+analog core on range 1 into 10 kOhm with its lines driven at VDDA as the
+sequencer drives them, reads SLOWSINE_PCT % against 4 x 10 kOhm x 15 LSB at tt,
+of which -1.57% is the staircase's own 10 kHz factor.
 
 Power-up and the logic supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

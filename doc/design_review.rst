@@ -275,8 +275,10 @@ names fewer corners.
        took 287 of them (8.7 CPU-minutes a sample) and ``dac_lin`` 47.
      - Blocks landing on a small machine
      - ``balance`` holds the analog core alone with its lines driven at VDDA
-       from the sequencer's table and the shifter's edge times, so a sample
-       costs about 2 CPU-minutes. ``dac_lin`` takes one DC sweep a range in
+       from the sequencer's table and the shifter's edge times, and runs at
+       the default trtol with a breakpoint every 10 ns over each wake-up
+       timer's trip, so a sample costs about 100 CPU-s. ``loads``, ``pdcut``
+       and ``supply`` take the default trtol the same way (design notes). ``dac_lin`` takes one DC sweep a range in
        eighths of a code with the transient fallback off, about 20 CPU-s a
        run. ``sine`` runs with reltol=1e-3 and KLU. ``compliance`` still
        reaches its first point through ngspice's transient fallback (design
@@ -310,6 +312,35 @@ names fewer corners.
        most 3 uA).
      - ``brownout`` at every corner. ``failsafe_supply`` still holds VDDA and
        VREF to 100 nA with VDDD absent.
+   * - U3
+     - A sine that started at code 16 charged the double layer to one side: at
+       FREQ = 7 on range 1 into the Randles cell EL would peak 0.173 V from
+       CE, outside the 0.15 V window, and a PD in mid-sine left up to
+       481 LSB us.
+     - Breaks the window at low frequencies
+     - The cosine table sampled mid-phase, 16 + round(15 cos(2 pi (k + 1/2) /
+       16)), whose running sum is symmetric about zero and peaks at 38 LSB
+       phases (237.5 LSB us at FREQ = 0). FREQ's purpose is the double
+       layer against the series resistance, with magnitude and phase from the
+       host's samples.
+     - ``pdcut`` (row ``pdcut_charge``, the cut at the running sum's peak);
+       ``tests/test_lines.py`` checks the table against its formula and its
+       running sum; the model's spectrum record (``make model-spectrum``) keeps
+       EL within 0.142 V of CE at every FREQ on the ranges it uses;
+       ``slow_sine`` (row ``slow_sine_amplitude``) at FREQ = 1 on the
+       transistors.
+   * - U4
+     - A FREQ change in the middle of a sine unbalanced it: FREQ from 0 to 7
+       after phase 3 leaves -1.1 LSB of net DC.
+     - Breaks charge balance
+     - FREQ is sampled at every edge, loaded with RANGE only from two
+       agreeing samples, and frozen while the sine runs. The SDC declares it
+       asynchronous.
+     - ``logic``: FREQ changed at random, mid-sine and on and next to clock
+       edges included, every uncut sine checked to sum (code - 16) to zero and
+       to hold READY for 32 x 2^FREQ cycles; planted fault
+       ``freq_unregistered`` (FREQ taken from the pins while the sine runs),
+       caught by ``logic_bench``.
    * - U5
      - The 160 CPU-minute budget was spent before the supervisor, the modes
        and the drawn blocks were priced.
