@@ -576,9 +576,10 @@ Whole-circuit runs with the default trtol
 
 Lean bench against the whole chain
    Four tt samples (seeds 10001 to 10004, ``make balance-chain``, which runs
-   ``signoff sim --samples 4 --seed 1``) were run through both benches, the
-   chain with the supervisor in ``skomon_top``. Net DC in LSB, lean minus
-   chain:
+   ``signoff sim --samples 4 --seed 1``) were run through both benches at
+   commit e4bdf91, with the cosine table, the divider wire loads and the lean
+   bench's breakpoints, and the chain with the supervisor in ``skomon_top``
+   before its clock-loss watchdog was added. Net DC in LSB, lean minus chain:
 
    .. list-table::
       :header-rows: 1
@@ -592,45 +593,46 @@ Lean bench against the whole chain
         - 6
         - 7
       * - 10001
-        - +0.0040
-        - +0.0022
-        - +0.0038
-        - +0.0020
-        - +0.0019
-        - +0.0007
-        - -0.0004
+        - +0.0041
+        - +0.0030
+        - +0.0037
+        - +0.0041
+        - -0.0006
+        - +0.0002
+        - +0.0008
       * - 10002
         - +0.0040
-        - +0.0022
-        - +0.0038
-        - +0.0020
-        - +0.0019
-        - +0.0007
-        - -0.0004
-      * - 10003
+        - +0.0031
+        - +0.0037
         - +0.0042
-        - +0.0023
-        - +0.0039
-        - +0.0020
-        - +0.0019
-        - +0.0007
-        - -0.0004
-      * - 10004
-        - +0.0040
-        - +0.0022
+        - -0.0006
+        - +0.0001
+        - +0.0008
+      * - 10003
+        - +0.0043
+        - +0.0031
         - +0.0038
-        - +0.0020
-        - +0.0019
-        - +0.0007
-        - -0.0004
+        - +0.0042
+        - -0.0006
+        - +0.0002
+        - +0.0008
+      * - 10004
+        - +0.0041
+        - +0.0031
+        - +0.0038
+        - +0.0041
+        - -0.0006
+        - +0.0002
+        - +0.0008
 
-   The difference is the same for every seed, so it comes from the drive of the
-   lines rather than from mismatch, and the lean bench reads up to 0.0042 LSB
-   less negative than the chain (the plan allows 0.01 LSB). The LSBs of the two
-   benches agree within 0.011%, because the supervisor's load on VREF moves
-   the reference slightly. The worst range of these samples was range 1 in
-   both benches: 0.0411 to 0.1101 LSB lean and 0.0453 to 0.1142 LSB chain. A
-   chain sample took 491 CPU-s and a lean one 120.
+   The difference is nearly the same for every seed, so it comes from the drive
+   of the lines and the solver settings rather than from mismatch, and the
+   lean bench reads up to 0.0043 LSB less negative than the chain (the plan
+   allows 0.01 LSB). The LSBs of the two benches agree within 0.020%, because
+   the supervisor's load on VREF moves the reference slightly. The worst range
+   of these samples read 0.0438 to 0.1124 LSB lean and 0.0481 to 0.1165 LSB
+   chain. The watchdog draws nothing from VREF or EL, but the chain was not
+   rerun with it.
 
 Loads
 -----
