@@ -631,7 +631,7 @@ Lean bench against the whole chain
    allows 0.01 LSB). The LSBs of the two benches agree within 0.020%, because
    the supervisor's load on VREF moves the reference slightly. The worst range
    of these samples read 0.0438 to 0.1124 LSB lean and 0.0481 to 0.1165 LSB
-   chain. The watchdog draws nothing from VREF or EL, but the chain was not
+   chain. The watchdog adds no device on EL, but the chain was not
    rerun with it.
 
 Loads
