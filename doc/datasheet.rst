@@ -101,8 +101,8 @@ Pins
    * - ABORT
      - output
      - VDDD
-     - 1 from a supervisor trip (VDDD low or CLK stopped while PD is low, or
-       VDDD absent) until PD rises; the analog part is powered down meanwhile
+     - 1 from a supervisor trip (VDDD low while PD is low, or VDDD absent)
+       until PD rises; the analog part is powered down meanwhile
 
 Operation
 ---------
@@ -238,26 +238,18 @@ Stopped clock
 ~~~~~~~~~~~~~
 
 If CLK stops while PD is low, the sequencer holds its code and the electrode
-receives (code - 16) LSB, up to 15 LSB (64.3 uA on range 7 at fast_hot), until
-the supervisor's clock-loss watchdog acts. The watchdog is reset by every
-rising CLK edge and trips WATCHDOG_RANGE after the last one
-(``supervisor``, figure ``watchdog_us``). Its trip powers the analog part down
-and raises ABORT exactly as a brown-out does, and only PD clears it. It acts in
-test mode too, so a static test code needs the clock running. It does not trip
-at 144 kHz, the slowest clock that the operating conditions allow.
-
-A stopped clock therefore leaves at most the cut sine's charge plus 15 LSB for
-the longest watchdog time, 237.5 x 2^FREQ + 15 x 60 LSB us, which is
-1.14 nC on range 1 and 3.98 nC on range 7 at FREQ = 0. The ``watchdog`` bench
-stops the clock at the running sum's peak on range 1 into 10 kOhm, on the whole
-circuit, and reads CLOCKSTOP_LSBUS LSB us at tt, slow_cold and fast_hot, less
-than the bound because the held code there is 13, which pulls 3 LSB back.
+keeps receiving (code - 16) LSB, up to 15 LSB (52.5 uA on range 7 at the
+nominal LSB, 64.3 uA at fast_hot), until you assert PD or the clock returns.
+The supervisor's clock-loss watchdog is not in the circuit yet, so assert PD
+whenever the clock may stop. The real-number model already carries the
+watchdog with an estimated time of 38 us (``watchdog_time``), which the
+transistors do not have.
 
 Measurement frequency
 ~~~~~~~~~~~~~~~~~~~~~
 
 FREQ slows the sine to 10 kHz / 2^FREQ while the two-cycle hold, the wake-up
-and the watchdog keep their clock timing. Lower frequencies show the double
+and the wake-up keep their clock timing. Lower frequencies show the double
 layer's capacitance against the series resistance (the Randles cell of the
 loads table has its corners at 1.06 kHz and 10.6 Hz), at the price of a
 longer measurement and a larger charge for a cut sine. The window of |Z| is

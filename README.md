@@ -8,9 +8,8 @@ Skomon is an electrode-contact monitor, an analog hard macro on IHP SG13G2 for a
              │ IBAMP, IBBUF      │               │                               ▼                 ▼
              └───────────────────┼───────────────┼───────────────────►  diff_amp (gain 4) ◄────────
                                  │               │    PD, PDB                    │ AOUT
- PD, CLK, RANGE, FREQ,   ──► skomon_seq ──► level_shifter x36 ──► supervisor     buffer ──► OUT (2 pF)
- TEST_EN, TEST_CODE            (1.2 V)       level_shifter_pd ──►  (VDDD low,
-                                                                    CLK stopped)
+ PD, CLK, RANGE, FREQ,   ──► skomon_seq ──► level_shifter x35 ──► supervisor     buffer ──► OUT (2 pF)
+ TEST_EN, TEST_CODE            (1.2 V)       level_shifter_pd ──►  (VDDD low)
                                                                       └──► ABORT
 ```
 
@@ -18,7 +17,7 @@ The electrode receives (code - 16) LSB, with LSB = 0.5 uA x RANGE, and OUT = VRE
 
 The sequencer lets only PD cut a sine: RANGE and FREQ are held while the sine runs, TEST_EN is sampled once at the first clock edge after release, a TEST_EN or TEST_CODE change waits for the sine's end, and READY is high exactly while it runs, so the host can assert PD without leaving charge in the electrode.
 
-The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays powered down when VDDA comes up first or VDDD is lost while it runs. Above that, the supervisor powers the analog part down and raises ABORT when VDDD falls below about 0.94 V or the clock stops for 20 to 60 us while PD is low, and only PD clears it.
+The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays powered down when VDDA comes up first or VDDD is lost while it runs. Above that, the supervisor powers the analog part down and raises ABORT when VDDD falls below about 0.94 V while PD is low, and only PD clears it. The clock-loss watchdog of the plan is not in the circuit yet, so a stopped clock holds the last code until PD.
 
 ## Results
 
