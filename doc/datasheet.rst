@@ -228,8 +228,8 @@ low to leave no charge behind.
 The ``pdcut`` bench asserts PD on the clock edge that ends phase 3 of the first
 period, where the running sum peaks, on range 1 into 10 kOhm, on the whole
 circuit with the DAC core extracted, and takes the charge in the load until
-the current has died out. In the CI run of commit CIRUN it left PDCUT_LSBUS LSB us
-at tt, slow_cold and fast_hot, which is PDCUT_PC pC because the LSB follows the
+the current has died out. In the CI run of commit 271c4cd it left 233.0, 232.3 and 234.1 LSB us
+at tt, slow_cold and fast_hot, which is 116, 93 and 143 pC because the LSB follows the
 reference current's spread. The rows above RANGE 1 scale the tt figure by
 RANGE. The current after PD adds less than 0.25 LSB us. At a higher FREQ,
 multiply both columns by 2^FREQ.
@@ -341,7 +341,7 @@ sample late in the phase reads a capacitive load up to 8% and 10 degrees off.
 
 The transistors are judged at FREQ = 1 once: the ``slow_sine`` bench, the
 analog core on range 1 into 10 kOhm with its lines driven at VDDA as the
-sequencer drives them, reads SLOWSINE_PCT % against 4 x 10 kOhm x 15 LSB at tt,
+sequencer drives them, reads -1.68% against 4 x 10 kOhm x 15 LSB at tt,
 of which -1.57% is the staircase's own 10 kHz factor.
 
 Power-up and the logic supply
@@ -506,7 +506,7 @@ above were simulated beyond the rails.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit e2b0178 (``.ci/run`` on a
+The figures below come from the CI run of commit 271c4cd (``.ci/run`` on a
 clean clone with an empty HOME), whose ``signoff run`` ended in SIGNOFF PASS
 for ``signoff/skomon.toml`` and ``signoff/dac_core.toml``. Every bench that
 contains the DAC core simulates its drawn layout, extracted with wiring
@@ -527,33 +527,33 @@ Rows marked reported or printed have no limit.
      - Bench
    * - wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us)
      - at most 5
-     - 1.32
+     - 1.33
      - 1.55
      - 1.15
      - wake
    * - 10 kHz amplitude of OUT, range 1, 10 kOhm (V)
      - 0.285 to 0.315 at tt
-     - 0.301
-     - 0.243
-     - 0.371
+     - 0.294
+     - 0.237
+     - 0.361
      - sine
    * - amplitude against 4 x 10 kOhm x 15 LSB of the corner (%)
      - -5 to 5
-     - 0.88
-     - 0.80
-     - 0.94
+     - -1.71
+     - -1.80
+     - -1.65
      - sine
    * - OUT settled within 3 mV after a code edge (us)
      - reported
-     - 0.30
-     - 0.35
-     - 0.27
+     - 0.29
+     - 0.33
+     - 0.26
      - sine
    * - LSB on range 1 (uA), untrimmed
      - reported
      - 0.498
      - 0.402
-     - 0.613
+     - 0.612
      - sine
    * - active current less the DAC sources, range 1 (uA)
      - at most 400 at tt
@@ -570,12 +570,12 @@ Rows marked reported or printed have no limit.
    * - net DC, full sequence, worst range (LSB)
      - at most 0.25
      - 0.049
+     - 0.052
      - 0.051
-     - 0.050
      - balance
    * - net DC, worst of 30 tt samples (LSB)
      - at most 0.25
-     - 0.152
+     - 0.155
      -
      -
      - balance
@@ -599,7 +599,7 @@ Rows marked reported or printed have no limit.
      - dac_lin
    * - worst INL, end-point line (LSB)
      - at most 0.5 (stretch)
-     - 7e-8
+     - 7.1e-8
      - 6.7e-8
      - 7.9e-8
      - dac_lin
@@ -630,7 +630,7 @@ Rows marked reported or printed have no limit.
    * - amplifier phase margin, loaded by the buffer (deg)
      - at least 55
      - 85.3
-     - 86.0
+     - 85.9
      - 84.0
      - amp_loop
    * - buffer phase margin into 2 pF (deg)
@@ -739,37 +739,43 @@ Rows marked reported or printed have no limit.
      - reported
      - 0.25
      - 0.11
-     - 1.36
+     - 1.35
      - pd_electrode
    * - net DC into Randles cell, 10 kOhm, short, 10 kOhm after an open, worst (LSB)
      - at most 0.25
-     - 0.052
-     - 0.055
-     - 0.055
+     - 0.053
+     - 0.056
+     - 0.056
      - loads
    * - amplitude into 10 kOhm after an open, against 4 x 10 kOhm x 15 LSB (%)
      - -5 to 5
-     - 0.89
-     - 0.80
-     - 0.95
+     - -1.72
+     - -1.80
+     - -1.67
      - loads
    * - amplitude into the Randles cell, range 7 (V)
      - reported
-     - 0.213
-     - 0.172
-     - 0.262
+     - 0.207
+     - 0.168
+     - 0.255
      - loads
-   * - charge left by PD in mid-sine, range 1 (LSB us)
-     - at most 533
-     - 475.9
-     - 475.3
-     - 476.7
+   * - charge left by PD at the running sum's peak, range 1 (LSB us)
+     - at most 290
+     - 233.0
+     - 232.3
+     - 234.1
      - pdcut
+   * - 5 kHz amplitude at FREQ = 1 against 4 x 10 kOhm x 15 LSB (%)
+     - -5 to 5 at tt
+     - -1.68
+     -
+     -
+     - slow_sine
    * - model amplitude against the transistors (%)
      - -2 to 2
-     - 0.086
-     - 0.166
-     - 0.028
+     - 0.071
+     - 0.152
+     - 0.013
      - model
    * - model range ratio error (%)
      - at most 3
@@ -874,13 +880,13 @@ The ``loads`` bench runs the whole circuit, DAC core extracted, through five
 full sequences in one transient: the Randles cell on range 7, 10 kOhm on
 range 1, a short on range 7, an open on range 7 and 10 kOhm on range 1 again.
 
-In the CI run of commit e2b0178 (DAC core extracted, other blocks schematic),
-OUT swung 0.213 V into the Randles cell on range 7 at tt (0.172 V at
-slow_cold, 0.262 V at fast_hot), 1.1% above 4 x 1005.7 Ohm x 15 LSB, where
-1005.7 Ohm is the cell's impedance at 10 kHz and the staircase adds 1.04%.
-Into the short OUT moves by less than 0.6 mV. Into the open OUT's 10 kHz
-component is 1.70 V at tt, and the next measurement
-into 10 kOhm matches the one before the open within 0.01%. The net DC into every load is in the table
+In the CI run of commit 271c4cd (DAC core extracted, other blocks schematic),
+OUT swung 0.207 V into the Randles cell on range 7 at tt (0.168 V at
+slow_cold, 0.255 V at fast_hot), 1.5% below 4 x 1005.7 Ohm x 15 LSB, where
+1005.7 Ohm is the cell's impedance at 10 kHz and the staircase's own factor
+is 0.9843. Into the short OUT moves by less than 0.6 mV. Into the open OUT's
+10 kHz component is 1.70 V at tt, and the next measurement into 10 kOhm
+matches the one before the open within 0.01%. The net DC into every load is in the table
 above.
 
 Layout
