@@ -171,18 +171,13 @@ def main():
     parser.add_argument("bench", choices=sorted(SCHEDULES) + sorted(CHAIN_RELEASES))
     parser.add_argument("--output", help="file to write (default: standard output)")
     arguments = parser.parse_args()
+    writer = write_breakpoints if arguments.bench in CHAIN_RELEASES else write
     if arguments.output:
         with open(arguments.output, "w") as output:
-            if arguments.bench in CHAIN_RELEASES:
-                write_breakpoints(arguments.bench, output)
-            else:
-                write(arguments.bench, output)
+            writer(arguments.bench, output)
         print(f"lines: wrote {arguments.output}", file=sys.stderr)
-    elif arguments.bench in CHAIN_RELEASES:
-        write_breakpoints(arguments.bench, sys.stdout)
     else:
-        write(arguments.bench, sys.stdout)
-
+        writer(arguments.bench, sys.stdout)
 
 if __name__ == "__main__":
     main()

@@ -188,28 +188,9 @@ def phase_settle(time, out, ready, phases, band):
     return worst
 
 
-def measure_sine(path, end):
-    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
-    ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
-    start = ready + 16 * CLOCK_PERIOD
-    amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY, start, 1)
-    lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE)
-    expected = GAIN * LOAD_OHMS * PEAK_CODES * lsb
-    return {
-        "amplitude_v": amplitude,
-        "lsb_ua": lsb * 1e6,
-        "amplitude_error_pct": (amplitude / expected - 1) * 100,
-        "phase_settle_us": phase_settle(time, data["out"], ready, range(16, 32), SETTLE_BAND) * 1e6,
-    }
-
-
-def measure_slow_sine(path, end, freq):
-    """Amplitude of the second sine period at FREQ, each phase 2^FREQ clock periods long."""
-    if freq not in range(8):
-        raise MeasureError(f"FREQ {freq} outside 0 to 7")
+def sine_amplitude(time, data, ready, freq):
+    """Amplitude of the second sine period and the LSB from its codes 31 and 1, at FREQ."""
     length = CLOCK_PERIOD * 2**freq
-    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
-    ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
     amplitude = fundamental_amplitude(time, data["out"], SINE_FREQUENCY / 2**freq, ready + 16 * length, 1)
     lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE, length)
     expected = GAIN * LOAD_OHMS * PEAK_CODES * lsb
@@ -218,6 +199,23 @@ def measure_slow_sine(path, end, freq):
         "lsb_ua": lsb * 1e6,
         "amplitude_error_pct": (amplitude / expected - 1) * 100,
     }
+
+
+def measure_sine(path, end):
+    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
+    ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
+    figures = sine_amplitude(time, data, ready, 0)
+    figures["phase_settle_us"] = phase_settle(time, data["out"], ready, range(16, 32), SETTLE_BAND) * 1e6
+    return figures
+
+
+def measure_slow_sine(path, end, freq):
+    """The sine's amplitude at FREQ, each phase 2^FREQ clock periods long."""
+    if freq not in range(8):
+        raise MeasureError(f"FREQ {freq} outside 0 to 7")
+    time, data = read_wrdata(path, ["out", "iload", "ready"], end)
+    ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
+    return sine_amplitude(time, data, ready, freq)
 
 
 def measure_wake(path, end, release):

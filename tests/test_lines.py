@@ -27,12 +27,16 @@ def code_at(therm, time):
     return sum(level(line, time) for line in therm)
 
 
+def assert_committed(writer, bench, name):
+    written = io.StringIO()
+    writer(bench, written)
+    with open(os.path.join(ROOT, "benches", name)) as stream:
+        assert stream.read() == written.getvalue(), f"benches/{name} is out of date"
+
+
 def test_committed_lines_match_the_generator():
     for bench in lines.SCHEDULES:
-        written = io.StringIO()
-        lines.write(bench, written)
-        with open(os.path.join(ROOT, "benches", f"{bench}_lines.spice")) as stream:
-            assert stream.read() == written.getvalue(), f"benches/{bench}_lines.spice is out of date"
+        assert_committed(lines.write, bench, f"{bench}_lines.spice")
 
 
 def test_sine_table_mean_is_mid_code():
@@ -134,10 +138,7 @@ def deck_releases(path):
 
 def test_committed_breakpoints_match_the_generator():
     for bench in lines.CHAIN_RELEASES:
-        written = io.StringIO()
-        lines.write_breakpoints(bench, written)
-        with open(os.path.join(ROOT, "benches", f"{bench}_breakpoints.spice")) as stream:
-            assert stream.read() == written.getvalue(), f"benches/{bench}_breakpoints.spice is out of date"
+        assert_committed(lines.write_breakpoints, bench, f"{bench}_breakpoints.spice")
 
 
 def test_breakpoints_follow_each_deck_release():
