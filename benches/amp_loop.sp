@@ -91,5 +91,8 @@ if ugf > 0 & op1.mismatch < 1
 else
   echo "no loop crossover found, or the split copy differs from the cell"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

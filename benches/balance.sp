@@ -19,5 +19,8 @@ set num_threads=1
 save i(VLOAD) v(READY)
 tran 10n 1770u 0 2u
 wrdata balance.dat i(VLOAD) v(READY)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

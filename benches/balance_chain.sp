@@ -50,5 +50,8 @@ set num_threads=1
 save i(VLOAD) v(READY)
 tran 10n 1770u 0 0.5u
 wrdata balance_chain.dat i(VLOAD) v(READY)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

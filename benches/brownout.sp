@@ -192,5 +192,8 @@ if abort_final < 0.1 * logic
 else
   echo "error: ABORT stayed high after the host's PD"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

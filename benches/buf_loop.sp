@@ -135,5 +135,8 @@ if complete
 else
   echo "error: the transient stopped at $&finish s, before its end"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

@@ -270,6 +270,9 @@ if complete eq 5
 else
   echo "compliance: a sweep stopped short, nothing printed"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

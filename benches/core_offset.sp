@@ -118,6 +118,9 @@ if lsb_ua gt 0.3
 else
   echo "core_offset: LSB out of range, nothing printed"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

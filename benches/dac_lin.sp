@@ -355,6 +355,9 @@ if solved eq 224
 else
   echo "dac_lin: an operating point failed or was not taken, nothing printed"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

@@ -119,5 +119,8 @@ if restarted > 0
 else
   echo "error: the macro did not restart after VDDD returned"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

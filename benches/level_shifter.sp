@@ -122,6 +122,9 @@ if complete and forced_v > 0 and released_v > 0
 else
   echo "error: the PD shifter did not switch with its logic supply"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

@@ -67,5 +67,8 @@ set xtrtol=7
 save v(OUT) i(VLOAD) v(READY)
 tran 10n 1270u 0 0.5u
 wrdata loads.dat v(OUT) i(VLOAD) v(READY)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

@@ -88,5 +88,8 @@ let el_worst = max(max(abs(el_vss_na), abs(el_ce_na)), abs(el_vdda_na))
 let ce_worst = max(max(abs(ce_vss_na), abs(ce_ce_na)), abs(ce_vdda_na))
 echo "el_na = $&el_worst"
 echo "ce_na = $&ce_worst"
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

@@ -41,5 +41,8 @@ set xtrtol=7
 save i(VLOAD) v(READY)
 tran 10n 105u 0 0.2u
 wrdata pdcut.dat i(VLOAD) v(READY)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

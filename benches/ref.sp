@@ -98,6 +98,9 @@ if gate_span > 0.02 and vecmin(current_list) > 1e-6
 else
   echo "error: temperature sweep did not take effect"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

@@ -38,5 +38,8 @@ wrdata sine.dat v(OUT) i(VLOAD) v(READY)
 
 * keep the host pins for the datasheet's timing diagram
 wrdata sine_pins.dat v(PD) v(CLK) v(ABORT)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

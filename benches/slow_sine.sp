@@ -17,5 +17,8 @@ set num_threads=1
 save v(OUT) i(VLOAD) v(READY)
 tran 10n 440u 0 0.5u
 wrdata slow_sine.dat v(OUT) i(VLOAD) v(READY)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

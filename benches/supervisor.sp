@@ -113,6 +113,9 @@ if complete and good_vdda < 1 and low_vdda < 1 and off_vdda < 1
 else
   echo "error: the supply current was not measured"
 end
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

@@ -33,5 +33,8 @@ set num_threads=1
 save v(OUT) v(EL) v(READY)
 tran 10n 145u 0 0.1u
 wrdata wake.dat v(OUT)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

@@ -61,5 +61,8 @@ let swing_low = vecmin(v(out))
 let swing_high = vecmax(v(out))
 echo "out_low_v = $&swing_low"
 echo "out_high_v = $&swing_high"
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 .end

@@ -195,6 +195,9 @@ dc VSWEEP 0 223 1
 let points = length(i(VIEL))
 echo "dac_codes: $&points points"
 wrdata dac_codes.dat i(VIEL) v(CODE) v(RANGE) v(xdac.xbias.timer) v(xdac.xbias.timerb) v(xdac.xbias.boost) v(xdac.xbias.boostb)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

@@ -108,6 +108,9 @@ set num_threads=1
 save i(VIEL)
 tran 5n 14u 0 20n
 wrdata dac_wake.dat i(VIEL)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

@@ -51,6 +51,9 @@ op
 let rest_out = v(out)
 let rest_aout = v(aout)
 print rest_out rest_aout
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end

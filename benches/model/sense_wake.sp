@@ -33,6 +33,9 @@ set num_threads=1
 save v(out) v(aout)
 tran 2n 12u 0 10n
 wrdata sense_wake.dat v(out) v(aout)
+
+* count the work for the CI cost report
+rusage totiter equations traniter tranpoints accept rejected
 .endc
 
 .end
