@@ -198,26 +198,22 @@ def window_mean(time, values, start, stop):
 # Block parameters
 
 def dac_codes(folder, vdd):
-    run_deck(folder, "dac_codes", inline("benches/model/dac_codes.sp"))
-    sweep, current, code, range_value, timer, timerb, boost, boostb = read_columns(os.path.join(folder, "dac_codes.dat"), 7)
-    if len(sweep) != 224:
-        raise BenchError(f"dac_codes: {len(sweep)} of 224 points")
-
-    # check the sweep order and that every point has the boost ended
-    table = {}
-    for index in range(224):
-        expected_range = index // 32 + 1
-        place = index % 32
-        expected_code = place if expected_range % 2 else 31 - place
-        if round(code[index]) != expected_code or round(range_value[index]) != expected_range:
-            raise BenchError(f"dac_codes: point {index} is code {code[index]:.3g}, range {range_value[index]:.3g}")
-        if not (timer[index] > 0.9 * vdd and timerb[index] < 0.1 * vdd and boost[index] < 0.1 * vdd and boostb[index] > 0.9 * vdd):
-            raise BenchError(f"dac_codes: the boost has not ended at point {index}")
-        table[expected_range, expected_code] = current[index]
+    """Net DAC current of every code on every range, from the DAC linearity deck."""
+    text = run_deck(folder, "dac_lin", inline("benches/dac_lin.sp"))
+    found = re.search(r'^"?dac_lin: (\d+) of 224 operating points converged, (\d+) settled', text, re.MULTILINE)
+    if not found:
+        raise BenchError("dac_lin: no count of converged points")
+    if found.groups() != ("224", "224"):
+        raise BenchError(f"dac_lin: {found.group(1)} of 224 points converged, {found.group(2)} with the boost ended")
+    found = re.search(r'^"?dac_lin: electrode current per range and code \(A\):((?:\s+[^\s"]+){224})"?\s*$', text, re.MULTILINE)
+    if not found:
+        raise BenchError("dac_lin: no line of 224 currents")
+    current = [float(value) for value in found.group(1).split()]
+    table = {(r, c): current[32 * (r - 1) + c] for r in RANGES for c in CODES}
 
     lsb = {r: (table[r, 31] - table[r, 0]) / 31 for r in RANGES}
     if min(lsb.values()) <= 0:
-        raise BenchError("dac_codes: an LSB is not positive")
+        raise BenchError("dac_lin: an LSB is not positive")
     for r in RANGES:
         log(f"range {r}: LSB {lsb[r] * 1e6:.4f} uA from the block, code 16 at {table[r, 16] / lsb[r]:+.4f} LSB")
     return table
