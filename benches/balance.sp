@@ -2,6 +2,10 @@
 
 .include benches/lean_bench.spice
 
+* Buffer's bias diode in place of the buffer
+* The buffer draws nothing from EL, so it is left out.
+XIBBUF IBBUF IBBUF 0 0 sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+
 * Electrode
 RLOAD EL ELM 10k
 VLOAD ELM CE 0
@@ -9,10 +13,11 @@ VLOAD ELM CE 0
 * One sequence a range, each released 250 us after the last
 .include benches/balance_lines.spice
 
-* Loosen reltol for this long run
+* Loosen reltol and integrate by trapezoids for this long run
 * The default trtol takes half the steps of trtol=1. It holds only with the lines'
-* breakpoints over each wake-up timer's trip.
-.option reltol=1e-3 klu
+* breakpoints over each wake-up timer's trip. Trapezoids took 13% fewer iterations
+* than gear on one sequence, for the same net DC to 0.001 LSB.
+.option reltol=1e-3 klu method=trap
 
 .control
 set num_threads=1

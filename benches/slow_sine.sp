@@ -2,6 +2,9 @@
 
 .include benches/lean_bench.spice
 
+* Output buffer
+XBUF VDDA 0 AOUT IBBUF PDA PDAB OUT buffer
+
 * Electrode
 RLOAD EL ELM 10k
 VLOAD ELM CE 0
