@@ -22,7 +22,7 @@ LINE_FALL = 1.5e-9
 # Step limits after each release, over the wake-up boost and the timer's trip
 WAKE_STEP = 0.1e-6
 WAKE_WINDOW = 3e-6
-TRIP_STEP = 10e-9
+TRIP_STEP = 20e-9
 TRIP_WINDOW = (0.2e-6, 2.5e-6)
 
 # Releases, ranges, power-down and FREQ of each bench
@@ -145,7 +145,7 @@ def write(bench, output):
 def breakpoint_rows(releases):
     """A dummy source whose corners bound the step after each release."""
     # Steps of a few tens of ns onto the wake-up timer's trip stopped mismatch samples
-    # with a timestep too small, so the trip window gets a breakpoint every 10 ns.
+    # with a timestep too small, so the trip window gets a breakpoint every 20 ns.
     low, high = TRIP_WINDOW
     times = []
     for release in releases:
