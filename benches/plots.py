@@ -9,8 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure import (BOTTOM_PHASE, CLOCK_PERIOD, TOP_PHASE, MeasureError, first_crossing, logic_threshold,
-                     read_wrdata, step_lsb)
+from measure import CLOCK_PERIOD, MeasureError, first_crossing, logic_threshold, read_wrdata
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 TEMPERATURES = [-10, 10, 27, 45, 65, 85]
@@ -112,15 +111,14 @@ def plot_dnl(runs, out):
 
 
 # Draw the host's view of a measurement from the sine run at tt
-def plot_timing(runs, out):
-    folder = Path(runs) / "sine" / "spec" / "sine" / "tt"
+def plot_timing(folder, out):
     if not folder.is_dir():
         sys.exit(f"error: no run folder {folder}")
     try:
         time, data = read_wrdata(str(folder / "sine.dat"), ["out", "iload", "ready"], SINE_END)
         pin_time, pins = read_wrdata(str(folder / "sine_pins.dat"), ["pd", "clk", "abort"], SINE_END)
+        code_time, code = read_wrdata(str(folder / "sine_code.dat"), ["code"], SINE_END)
         ready = first_crossing(time, data["ready"], logic_threshold(), time[0])
-        lsb = step_lsb(time, data["iload"], ready, TOP_PHASE, BOTTOM_PHASE)
     except MeasureError as error:
         sys.exit(f"error: {error}")
     traces = [
@@ -128,12 +126,13 @@ def plot_timing(runs, out):
         ("CLK", pin_time, pins["clk"]),
         ("READY", time, data["ready"]),
         ("ABORT", pin_time, pins["abort"]),
-        ("code", time, [16 + current / lsb for current in data["iload"]]),
+        ("code", code_time, code["code"]),
+        ("EL current (uA)", time, [current * 1e6 for current in data["iload"]]),
         ("OUT (V)", time, data["out"]),
     ]
-    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(6.5, 6.0), dpi=110,
-                                gridspec_kw={"height_ratios": [1, 1, 1, 1, 2, 2]})
-    limits = [(-0.15, 1.45)] * 4 + [(-1, 33), None]
+    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(6.5, 7.0), dpi=110,
+                                gridspec_kw={"height_ratios": [1, 1, 1, 1, 2, 2, 2]})
+    limits = [(-0.15, 1.45)] * 4 + [(-1, 33), None, None]
     for axis, (label, x, y), limit in zip(axes, traces, limits):
         axis.plot([t * 1e6 for t in x], y, linewidth=0.8)
         if limit:
@@ -149,15 +148,21 @@ def plot_timing(runs, out):
 
 
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "timing":
+        out = Path(sys.argv[3])
+        out.mkdir(parents=True, exist_ok=True)
+        print(f"reading the sine run in {sys.argv[2]}")
+        plot_timing(Path(sys.argv[2]), out)
+        return
     if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUNS OUTPUT")
+        sys.exit("usage: plots.py RUNS OUTPUT, or plots.py timing SINE_RUN_FOLDER OUTPUT")
     runs, out = sys.argv[1], Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
     print(f"reading runs in {runs}")
     plot_wake(runs, out)
     plot_iref(runs, out)
     plot_dnl(runs, out)
-    plot_timing(runs, out)
+    plot_timing(Path(runs) / "sine" / "spec" / "sine" / "tt", out)
 
 
 if __name__ == "__main__":

@@ -122,7 +122,7 @@ The project needs `signoff`, the project's sign-off command, which is installed 
 
 Draw the DAC core into build/gds/dac_core.gds, and redraw doc/dac_core_layout.png, with `make layout` and `make layout-png` (both need `PYTHON_EXE`, a Python with the klayout module). `make signoff` draws the core and runs `signoff run` on every configuration in signoff/.
 
-Redraw the datasheet's wake-up, IREF, DNL and timing plots from fresh runs with `make plots` (it installs matplotlib, runs `wake` and `ref` at every corner, eight `dac_lin` samples and one `sine` at tt, and takes about 10 minutes on two cores). The sequencer's testbench around the model and its reset test run with `make logic`.
+Redraw the datasheet's wake-up, IREF, DNL and timing plots from fresh runs with `make plots` (it installs matplotlib, runs `wake` and `ref` at every corner, eight `dac_lin` samples and one `sine` at tt, and takes about 10 minutes on two cores). To redraw the timing diagram alone, run `sine` at tt into a folder of your own and give its run folder to the script, for example `signoff sim signoff/skomon.toml sine --corner tt --samples 0 --out build/sine` and then `python3 benches/plots.py timing build/sine/spec/sine/tt doc`. The sequencer's testbench around the model and its reset test run with `make logic`.
 
 Run the model's longer records, DNL and net DC under mismatch and the amplitude against load, with `make model-dnl` and `make model-loads`. Their results are in doc/records. `make model-params` regenerates the model's corner parameter files in rtl/params from block runs, and `iverilog -g2012 -f rtl/skomon_model.f` compiles the model.
 
