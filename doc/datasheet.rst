@@ -173,9 +173,32 @@ the step.
 .. figure:: timing.png
 
    A measurement on range 1 into 10 kOhm at tt: the host's pins, READY, ABORT,
-   the code (load current over the LSB, plus 16) and OUT, from the ``sine``
-   bench on the whole circuit (DAC core extracted, other blocks from their
-   schematics) by ``make plots``.
+   the code that the sequencer drives (the number of its thermometer lines
+   above VDDD / 2), the electrode current and OUT. The run is one ``sine``
+   run at tt on the whole circuit (DAC core extracted, other blocks from
+   their schematics), drawn by ``make plots`` or by
+   ``python3 benches/plots.py timing``.
+
+The code reads 0 until the first rising CLK edge at 3.125 us and then steps to
+16 while PD is still high. At that step EL carries a pulse of -8 uA peak and
+about 20 ns, -0.085 pC in all (0.17 LSB us on range 1), because 16 source
+units move from their dump switches to EL and charge their cascode nodes from
+0.17 V to the electrode voltage. Both come from the simulation's start, not
+from the circuit. In the co-simulation, PD is already high when the sequencer's
+processes start, so its asynchronous reset sees no rising edge, and the
+sequencer's state stays unknown until the first CLK edge runs the reset. The
+co-simulation holds the thermometer lines at 0 meanwhile. A chip is cleared by
+the PD level itself, so its code lines stand at code 16 (or TEST_CODE) as soon
+as VDDD is up, and the first CLK edge moves nothing. No figure includes this
+pulse, because every whole-circuit bench takes its figures from 10 us on, apart
+from the power-up charge of ``failsafe``, which keeps VDDD off until 50 us.
+
+Charge of this kind does reach the electrode on a chip whenever the code lines
+change with PD high. This happens once when VDDD comes up and the level
+shifters settle, and again whenever you change TEST_EN or TEST_CODE during
+power-down. A unit that moves from its dump switch to EL takes about 5 fC from
+it, against the 25 pC that the net DC limit of 0.25 LSB allows over a
+measurement on range 1.
 
 Power-down cuts a sine
 ~~~~~~~~~~~~~~~~~~~~~~

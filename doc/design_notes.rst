@@ -756,3 +756,23 @@ Range read at READY's rise in the same time step
    changed 0.5 ns after edge 1. The bench read the range lines at READY's rising edge, in the same
    time step in which the range register took its value, and got the pins'
    range. The bench now reads the range 2 ps after READY rises.
+
+Code 0 and an EL pulse before the first clock edge
+   The tt ``sine`` run showed a pulse of -8 uA peak and about 20 ns on EL at
+   the first rising CLK edge (3.13 us) while PD was still high, -0.085 pC in
+   all. The sequencer's thermometer lines stood at code 0 until that edge and
+   then rose to code 16, so 16 source units moved from their dump switches to
+   EL and charged their cascode nodes from 0.17 V to 1.5 V. A ``$display`` in a
+   copy of the sequencer read pd = 1 with running and code unknown at 1 ns.
+   Icarus gets PD high before the sequencer's processes start, so the
+   asynchronous reset sees no edge until the first CLK edge runs it, and the
+   co-simulation holds its outputs at their initial 0 meanwhile. The
+   free-running TEST_EN, RANGE and FREQ samples take no part, because the code
+   does not depend on them while PD is high. With the sequencer's PD input
+   raised from 0 at 12.5 ns instead, the same pulse moved to 12.5 ns and the
+   first CLK edge moved nothing. A chip is cleared by the PD level, so the
+   pulse belongs to the simulation, and the datasheet explains it below the
+   timing diagram. That diagram took its code from the electrode current and
+   showed the pulse and every step's transient as code changes. Its code is now
+   counted from the sequencer's own lines (``sine_code.dat``), and the
+   electrode current has a trace of its own.
