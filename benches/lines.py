@@ -32,9 +32,12 @@ SCHEDULES = {
 }
 
 # PD releases of the whole-circuit benches that take breakpoints alone
+# The sine bench keeps trtol=1 for its settling figure, and only the model bench's
+# copy of it, which reads the amplitude alone, takes these breakpoints.
 CHAIN_RELEASES = {
     "loads": [20e-6, 270e-6, 520e-6, 770e-6, 1020e-6],
     "pdcut": [20e-6],
+    "sine": [20e-6],
     "supply": [30e-6],
 }
 
