@@ -171,75 +171,103 @@ XCS OUT 0 cap_cmim w=36.5u l=36.5u
 .nodeset v(xdac.xbias.timer)={vdd} v(xdac.xbias.timerb)=0
 .nodeset v(xdac.xbias.boostb)={vdd} v(xdac.xbias.boost)=0
 
+* Start Newton near the top-range solution with the electrode at CE
+* From the latch nodesets alone, Newton, gmin stepping and source stepping all failed.
+* Without the amplifier's or the buffer's nodes they still failed at tt or slow_cold, and
+* without SA and SB the first points took twice the iterations. Values are the tt
+* solution, taken from VDDA where a net follows it.
+.nodeset v(iref)=1.36 v(xdac.rg)=1.08 v(xdac.gn)=0.93 v(xdac.vcn)=1.42
+.nodeset v(xdac.gp)={vdd-1.01} v(xdac.im)={vdd-1.13} v(xdac.vcp)={vdd-1.76} v(xref.pg)={vdd-0.99}
+.nodeset v(xdac.xcore.ka)={vdd-0.67} v(xdac.xcore.na)=0.56 v(xdac.xcore.rs)=0.53
+.nodeset v(xdac.xcore.sa0)={vdd-0.67} v(xdac.xcore.sa1)={vdd-0.67} v(xdac.xcore.sa2)={vdd-0.67} v(xdac.xcore.sa3)={vdd-0.67} v(xdac.xcore.sa4)={vdd-0.67} v(xdac.xcore.sa5)={vdd-0.67} v(xdac.xcore.sa6)={vdd-0.67} v(xdac.xcore.sa7)={vdd-0.67} v(xdac.xcore.sa8)={vdd-0.67} v(xdac.xcore.sa9)={vdd-0.67} v(xdac.xcore.sa10)={vdd-0.67} v(xdac.xcore.sa11)={vdd-0.67} v(xdac.xcore.sa12)={vdd-0.67} v(xdac.xcore.sa13)={vdd-0.67} v(xdac.xcore.sa14)={vdd-0.67} v(xdac.xcore.sa15)={vdd-0.67} v(xdac.xcore.sa16)={vdd-0.67} v(xdac.xcore.sa17)={vdd-0.67} v(xdac.xcore.sa18)={vdd-0.67} v(xdac.xcore.sa19)={vdd-0.67} v(xdac.xcore.sa20)={vdd-0.67} v(xdac.xcore.sa21)={vdd-0.67} v(xdac.xcore.sa22)={vdd-0.67} v(xdac.xcore.sa23)={vdd-0.67} v(xdac.xcore.sa24)={vdd-0.67} v(xdac.xcore.sa25)={vdd-0.67} v(xdac.xcore.sa26)={vdd-0.67} v(xdac.xcore.sa27)={vdd-0.67} v(xdac.xcore.sa28)={vdd-0.67} v(xdac.xcore.sa29)={vdd-0.67} v(xdac.xcore.sa30)={vdd-0.67}
+.nodeset v(xdac.xcore.sb0)=1.52 v(xdac.xcore.sb1)=1.52 v(xdac.xcore.sb2)=1.52 v(xdac.xcore.sb3)=1.52 v(xdac.xcore.sb4)=1.52 v(xdac.xcore.sb5)=1.52 v(xdac.xcore.sb6)=1.52 v(xdac.xcore.sb7)=1.52 v(xdac.xcore.sb8)=1.52 v(xdac.xcore.sb9)=1.52 v(xdac.xcore.sb10)=1.52 v(xdac.xcore.sb11)=1.52 v(xdac.xcore.sb12)=1.52 v(xdac.xcore.sb13)=1.52 v(xdac.xcore.sb14)=1.52 v(xdac.xcore.sb15)=1.52 v(xdac.xcore.sb16)=1.52 v(xdac.xcore.sb17)=1.52 v(xdac.xcore.sb18)=1.52 v(xdac.xcore.sb19)=1.52 v(xdac.xcore.sb20)=1.52 v(xdac.xcore.sb21)=1.52 v(xdac.xcore.sb22)=1.52 v(xdac.xcore.sb23)=1.52 v(xdac.xcore.sb24)=1.52 v(xdac.xcore.sb25)=1.52 v(xdac.xcore.sb26)=1.52 v(xdac.xcore.sb27)=1.52 v(xdac.xcore.sb28)=1.52 v(xdac.xcore.sb29)=1.52 v(xdac.xcore.sb30)=1.52
+.nodeset v(xamp.inp)=1.44 v(xamp.inn)=1.44 v(aout)=1.31
+.nodeset v(xamp.xcore.n1)={vdd-0.89} v(xamp.xcore.mir)={vdd-0.89} v(xamp.xcore.tail)=0.64
+.nodeset v(out)=1.31 v(xbuf.xcore.s)=2.1 v(xbuf.xcore.f1)=0.23 v(xbuf.xcore.f2)=0.22
+.nodeset v(xbuf.xcore.vbp)={vdd-0.9} v(xbuf.xcore.vcn)=1.01 v(xbuf.xcore.d)={vdd-1.0}
+.nodeset v(xbuf.xcore.vcp)={vdd-1.19} v(xbuf.xcore.t1)={vdd-0.22} v(xbuf.xcore.t2)={vdd-0.22}
+
 .include cells/dac.spice
 
 .control
 set num_threads=1
 
-* Step gmin and the sources, then ramp through a 10 us pseudo-transient
-* On the top range with the extracted core both steppings failed, and only the ramp
-* converged. A ramp can leave the timer latch between its states, so the latch is
-* checked at every point below. A failed point ends the sweep short.
-optran 1 1 1 100n 10u 0
+* Turn the transient fallback off
+* A failed operating point would otherwise end as a 10 us pseudo-transient, whose end
+* can leave the timer latch between its states. With a zero step it fails instead, and
+* the sweep makes no plot or a short one, which is not counted below.
+optran 0 1 1 0 10u 0
 save i(VIEL) v(xdac.xbias.timer) v(xdac.xbias.boost)
 
 let high = @vvdda[dc]
-let complete = 0
-let settled = 0
-
-* sweep the electrode at each code
-foreach value 0 8 16 24 31
-  echo "compliance: code $value"
-  let line = 0
-  while line lt 31
-    let level = ($value gt line) * high
-    let levelb = high - level
-    alter vth$&line dc = $&level
-    alter vthb$&line dc = $&levelb
-    let line = line + 1
-  end
-  dc VELS 0.95 2.05 0.05
-  if length(viel#branch) eq 23
-    let complete = complete + 1
-    if vecmin(v(xdac.xbias.timer)) gt 0.9 * high
-      if vecmax(v(xdac.xbias.boost)) lt 0.1 * high
-        let settled = settled + 1
-      end
-    end
-  end
-end
-echo "compliance: $&complete of 5 sweeps complete, $&settled settled"
-
-* LSB from codes 0 and 31 with the electrode at CE
-let lsb = (dc5.viel#branch[11] - dc1.viel#branch[11]) / 31
 let codes = vector(5)
 let codes[0] = 0
 let codes[1] = 8
 let codes[2] = 16
 let codes[3] = 24
 let codes[4] = 31
+let current = vector(115)
+let complete = 0
+let settled = 0
+
+* sweep the electrode out from CE at each code
+* Each sweep starts at CE, where the amplifier is linear and the nodesets hold, and runs
+* to one end. In 50 mV steps Newton lost the point at slow_cold where the amplifier's
+* output reaches VDDA, so the steps are 25 mV and every second point is kept.
+let n = 0
+while n lt 5
+  let value = codes[n]
+  echo "compliance: code $&value"
+  let line = 0
+  while line lt 31
+    let level = (value gt line) * high
+    let levelb = high - level
+    alter vth$&line dc = $&level
+    alter vthb$&line dc = $&levelb
+    let line = line + 1
+  end
+  let direction = 0
+  while direction lt 2
+    let sign = 1 - 2 * direction
+    let stop = 1.5 + 0.55 * sign
+    let step = 0.025 * sign
+    * A sweep whose first point fails makes no plot, so the count starts at zero.
+    let points = 0
+    dc VELS 1.5 $&stop $&step
+    let points = length(viel#branch)
+    if points eq 23
+      let complete = complete + 1
+      if vecmin(v(xdac.xbias.timer)) gt 0.9 * high
+        if vecmax(v(xdac.xbias.boost)) lt 0.1 * high
+          let settled = settled + 1
+        end
+      end
+      let k = 0
+      while k lt 12
+        let index = 23 * n + 11 + sign * k
+        let current[index] = viel#branch[2 * k]
+        let k = k + 1
+      end
+    end
+    if points gt 0
+      destroy $curplot
+      setplot const
+    end
+    let direction = direction + 1
+  end
+  let n = n + 1
+end
+echo "compliance: $&complete of 10 sweeps complete, $&settled settled"
+
+* LSB from codes 0 and 31 with the electrode at CE
+let lsb = (current[4 * 23 + 11] - current[11]) / 31
 let error = 0
 let error_wide = 0
 let n = 0
 while n lt 5
-  if n eq 0
-    let current = dc1.viel#branch
-  end
-  if n eq 1
-    let current = dc2.viel#branch
-  end
-  if n eq 2
-    let current = dc3.viel#branch
-  end
-  if n eq 3
-    let current = dc4.viel#branch
-  end
-  if n eq 4
-    let current = dc5.viel#branch
-  end
   let j = 0
   while j lt 23
-    let deviation = abs(current[j] - (codes[n] - 16) * lsb) / lsb
+    let deviation = abs(current[23 * n + j] - (codes[n] - 16) * lsb) / lsb
     if deviation gt error_wide
       let error_wide = deviation
     end
@@ -256,8 +284,8 @@ while n lt 5
 end
 
 * print only figures from complete, settled sweeps and a rising transfer
-if complete eq 5
-  if settled eq 5
+if complete eq 10
+  if settled eq 10
     if lsb gt 0
       echo "error_lsb = $&error"
       echo "error_wide_lsb = $&error_wide"
