@@ -101,10 +101,10 @@ Transient fallback of a failed operating point
    ``optran 0 1 1 0 10u 0`` in its control block, which keeps Newton, gmin
    stepping and source stepping and turns the fallback off with a zero step,
    so a failed point ends the sweep and the bench counts the points that it
-   holds. ``compliance`` still runs ``optran 1 1 1 100n 10u 0``, which keeps
-   the fallback, because its top range converged only that way, and it checks
-   the latch at every point. The option spelled as ``.options optran`` is
-   accepted and does nothing.
+   holds. ``compliance`` runs the same line since its nodesets were found
+   (below). Note that a first argument of 0 skips plain Newton before an
+   ``op``, though not before the first point of a ``dc`` sweep. The option
+   spelled as ``.options optran`` is accepted and does nothing.
 
 Newton lost from zero
    Started from zero, Newton drove the source cascode nodes tens of volts
@@ -229,9 +229,51 @@ DC sweep in compliance
    and up to 2.05 V, with ``dac_lin``'s nodesets and the transient fallback
    turned off. Its first point, with the difference amplifier and the buffer
    in the deck, failed Newton, gmin stepping and source stepping at every
-   code (0 of 115 points, 192 CPU-s), so the deck was not kept. Nodesets for
-   the amplifier and the buffer, or a first point with them powered down, are
-   not tried yet.
+   code (0 of 115 points, 192 CPU-s), so the deck was not kept.
+
+   The bench now starts each sweep on the top range with the electrode at
+   CE, from nodesets on the bias lines, the source units' SA and SB nodes and
+   the inner nodes of the amplifier and the buffer, with the fallback off.
+   Without the amplifier's or the buffer's nodesets the first point still
+   failed at tt or slow_cold. A first point at 0.95 V, where the amplifier's
+   output sits at VSS, failed at tt from nodesets rounded off the tt
+   solution, so each code is swept from 1.5 V up to 2.05 V and again down to
+   0.95 V. In 50 mV steps the upward sweep lost Newton at slow_cold near
+   1.95 V, where the amplifier's output reaches VDDA. The steps are 25 mV,
+   and the figures are read from every second point, on the old 50 mV grid.
+   Every first point then converges by plain Newton, also in slow_cold
+   mismatch samples 10001 to 10004 and, by hand, at the four process
+   crossings. The runs below are ``signoff sim`` of 022723a (ramp) and
+   c409257 (nodesets) with the extracted core and the other blocks'
+   schematics. The weighted count is the total iterations times the 3594
+   circuit equations.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Weighted count, 022723a
+        - Weighted count, c409257
+        - error_lsb, 022723a
+        - error_lsb, c409257
+      * - tt
+        - 9.99e7
+        - 3.92e6
+        - 0.015547
+        - 0.015522
+      * - slow_cold
+        - 2.38e8
+        - 4.11e6
+        - 0.015130
+        - 0.015096
+      * - fast_hot
+        - 9.57e7
+        - 3.41e6
+        - 0.018207
+        - 0.018185
+
+   The figures move by less than 4e-5 LSB, within the solver's tolerance,
+   and the run logs no longer hold a transient fallback.
 
 Corner crossings
 ----------------

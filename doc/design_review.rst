@@ -177,9 +177,9 @@ names fewer corners.
        from a failed operating point, which can leave a latch unsettled.
      - Voids top_range_compliance
      - The control lines are fed at VDDA level, so the only latch is the
-       wake-up timer. On the extracted core gmin and source stepping fail on
-       the top range, and a pseudo-transient ramp finds each sweep's first
-       point, after which the timer latch is checked at every point.
+       wake-up timer. Nodesets on the top range let each sweep's first point
+       converge by plain Newton with the transient fallback turned off, and
+       the timer latch is checked at every point.
      - ``compliance`` at every corner.
    * - S4
      - One of four tt mismatch samples gave a range-ratio error of 2.49%
@@ -280,8 +280,8 @@ names fewer corners.
        timer's trip, so a sample costs about 100 CPU-s. ``loads``, ``pdcut``
        and ``supply`` take the default trtol the same way (design notes). ``dac_lin`` takes one DC sweep a range in
        eighths of a code with the transient fallback off, about 20 CPU-s a
-       run. ``sine`` runs with reltol=1e-3 and KLU. ``compliance`` still
-       reaches its first point through ngspice's transient fallback (design
+       run. ``sine`` runs with reltol=1e-3 and KLU. ``compliance`` reaches
+       its first points from nodesets with the transient fallback off (design
        notes).
        Every planted fault is aimed at a short bench. ``.ci/run`` prints the
        CPU time of each configuration and of the whole run, and the longest
