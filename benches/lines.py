@@ -23,7 +23,7 @@ LINE_FALL = 1.5e-9
 WAKE_STEP = 0.1e-6
 WAKE_WINDOW = 3e-6
 TRIP_STEP = 20e-9
-TRIP_WINDOW = (0.2e-6, 2.5e-6)
+TRIP_WINDOW = (0.3e-6, 1.6e-6)
 
 # Releases, ranges, power-down and FREQ of each bench
 SCHEDULES = {
