@@ -153,7 +153,7 @@ the simulation.
 ==================================  =================================  ===================
 name                                meaning                            taken from
 ==================================  =================================  ===================
-current_R_C                         net DAC current, range R, code C   dac_codes.sp
+current_R_C                         net DAC current, range R, code C   dac_lin.sp     
 dac_delay, dac_tau                  DAC wake-up after PD release       dac_wake.sp
 amp_gain, amp_offset                amplifier line inside the window   sense.sp (DC)
 amp_low, amp_high                   amplifier output swing             sense.sp (DC)
@@ -188,11 +188,13 @@ the LSB from the load current at that period's codes 31 and 1 (phases 16 and
 23). Because the amplitude is taken from the whole waveform, an exact circuit
 gives 4 x 10 kOhm x 15 LSB x 0.9843, the held staircase's fundamental.
 
-The ``model_dac`` bench (``benches/model/run.py dac``) runs only
-``dac_codes.sp`` on the DAC block, writes its current table as a parameter file,
-and takes each range's LSB from the model's codes 0 and 31. It gives the
-model's range ratio row in a little over a CPU-minute a corner, where the
-``model`` bench takes about four.
+The ``model_dac`` bench (``benches/model/run.py dac``) runs only the DAC
+linearity deck ``benches/dac_lin.sp`` on the DAC block, writes its current table
+as a parameter file, and takes each range's LSB from the model's codes 0 and 31.
+The deck steps the codes in eighths, one DC sweep a range, and costs less than
+half the iterations of the whole-code sweep that the model benches used before,
+whose points fell back on stepping. Its table agreed with the old one within
+1e-4 of a range-1 LSB at tt and fast_hot and 0.0025 at slow_cold.
 
 =====================================  =========  ========  ==========  ========
 figure                                 limit      tt        slow_cold   fast_hot
@@ -214,7 +216,7 @@ Records
 -------
 
 Three longer records run the model outside CI. ``make model-dnl`` runs
-``dac_codes.sp`` on six tt mismatch samples of the DAC block, with the core
+``dac_lin.sp`` on six tt mismatch samples of the DAC block, with the core
 extracted, and takes the unit sigma of each range from the rms of its steps. The
 rms are taken about zero, so they include the block's systematic error. It then
 draws one normal deviation a unit and one for the sink total, and reports DNL and

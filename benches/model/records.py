@@ -186,7 +186,7 @@ def record_dnl(folder):
         "",
         "Command: make model-dnl (python3 benches/model/records.py dnl)",
         f"Unit mismatch: {len(BLOCK_SEEDS)} tt mismatch samples (seeds {BLOCK_SEEDS[0]} to {BLOCK_SEEDS[-1]}) of",
-        "benches/model/dac_codes.sp on the extracted DAC core. The unit sigma of a range is the rms",
+        "benches/dac_lin.sp on the extracted DAC core. The unit sigma of a range is the rms",
         "of its 31 steps less one LSB, pooled over the samples. The sink sigma is what remains of",
         "the rms of code 16 after 16 unit draws.",
         "",
