@@ -818,3 +818,181 @@ Code 0 and an EL pulse before the first clock edge
    showed the pulse and every step's transient as code changes. Its code is now
    counted from the sequencer's own lines (``sine_code.dat``), and the
    electrode current has a trace of its own.
+
+Sign-off cost
+-------------
+
+Weighted counts
+   The CI cost report gates on each ngspice run's total Newton iterations
+   times its circuit equations, from ``rusage totiter equations`` at the end
+   of every deck, because those counts repeat on any machine and under any
+   load, and device evaluation is most of a run's CPU. A lean balance sample
+   has about 3,400 equations and a whole-chain bench about 6,100, so a
+   whole-chain iteration weighs nearly twice as much. The baseline is
+   commit 8dfcd04 with only the ``rusage`` lines added to its decks, run by
+   ``signoff run`` on both configurations: 1.1876e10 in all, 5.725e9 of it in
+   the 33 balance runs. ngspice's own ``rusage time`` and ``elapsed`` are
+   wall-clock times (21.0 s against 10.1 s for the same deck sharing a core
+   with a busy loop), so no bench's CPU time is measured on its own.
+
+Pricing on one sequence
+   Each lever on the balance deck was priced on its first sequence alone
+   (range 1, tt, nominal, 270 us), with the weighted count and the sequence's
+   net DC:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Iterations
+        - Equations
+        - Net DC (LSB)
+      * - 8dfcd04: gear, breakpoints every 10 ns, buffer
+        - 6937
+        - 3598
+        - -0.0494
+      * - trapezoids
+        - 6016
+        - 3598
+        - -0.0487
+      * - trapezoids, no buffer
+        - 5850
+        - 3421
+        - -0.0490
+      * - trapezoids, 20 ns
+        - 4877
+        - 3598
+        - -0.0490
+      * - trapezoids, 40 ns
+        - 4592
+        - 3598
+        - -0.0473
+      * - gear, no buffer, 10 ns
+        - 6749
+        - 3428
+        - -0.0494
+      * - gear, no buffer, 20 ns
+        - 5659
+        - 3428
+        - -0.0494
+      * - gear, no buffer, 20 ns from 0.3 to 1.6 us
+        - 5349
+        - 3428
+        - -0.0494
+      * - same, reltol=2e-3
+        - 4685
+        - 3428
+        - -0.0493
+      * - same, trtol=10, 12 and 15
+        - 4962, 4857, 4628
+        - 3428
+        - -0.0494, -0.0494, -0.0492
+
+   The buffer bears on no net DC figure, because it draws nothing from EL,
+   so the lean bench loads IBBUF with the buffer's bias diode and leaves the
+   buffer out. The sampling capacitor stays, ahead of the core, so that
+   every sample still draws the core's mismatch in the whole chain's order.
+
+Trapezoids stopped mismatch samples
+   With trapezoidal integration the 30 tt samples stopped with a timestep too
+   small, named at node vref: sample 17 in the last sine (1634.6 us), and with
+   damping (xmu=0.45) samples 2 and 21, 0.5 us after the last release and at
+   the first timer trip (21.04 us). Gear ran sample 17 through. The bench
+   keeps gear. ``reltol=2e-3`` stopped sample 15 at its first trip
+   (21.02 us), and stopped ``loads`` at tt, so every long bench keeps
+   reltol=1e-3. Trapezoids in ``loads`` stopped at once with a time reversal
+   in the Icarus interface.
+
+Breakpoints over the trip
+   The wake-up timer trips 0.52 to 1.06 us after a release at tt (samples 1,
+   4, 17 and 20, all ranges), 0.63 to 1.27 us at slow_cold and 0.43 to
+   0.87 us at fast_hot, earliest on range 7. After a breakpoint ngspice takes
+   a tenth of the gap to the next one as its step, so the 10 ns spacing put
+   about 4.5 points in every 10 ns of the window, half of a sample's time
+   points. The breakpoints are now 20 ns apart from 0.3 to 1.6 us after each
+   release, for every deck that takes them (balance, slow_sine, loads,
+   pdcut, supply and the model's sine). All 30 tt samples and the three
+   corners ran through, and every sample's net DC moved by less than 8e-5 LSB
+   (run of ``signoff sim signoff/skomon.toml balance --samples 30`` with gear
+   and the window above, 37,200 iterations a sample against 47,800).
+   ``loads`` at tt went from 62,906 to 56,191 iterations with the same
+   figures to 3e-5 LSB.
+
+trtol=10 in balance
+   With trtol=10 on top, a second run of the 30 samples and the three
+   corners ran through at 33,900 iterations a sample, and every sample's net
+   DC stayed within 2.2e-4 LSB of 8dfcd04's (worst sample 14, 0.1553 LSB in
+   both). The corners read 0.0494, 0.0514 and 0.0505 LSB. The whole-chain
+   benches were not tried at trtol=10.
+
+Lean bench against the chain after the levers
+   ``make balance-chain`` was run again on seeds 10001 to 10004, the chain as
+   at commit 3a10889 and the lean bench with the buffer left out, the 20 ns
+   breakpoints from 0.3 to 1.6 us and trtol=10 (commit e987c14). Net DC in
+   LSB, lean minus chain:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Seed
+        - Range 1
+        - 2
+        - 3
+        - 4
+        - 5
+        - 6
+        - 7
+      * - 10001
+        - +0.0041
+        - +0.0031
+        - +0.0039
+        - +0.0042
+        - -0.0005
+        - +0.0002
+        - +0.0009
+      * - 10002
+        - +0.0041
+        - +0.0032
+        - +0.0039
+        - +0.0043
+        - -0.0005
+        - +0.0003
+        - +0.0009
+      * - 10003
+        - +0.0044
+        - +0.0032
+        - +0.0039
+        - +0.0042
+        - -0.0005
+        - +0.0003
+        - +0.0009
+      * - 10004
+        - +0.0042
+        - +0.0031
+        - +0.0039
+        - +0.0042
+        - -0.0005
+        - +0.0003
+        - +0.0009
+
+   The worst difference is 0.0044 LSB against 0.0043 before the levers, and
+   the worst range of these samples read 0.0437 to 0.1123 LSB lean and 0.0481
+   to 0.1165 LSB chain. The chain's figures equal those at e4bdf91.
+
+The DAC table of the model benches
+   The model benches took their DAC table from a whole-code DC sweep that
+   fell back on stepping at many points: 18,875 iterations at tt and up to
+   62,000 at slow_cold, where ``dac_lin``'s sweep in eighths takes 8,102.
+   ``model`` and ``model_dac`` now run ``dac_lin.sp`` itself and read its
+   current line. The planted fault ``range_x2_x4_swapped``, caught by
+   ``model_dac``, reran the old sweep at every corner (3.8e8 of the
+   baseline). Sweeping in sixths of a code to save points failed Newton on
+   every range and halved to twelfths, 17,044 iterations at tt, so
+   ``dac_lin`` keeps eighths.
+
+The model's transistor sine
+   The ``model`` bench reads only the amplitude of its transistor sine, so
+   its copy of the sine deck takes the default trtol over breakpoints after
+   the release: 12,862 iterations at tt against 18,064, and the same
+   transistor amplitude (0.29361 V). The ``sine`` bench itself keeps trtol=1
+   for its settling figure.

@@ -5,7 +5,8 @@ The architecture was reviewed by reading and hand calculation before any
 circuit was drawn, and a second reading of the plan added cases C1 to C3. A
 review of the first circuit at its limits and mode changes added F1 and F2, and a
 review of the signed-off design added T1 to T7 and, for the revised plan, U1 to
-U5. Each
+U5. A review of the lean sign-off and its cost added V1 to V8, of which V7
+belongs to the clock-loss watchdog and is not listed until it is built. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -276,16 +277,17 @@ names fewer corners.
      - Blocks landing on a small machine
      - ``balance`` holds the analog core alone with its lines driven at VDDA
        from the sequencer's table and the shifter's edge times, and runs at
-       the default trtol with a breakpoint every 10 ns over each wake-up
-       timer's trip, so a sample costs about 100 CPU-s. ``loads``, ``pdcut``
+       the default trtol with breakpoints over each wake-up timer's trip
+       (every 10 ns then, every 20 ns after V2), so a sample cost about 100
+       CPU-s. ``loads``, ``pdcut``
        and ``supply`` take the default trtol the same way (design notes). ``dac_lin`` takes one DC sweep a range in
        eighths of a code with the transient fallback off, about 20 CPU-s a
        run. ``sine`` runs with reltol=1e-3 and KLU. ``compliance`` reaches
        its first points from nodesets with the transient fallback off (design
        notes).
        Every planted fault is aimed at a short bench. ``.ci/run`` prints the
-       CPU time of each configuration and of the whole run, and the longest
-       single simulations.
+       CPU time of each configuration and of the whole run, and gates on
+       weighted counts since V1.
      - The CI run recorded in the README. The lean bench against the whole
        chain on four seeds is in the design notes (0.0042 LSB worst
        difference).
@@ -347,7 +349,77 @@ names fewer corners.
      - Blocks landing on a small machine
      - A 180 CPU-minute budget priced run by run from a measured sample, and a
        mismatch bench that keeps only what bears on net DC.
-     - The CPU table in the README, from the CI run's own print.
+     - The CPU table in the README, from the CI run's own print, until V1
+       replaced the CPU budget with weighted counts.
+   * - V1
+     - The cost gate bounded CPU time and each run's wall time. A machine 2.4
+       times slower a thread ran 8dfcd04 at 353 CPU-minutes against 180, and
+       ``loads`` took 11.0 minutes of wall time against 10, so a submission
+       from such a machine could not land whatever its design.
+     - Blocks landing
+     - ``benches/cost_report.py`` gates on ngspice's own counts, the Newton
+       iterations of every run weighted by its circuit equations, summed per
+       bench against ``benches/cost_limits.toml`` and for the whole run
+       against 0.7 of 8dfcd04's count. A run without counts, a bench without
+       a limit and an unparsed line fail. CPU and wall time are printed and
+       gate nothing.
+     - ``tests/test_cost_report.py`` (known counts, a factor of two, both
+       orders, missing and garbled counts); the cost report of every CI run.
+   * - V2
+     - The run was nearly twice the 30-minute aim before the planned rows,
+       with balance at 48% of 8dfcd04's weighted count.
+     - Blocks landing on a small machine
+     - Every lever was priced on one balance sequence first (design notes).
+       Balance leaves the buffer out and takes breakpoints every 20 ns over
+       the timer's trip alone; the model benches take their DAC table from
+       the ``dac_lin`` deck; ``compliance`` converges from nodesets;
+       ``brownout`` and ``failsafe`` hold each state only as long as it needs
+       to settle; the model's transistor sine takes the default trtol.
+     - The README's cost table, both commits' weighted counts bench by
+       bench, from the sign-off runs named there.
+   * - V3
+     - ``range_x2_x4_swapped`` reran the model's whole-code DAC sweep at
+       every corner, 3.8e8 of weighted count and 494 s of wall time after
+       everything else on the slower machine.
+     - Slows every run
+     - ``model_dac`` takes its table from ``dac_lin.sp`` (8,102 iterations at
+       tt against 18,875, and 2.4 to 4.8 times fewer at the other corners),
+       so the fault reruns a short bench that still moves a figure of the
+       model.
+     - The faults group of ``signoff run``, the fault's line in the cost
+       report.
+   * - V4
+     - The first levers could not halve the run, and gear at reltol=1e-4 made
+       balance dearer.
+     - Misleads the plan
+     - The target is 0.7 of 8dfcd04's weighted count, each lever priced on
+       one sequence before it is taken.
+     - The pricing table in the design notes.
+   * - V5
+     - Counts of iterations or time points cannot see circuit size: a
+       whole-chain point costs two to three times a lean one.
+     - Hides cost
+     - Each run's iterations are weighted by its circuit equations. A fixed
+       calibration deck (``benches/calibration.sp``, a ring of 51 inverters)
+       runs alone before the sign-off, and the report states the run's CPU
+       in calibration decks.
+     - ``tests/test_cost_report.py``; the calibration line of the cost
+       report.
+   * - V6
+     - Power-down and wake-up read the shifters and the supervisor, so they
+       cannot move to the lean fixture.
+     - Would hide leakage and delay
+     - ``supply``, ``wake``, ``pdcut`` and ``pd_electrode`` stay on the whole
+       chain, and ``loads`` keeps the chain's net DC. Only the buffer leaves
+       the lean balance bench, which holds nothing else of the chain.
+     - ``make balance-chain``: the lean bench against the whole chain on
+       four tt seeds (design notes).
+   * - V8
+     - One pair of CPU runs cannot separate two cost targets 9% apart.
+     - Misleads the plan
+     - Cost targets are ratios of weighted counts. CPU is printed beside
+       them.
+     - The README's cost table.
 
 Cases not yet reviewed
 ----------------------
