@@ -56,14 +56,14 @@ VCODE1 TEST_CODE1 0 0
 VCODE0 TEST_CODE0 0 0
 
 * Settings of the balance bench
-* ngspice cuts trtol to 1 for the sequencer's XSPICE devices, and xtrtol restores the
-* default. The step bounds over each wake-up timer's trip keep that from stopping.
+* ngspice cuts trtol to 1 for the sequencer's XSPICE devices, and xtrtol sets it to
+* balance's 10. The step bounds over each wake-up timer's trip keep that from stopping.
 .option reltol=1e-3 klu
 .include benches/loads_breakpoints.spice
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=10
 save v(OUT) i(VLOAD) v(READY)
 tran 10n 1270u 0 0.5u
 wrdata loads.dat v(OUT) i(VLOAD) v(READY)

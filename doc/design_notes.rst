@@ -922,8 +922,11 @@ trtol=10 in balance
    With trtol=10 on top, a second run of the 30 samples and the three
    corners ran through at 33,900 iterations a sample, and every sample's net
    DC stayed within 2.2e-4 LSB of 8dfcd04's (worst sample 14, 0.1553 LSB in
-   both). The corners read 0.0494, 0.0514 and 0.0505 LSB. The whole-chain
-   benches were not tried at trtol=10.
+   both). The corners read 0.0494, 0.0514 and 0.0505 LSB. ``loads`` took
+   ``set xtrtol=10`` too: 52,727, 51,726 and 52,634 iterations at tt,
+   slow_cold and fast_hot against about 56,000, with its figures within
+   1e-4 LSB and 0.01% of those at xtrtol=7. The other whole-chain benches
+   were not tried at trtol=10.
 
 Lean bench against the chain after the levers
    ``make balance-chain`` was run again on seeds 10001 to 10004, the chain as

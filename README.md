@@ -139,8 +139,8 @@ While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` 
 | cells/ | one SPICE subcircuit a block, skomon_core.spice, which wires the analog blocks, and skomon_top.spice, which adds the level shifters and the supervisor |
 | rtl/ | the sequencer, skomon_seq.sv, and the macro's real-number model, skomon_model.sv (doc/model.rst) |
 | flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and report |
-| benches/ | ngspice benches, the whole-circuit fixture (chip_bench.spice) and the lean fixture of the analog core (lean_bench.spice), lines.py, which writes the lean benches' control lines (balance_lines.spice), measure.py, which reads the whole-circuit waveforms, cpu_report.py, which prints CI's cost, chain.toml, the whole-chain balance bench outside CI, logic/, the sequencer's testbench and reset test, and model/, the model's benches and records |
+| benches/ | ngspice benches, the whole-circuit fixture (chip_bench.spice) and the lean fixture of the analog core (lean_bench.spice), lines.py, which writes the lean benches' control lines (balance_lines.spice), measure.py, which reads the whole-circuit waveforms, cost_report.py and cost_limits.toml, CI's cost report and its limits, calibration.sp, the calibration deck, chain.toml, the whole-chain balance bench outside CI, logic/, the sequencer's testbench and reset test, and model/, the model's benches and records |
 | layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of measure.py, lines.py, cpu_report.py, the DAC linearity deck's completeness checks, the model bench's reductions and the model, and planted faults under tests/faults |
+| tests/ | tests of measure.py, lines.py, cost_report.py, the DAC linearity deck's completeness checks, the model bench's reductions and the model, and planted faults under tests/faults |
 | doc/ | the datasheet, the model's guide, the design review table, the design notes, the plots and records/, the model's long records |
