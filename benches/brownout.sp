@@ -14,9 +14,9 @@ RLOAD EL ELM 10k
 VLOAD ELM CE 0
 
 * Host pins
-* Four measurements, released at 20, 160, 300 and 380 us, each ended by PD.
-VPDS PDS 0 pwl(0 {vddl} 20u {vddl} 20.005u 0 140u 0 140.005u {vddl} 160u {vddl} 160.005u 0
-+ 280u 0 280.005u {vddl} 300u {vddl} 300.005u 0 360u 0 360.005u {vddl} 380u {vddl} 380.005u 0)
+* Four measurements, released at 10, 130, 240 and 300 us, each ended by PD.
+VPDS PDS 0 pwl(0 {vddl} 10u {vddl} 10.005u 0 110u 0 110.005u {vddl} 130u {vddl} 130.005u 0
++ 230u 0 230.005u {vddl} 240u {vddl} 240.005u 0 290u 0 290.005u {vddl} 300u {vddl} 300.005u 0)
 RPD PDS PD 1k
 
 * Frequency, 10 kHz
@@ -24,10 +24,10 @@ VFREQ2 FREQ2 0 0
 VFREQ1 FREQ1 0 0
 VFREQ0 FREQ0 0 0
 
-* Range 1, then range 7 from 145 us, test code 31
+* Range 1, then range 7 from 115 us, test code 31
 VRANGE0S RANGE0S 0 {vddl}
 RRANGE0 RANGE0S RANGE0 1k
-VUPPERS UPPERS 0 pwl(0 0 145u 0 145.005u {vddl})
+VUPPERS UPPERS 0 pwl(0 0 115u 0 115.005u {vddl})
 RRANGE1 UPPERS RANGE1 1k
 RRANGE2 UPPERS RANGE2 1k
 VTESTS TESTS 0 {vddl}
@@ -44,16 +44,16 @@ set num_threads=1
 * step the logic supply
 * In each of the first two measurements VDDD steps to 1.08, 0.75 and 0.3 V and
 * returns, each step in 5 us. The third one dips straight from vddl to 0.3 V at
-* 320 us and back at 335 us. The last one runs with VDDD good throughout.
+* 250 us and back at 265 us. The last one runs with VDDD good throughout.
 let logic = vddl_level
-alter @VVDDD[pwl] = [ 0 $&logic 40u $&logic 45u 1.08 65u 1.08 70u 0.75 90u 0.75 95u 0.3 115u 0.3 120u $&logic 180u $&logic 185u 1.08 205u 1.08 210u 0.75 230u 0.75 235u 0.3 255u 0.3 260u $&logic 320u $&logic 325u 0.3 335u 0.3 340u $&logic ]
+alter @VVDDD[pwl] = [ 0 $&logic 20u $&logic 25u 1.08 35u 1.08 40u 0.75 60u 0.75 65u 0.3 85u 0.3 90u $&logic 140u $&logic 145u 1.08 155u 1.08 160u 0.75 180u 0.75 185u 0.3 205u 0.3 210u $&logic 250u $&logic 255u 0.3 265u 0.3 270u $&logic ]
 
 save i(VVDDA) i(VREFS) i(VLOAD) v(VDDD) v(ABORT) v(xchip.xtop.pd)
-tran 10n 400u 0 0.5u
+tran 10n 310u 0 0.5u
 
 * check that the run reached its end
 let stop_time = time[length(time) - 1]
-if stop_time < 399.9u
+if stop_time < 309.9u
   echo "error: the transient stopped at $&stop_time"
   quit 1
 end
@@ -65,22 +65,22 @@ let good7 = 1
 let hold7 = 1
 let again7 = 1
 let final7 = 1
-meas tran good1 avg i(VLOAD) from=30u to=40u
-meas tran hold1 avg i(VLOAD) from=55u to=65u
-meas tran good7 avg i(VLOAD) from=170u to=180u
-meas tran hold7 avg i(VLOAD) from=195u to=205u
-meas tran again7 avg i(VLOAD) from=310u to=320u
-meas tran final7 avg i(VLOAD) from=390u to=400u
+meas tran good1 avg i(VLOAD) from=15u to=20u
+meas tran hold1 avg i(VLOAD) from=30u to=35u
+meas tran good7 avg i(VLOAD) from=135u to=140u
+meas tran hold7 avg i(VLOAD) from=150u to=155u
+meas tran again7 avg i(VLOAD) from=245u to=250u
+meas tran final7 avg i(VLOAD) from=305u to=310u
 
 * measure the tripped states at 0.75 and 0.3 V
 let el_mid1 = 1
 let el_low1 = 1
 let el_mid7 = 1
 let el_low7 = 1
-meas tran el_mid1 avg i(VLOAD) from=80u to=90u
-meas tran el_low1 avg i(VLOAD) from=105u to=115u
-meas tran el_mid7 avg i(VLOAD) from=220u to=230u
-meas tran el_low7 avg i(VLOAD) from=245u to=255u
+meas tran el_mid1 avg i(VLOAD) from=50u to=60u
+meas tran el_low1 avg i(VLOAD) from=75u to=85u
+meas tran el_mid7 avg i(VLOAD) from=170u to=180u
+meas tran el_low7 avg i(VLOAD) from=195u to=205u
 let vdda_mid1 = 1
 let vref_mid1 = 1
 let vdda_low1 = 1
@@ -89,22 +89,22 @@ let vdda_mid7 = 1
 let vref_mid7 = 1
 let vdda_low7 = 1
 let vref_low7 = 1
-meas tran vdda_mid1 avg i(VVDDA) from=80u to=90u
-meas tran vref_mid1 avg i(VREFS) from=80u to=90u
-meas tran vdda_low1 avg i(VVDDA) from=105u to=115u
-meas tran vref_low1 avg i(VREFS) from=105u to=115u
-meas tran vdda_mid7 avg i(VVDDA) from=220u to=230u
-meas tran vref_mid7 avg i(VREFS) from=220u to=230u
-meas tran vdda_low7 avg i(VVDDA) from=245u to=255u
-meas tran vref_low7 avg i(VREFS) from=245u to=255u
+meas tran vdda_mid1 avg i(VVDDA) from=50u to=60u
+meas tran vref_mid1 avg i(VREFS) from=50u to=60u
+meas tran vdda_low1 avg i(VVDDA) from=75u to=85u
+meas tran vref_low1 avg i(VREFS) from=75u to=85u
+meas tran vdda_mid7 avg i(VVDDA) from=170u to=180u
+meas tran vref_mid7 avg i(VREFS) from=170u to=180u
+meas tran vdda_low7 avg i(VVDDA) from=195u to=205u
+meas tran vref_low7 avg i(VREFS) from=195u to=205u
 
 * measure the states after each return of VDDD, with the host's PD still low
 let el_back1 = 1
 let el_back7 = 1
 let el_dip = 1
-meas tran el_back1 avg i(VLOAD) from=130u to=140u
-meas tran el_back7 avg i(VLOAD) from=270u to=280u
-meas tran el_dip avg i(VLOAD) from=350u to=360u
+meas tran el_back1 avg i(VLOAD) from=100u to=110u
+meas tran el_back7 avg i(VLOAD) from=220u to=230u
+meas tran el_dip avg i(VLOAD) from=280u to=290u
 let abort_back1 = -1
 let abort_back7 = -1
 let abort_dip = -1
@@ -112,13 +112,13 @@ let abort_final = -1
 let pd_back1 = -1
 let pd_back7 = -1
 let pd_dip = -1
-meas tran abort_back1 find v(ABORT) at=139u
-meas tran abort_back7 find v(ABORT) at=279u
-meas tran abort_dip find v(ABORT) at=359u
-meas tran abort_final find v(ABORT) at=399u
-meas tran pd_back1 find v(xchip.xtop.pd) at=139u
-meas tran pd_back7 find v(xchip.xtop.pd) at=279u
-meas tran pd_dip find v(xchip.xtop.pd) at=359u
+meas tran abort_back1 find v(ABORT) at=109u
+meas tran abort_back7 find v(ABORT) at=229u
+meas tran abort_dip find v(ABORT) at=289u
+meas tran abort_final find v(ABORT) at=309u
+meas tran pd_back1 find v(xchip.xtop.pd) at=109u
+meas tran pd_back7 find v(xchip.xtop.pd) at=229u
+meas tran pd_dip find v(xchip.xtop.pd) at=289u
 
 * refuse any figure that was not measured
 let currents = vector(21)

@@ -4,7 +4,10 @@
 
 * Use KLU, because the default solver stopped at ss, -10 C and VDDA = 3.6 V
 * when the 31 thermometer shifters flipped together on the rising VDDD.
-.option klu
+* Integrate with trap rather than the header's gear. It needs fewer iterations
+* here, moves no figure by more than 0.5% and ran through at every corner with
+* the clock moved, see the design notes.
+.option klu method=trap
 
 * Supply values for the ramps below
 .csparam vdd_level={vdd}
@@ -16,8 +19,8 @@ VLOAD ELM CE 0
 
 * Host pins
 * PD follows VDDD up at 50 us and is released at 70 us, raised again with
-* VDDD at 140 us and released at 160 us. It stays low while VDDD is removed.
-VPDS PDS 0 pwl(0 0 50u 0 55u {vddl} 70u {vddl} 70.005u 0 140u 0 145u {vddl} 160u {vddl} 160.005u 0)
+* VDDD at 120 us and released at 140 us. It stays low while VDDD is removed.
+VPDS PDS 0 pwl(0 0 50u 0 55u {vddl} 70u {vddl} 70.005u 0 120u 0 125u {vddl} 140u {vddl} 140.005u 0)
 RPD PDS PD 1k
 
 * Frequency, 10 kHz
@@ -25,10 +28,10 @@ VFREQ2 FREQ2 0 0
 VFREQ1 FREQ1 0 0
 VFREQ0 FREQ0 0 0
 
-* Range 1, then range 7 from 140 us, test code 31
+* Range 1, then range 7 from 120 us, test code 31
 VRANGE0S RANGE0S 0 {vddl}
 RRANGE0 RANGE0S RANGE0 1k
-VUPPERS UPPERS 0 pwl(0 0 140u 0 140.005u {vddl})
+VUPPERS UPPERS 0 pwl(0 0 120u 0 120.005u {vddl})
 RRANGE1 UPPERS RANGE1 1k
 RRANGE2 UPPERS RANGE2 1k
 VTESTS TESTS 0 {vddl}
@@ -44,7 +47,7 @@ set num_threads=1
 
 * ramp the supplies
 * VDDA, VREF and CE rise together in 10 us while VDDD stays at 0. VDDD rises in
-* 5 us at 50 us and 140 us and falls in 5 us at 100 us and 190 us. The sequencer's
+* 5 us at 50 us and 120 us and falls in 5 us at 80 us and 150 us. The sequencer's
 * bridges keep driving at vddl without VDDD, but only the kit buffers, which run
 * from VDDD, reach the shifters, and their outputs fall with VDDD.
 let analog = vdd_level
@@ -52,14 +55,14 @@ let logic = vddl_level
 alter @VVDDA[pwl] = [ 0 0 10u $&analog ]
 alter @VREFS[pwl] = [ 0 0 10u 1.26 ]
 alter @VCES[pwl] = [ 0 0 10u 1.5 ]
-alter @VVDDD[pwl] = [ 0 0 50u 0 55u $&logic 100u $&logic 105u 0 140u 0 145u $&logic 190u $&logic 195u 0 ]
+alter @VVDDD[pwl] = [ 0 0 50u 0 55u $&logic 80u $&logic 85u 0 120u 0 125u $&logic 150u $&logic 155u 0 ]
 
 save i(VVDDA) i(VREFS) i(VLOAD) v(VDDD) v(xchip.xtop.pd) v(xchip.xtop.pdb)
-tran 10n 230u 0 0.2u
+tran 10n 190u 0 0.5u
 
 * check that the run reached its end
 let stop_time = time[length(time) - 1]
-if stop_time < 229.9u
+if stop_time < 189.9u
   echo "error: the transient stopped at $&stop_time"
   quit 1
 end
@@ -68,16 +71,16 @@ end
 meas tran el_first avg i(VLOAD) from=40u to=50u
 meas tran vdda_first avg i(VVDDA) from=40u to=50u
 meas tran vref_first avg i(VREFS) from=40u to=50u
-meas tran el_lost1 avg i(VLOAD) from=130u to=140u
-meas tran vdda_lost1 avg i(VVDDA) from=130u to=140u
-meas tran vref_lost1 avg i(VREFS) from=130u to=140u
-meas tran el_lost7 avg i(VLOAD) from=220u to=230u
-meas tran vdda_lost7 avg i(VVDDA) from=220u to=230u
-meas tran vref_lost7 avg i(VREFS) from=220u to=230u
+meas tran el_lost1 avg i(VLOAD) from=110u to=120u
+meas tran vdda_lost1 avg i(VVDDA) from=110u to=120u
+meas tran vref_lost1 avg i(VREFS) from=110u to=120u
+meas tran el_lost7 avg i(VLOAD) from=180u to=190u
+meas tran vdda_lost7 avg i(VVDDA) from=180u to=190u
+meas tran vref_lost7 avg i(VREFS) from=180u to=190u
 
 * measure the restarts with VDDD back
-meas tran el_run1 avg i(VLOAD) from=90u to=100u
-meas tran el_run7 avg i(VLOAD) from=180u to=190u
+meas tran el_run1 avg i(VLOAD) from=75u to=80u
+meas tran el_run7 avg i(VLOAD) from=145u to=150u
 
 * take the charge and peak current of the VDDA power-up
 meas tran q_first integ i(VLOAD) from=0 to=50u
@@ -86,8 +89,8 @@ meas tran low_first min i(VLOAD) from=0 to=50u
 
 * time PD from the start of each VDDD fall
 let pd_half = analog / 2
-meas tran pd_lost1 when v(xchip.xtop.pd)=$&pd_half rise=1 from=100u
-meas tran pd_lost7 when v(xchip.xtop.pd)=$&pd_half rise=1 from=190u
+meas tran pd_lost1 when v(xchip.xtop.pd)=$&pd_half rise=1 from=80u
+meas tran pd_lost7 when v(xchip.xtop.pd)=$&pd_half rise=1 from=150u
 
 * print the figures
 let el_na = max(max(abs(el_first), abs(el_lost1)), abs(el_lost7)) * 1e9
@@ -97,7 +100,7 @@ let lost7_na = abs(vdda_lost7) + abs(vref_lost7)
 let vdda_na = max(max(first_na, lost1_na), lost7_na) * 1e9
 let restart_ua = el_run1 * 1e6
 let restart_ratio = el_run7 / el_run1
-let pd_us = max(pd_lost1 - 100u, pd_lost7 - 190u) * 1e6
+let pd_us = max(pd_lost1 - 80u, pd_lost7 - 150u) * 1e6
 let powerup_pc = q_first * 1e12
 let powerup_peak_ua = max(abs(high_first), abs(low_first)) * 1e6
 echo "restart_ua = $&restart_ua"
