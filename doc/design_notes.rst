@@ -432,6 +432,83 @@ Reductions in ``let``
    because ngspice's ``max`` and ``min`` take two arguments. A vector is
    reduced with ``vecmax`` and ``vecmin``.
 
+Shorter holds saved little
+   The states with VDDD good are now measured over 5 us from 5 us after each
+   release or step, where the electrode current has settled (the two halves of
+   each window agree to 1e-7), and the gaps with PD high are shorter, so
+   ``brownout`` ends at 310 us instead of 400 and ``failsafe`` at 190 us
+   instead of 230. The tripped states and the states without VDDD keep their
+   windows 10 to 20 us after each VDDD step and 30 to 40 us after each loss of
+   VDDD. Their electrode current still falls there, by half across the window
+   of ``el_mid1`` and from 0.16 to 0.12 nA across that of ``el_lost1`` at tt,
+   so an earlier window would read more. The holds were never the cost. In the
+   tt run of ``brownout`` at 022723a each release took about 1,000 time
+   points, each trip, fail-safe power-down, return of VDDD and PD 380 to 760,
+   and a held microsecond about 6, most of them at the clock's edges.
+   ``failsafe`` also takes a 0.5 us maximum step instead of 0.2 us, and trap
+   in place of gear (below). Weighted counts (total iterations times 6,118
+   circuit equations) of ``signoff sim signoff/skomon.toml BENCH --corner
+   CORNER --samples 0`` at commits 022723a and e154c42:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - 022723a
+        - e154c42
+        - Change
+      * - brownout
+        - tt
+        - 2.920e8
+        - 2.832e8
+        - -3.0%
+      * - brownout
+        - slow_cold
+        - 2.870e8
+        - 2.791e8
+        - -2.7%
+      * - brownout
+        - fast_hot
+        - 2.838e8
+        - 2.762e8
+        - -2.7%
+      * - failsafe
+        - tt
+        - 1.618e8
+        - 1.279e8
+        - -21.0%
+      * - failsafe
+        - slow_cold
+        - 1.600e8
+        - 1.341e8
+        - -16.2%
+      * - failsafe
+        - fast_hot
+        - 1.546e8
+        - 1.223e8
+        - -20.9%
+
+   The tripped electrode current of ``brownout`` rose by 1.2 to 1.5%, after
+   the shorter run before each trip, its current after the dips fell by 0.8
+   to 1.2%, and its hold error reads 2e-5% instead of 0. No other figure of
+   either bench moved by more than 0.5%.
+
+Stops with looser integration
+   With ``set xtrtol=7`` and a breakpoint every 50 ns over each comparator
+   trip, ``brownout`` cost 30 to 32% less at tt and slow_cold, and
+   ``failsafe`` cost 32 to 37% less at every corner once RANGE changed after
+   VDDD had returned. Neither was kept, because small changes stopped both
+   with a timestep too small: the clock's first edge moved from 3.125 to 2.0
+   us, or the breakpoints' window narrowed from 2.5 to 1.8 us. The stops came
+   at the comparator's trip, where the supervisor bench once stopped (above),
+   at the fail-safe power-down on the fall to 0.3 V and on the rising VDDD.
+   xtrtol of 2 and 4 stopped ``failsafe`` the same way, and trap stopped
+   ``brownout`` at the trip with the clock moved. Gear at trtol=1 ran both
+   benches through with the clock moved, and trap ran ``failsafe`` through at
+   every corner with the clock moved, so ``brownout`` keeps gear and
+   ``failsafe`` takes trap, both at trtol=1.
+
 Range mirror and DAC array
 --------------------------
 
