@@ -22,7 +22,7 @@ VLOAD ELM CE 0
 .control
 set num_threads=1
 save i(VLOAD) v(READY)
-tran 10n 1770u 0 2u
+tran 10n 1770u 0 5u
 wrdata balance.dat i(VLOAD) v(READY)
 
 * count the work for the CI cost report
