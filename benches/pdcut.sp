@@ -30,14 +30,14 @@ VCODE1 TEST_CODE1 0 0
 VCODE0 TEST_CODE0 0 0
 
 * Settings of the balance bench
-* ngspice cuts trtol to 1 for the sequencer's XSPICE devices, and xtrtol restores the
-* default. The step bounds over each wake-up timer's trip keep that from stopping.
+* ngspice cuts trtol to 1 for the sequencer's XSPICE devices, and xtrtol sets it to
+* balance's 10. The step bounds over each wake-up timer's trip keep that from stopping.
 .option reltol=1e-3 klu
 .include benches/pdcut_breakpoints.spice
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=10
 save i(VLOAD) v(READY)
 tran 10n 105u 0 0.2u
 wrdata pdcut.dat i(VLOAD) v(READY)

@@ -34,7 +34,7 @@ RTEST1 UPPERS TEST_CODE1 1k
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=10
 save i(VVDDA) i(VREFS) i(VLOAD)
 tran 10n 150u 0 0.2u
 

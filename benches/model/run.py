@@ -367,10 +367,13 @@ def transistor_sine(folder):
     deck = inline("benches/sine.sp").replace(os.path.join(ROOT, "build", "rtl", "skomon_seq.vvp"), binary)
     if binary not in deck:
         raise BenchError("sine: the deck does not name the sequencer's build")
-    # take the default trtol, which the amplitude allows, over the release's breakpoints
+    # take trtol=10, which the amplitude allows, over the release's breakpoints
+    # Trapezoids at that trtol stopped at the release with a time reversal in the
+    # Icarus interface, so the copy integrates by gear.
     if "set num_threads=1\n" not in deck:
         raise BenchError("sine: the deck sets no thread count")
-    deck = deck.replace("set num_threads=1\n", "set num_threads=1\nset xtrtol=7\n", 1)
+    deck = deck.replace("set num_threads=1\n", "set num_threads=1\nset xtrtol=10\n", 1)
+    deck = deck.replace("method=trap", "method=gear")
     run_deck(folder, "sine", deck, extra=kit_cell("sg13g2_buf_1") + inline("benches/sine_breakpoints.spice"))
     return sine_figures(os.path.join(folder, "sine.dat"))
 
