@@ -31,7 +31,7 @@ RTEST0 TESTS TEST_CODE0 1k
 .control
 set num_threads=1
 save v(OUT) v(EL) v(READY)
-tran 10n 145u 0 0.1u
+tran 10n 145u 0 0.2u
 wrdata wake.dat v(OUT)
 
 * count the work for the CI cost report
