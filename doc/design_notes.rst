@@ -999,11 +999,17 @@ trtol=10 in balance
    With trtol=10 on top, a second run of the 30 samples and the three
    corners ran through at 33,900 iterations a sample, and every sample's net
    DC stayed within 2.2e-4 LSB of 8dfcd04's (worst sample 14, 0.1553 LSB in
-   both). The corners read 0.0494, 0.0514 and 0.0505 LSB. ``loads`` took
+   both). The corners read 0.0494, 0.0514 and 0.0505 LSB. A third run with a
+   5 us maximum step in place of 2 us took 1% fewer iterations, ran every
+   sample through and moved no sample's net DC by more than 1.0e-4 LSB
+   (worst sample 14, 0.15533 LSB). trtol=12 with that step, and trtol=15
+   alone, each stopped one or two samples within 15 us of the last release.
+   ``loads`` took
    ``set xtrtol=10`` too: 52,727, 51,726 and 52,634 iterations at tt,
    slow_cold and fast_hot against about 56,000, with its figures within
-   1e-4 LSB and 0.01% of those at xtrtol=7. The other whole-chain benches
-   were not tried at trtol=10.
+   1e-4 LSB and 0.01% of those at xtrtol=7. At xtrtol=15 it stopped at
+   slow_cold and fast_hot. reltol=1e-3 stopped ``brownout`` at every corner
+   and ``failsafe`` at tt, both at node vref.
 
 Lean bench against the chain after the levers
    ``make balance-chain`` was run again on seeds 10001 to 10004, the chain as
@@ -1072,7 +1078,26 @@ The DAC table of the model benches
 
 The model's transistor sine
    The ``model`` bench reads only the amplitude of its transistor sine, so
-   its copy of the sine deck takes the default trtol over breakpoints after
-   the release: 12,862 iterations at tt against 18,064, and the same
-   transistor amplitude (0.29361 V). The ``sine`` bench itself keeps trtol=1
-   for its settling figure.
+   its copy of the sine deck takes trtol=10 over breakpoints after the
+   release, where the ``sine`` bench keeps trtol=1 for its settling figure.
+   At xtrtol=7 the copy took 12,862 iterations at tt against 18,064, with the
+   same transistor amplitude (0.29361 V), and xtrtol=10 took 4 to 6% fewer
+   again at every corner, with the model's agreement within 0.0005%.
+
+Smaller levers on the whole chain
+   ``pdcut`` and ``supply`` take ``set xtrtol=10`` as ``loads`` does (4 to 6%
+   fewer iterations, the cut-sine charge and both currents unchanged to four
+   digits at every corner). ``wake`` takes a 0.2 us maximum step in place of
+   0.1 us, 13 to 15% fewer iterations with the wake-up time unchanged to
+   1e-5 us at every corner, because the steps around the release are set by
+   the circuit and the maximum step only bounds the quiet tail before the
+   final value. ``sine`` integrates by trapezoids: 14,875, 15,351 and 15,250
+   iterations at tt, slow_cold and fast_hot against 18,064, 17,385 and
+   18,008, with the amplitude unchanged to 0.003% and the LSB to 0.002%. Its
+   reported settling time after a code edge reads 0.309, 0.339 and 0.278 us
+   against 0.295, 0.334 and 0.257 us with gear, so that figure resolves no
+   better than about 20 ns. A 0.5 us maximum step in ``sine`` saved only
+   6.5% and moved the amplitude by 0.018%, so it was not taken. Removing the
+   1 kOhm source resistors from ``dac_lin``'s lines, which carry no current
+   in a DC sweep, cut 68 equations but cost 16% more iterations at fast_hot,
+   for no net saving, so it was not taken either.
