@@ -251,7 +251,7 @@ low to leave no charge behind.
 The ``pdcut`` bench asserts PD on the clock edge that ends phase 3 of the first
 period, where the running sum peaks, on range 1 into 10 kOhm, on the whole
 circuit with the DAC core extracted, and takes the charge in the load until
-the current has died out. In the CI run of commit 271c4cd it left 233.0, 232.3 and 234.1 LSB us
+the current has died out. In the CI run of commit 2f814e6 it left 233.0, 232.4 and 234.1 LSB us
 at tt, slow_cold and fast_hot, which is 116, 93 and 143 pC because the LSB follows the
 reference current's spread. The rows above RANGE 1 scale the tt figure by
 RANGE. The current after PD adds less than 0.25 LSB us. At a higher FREQ,
@@ -529,7 +529,7 @@ above were simulated beyond the rails.
 Electrical characteristics
 --------------------------
 
-The figures below come from the CI run of commit 271c4cd (``.ci/run`` on a
+The figures below come from the CI run of commit 2f814e6 (``.ci/run`` on a
 clean clone with an empty HOME), whose ``signoff run`` ended in SIGNOFF PASS
 for ``signoff/skomon.toml`` and ``signoff/dac_core.toml``. Every bench that
 contains the DAC core simulates its drawn layout, extracted with wiring
@@ -563,14 +563,14 @@ Rows marked reported or printed have no limit.
    * - amplitude against 4 x 10 kOhm x 15 LSB of the corner (%)
      - -5 to 5
      - -1.71
-     - -1.80
+     - -1.79
      - -1.65
      - sine
    * - OUT settled within 3 mV after a code edge (us)
      - reported
-     - 0.29
-     - 0.33
-     - 0.26
+     - 0.31
+     - 0.34
+     - 0.28
      - sine
    * - LSB on range 1 (uA), untrimmed
      - reported
@@ -593,7 +593,7 @@ Rows marked reported or printed have no limit.
    * - net DC, full sequence, worst range (LSB)
      - at most 0.25
      - 0.049
-     - 0.052
+     - 0.051
      - 0.051
      - balance
    * - net DC, worst of 30 tt samples (LSB)
@@ -724,15 +724,15 @@ Rows marked reported or printed have no limit.
      - supervisor
    * - electrode current change with VDDD at 1.08 V (%)
      - at most 2
-     - 0
-     - 0
+     - 1.9e-5
+     - 1.7e-5
      - 0
      - brownout
    * - electrode current, VDDD at 0.75 and 0.3 V, ranges 1 and 7 (nA)
      - at most 1
-     - 0.37
      - 0.38
-     - 0.43
+     - 0.38
+     - 0.44
      - brownout
    * - VDDA and VREF current, supervisor tripped (uA)
      - at most 3
@@ -796,14 +796,14 @@ Rows marked reported or printed have no limit.
      - slow_sine
    * - model amplitude against the transistors (%)
      - -2 to 2
-     - 0.071
-     - 0.152
-     - 0.013
+     - 0.072
+     - 0.154
+     - 0.014
      - model
    * - model range ratio error (%)
      - at most 3
      - 0.112
-     - 0.120
+     - 0.122
      - 0.052
      - model_dac
    * - source-sink offset of the drawn core alone, code 16 (LSB)
@@ -832,13 +832,13 @@ Rows marked reported or printed have no limit.
      - flow
    * - setup and hold slack, slow Liberty, 5% derate (ns)
      - at least 0
-     - 4373 and 0.302
+     - 4373 and 0.300
      -
      -
      - flow
    * - setup and hold slack, fast Liberty, 5% derate (ns)
      - at least 0
-     - 4374 and 0.097
+     - 4374 and 0.094
      -
      -
      - flow
@@ -903,7 +903,7 @@ The ``loads`` bench runs the whole circuit, DAC core extracted, through five
 full sequences in one transient: the Randles cell on range 7, 10 kOhm on
 range 1, a short on range 7, an open on range 7 and 10 kOhm on range 1 again.
 
-In the CI run of commit 271c4cd (DAC core extracted, other blocks schematic),
+In the CI run of commit 2f814e6 (DAC core extracted, other blocks schematic),
 OUT swung 0.207 V into the Randles cell on range 7 at tt (0.168 V at
 slow_cold, 0.255 V at fast_hot), 1.5% below 4 x 1005.7 Ohm x 15 LSB, where
 1005.7 Ohm is the cell's impedance at 10 kHz and the staircase's own factor
@@ -947,8 +947,8 @@ sequencer inside is reset. An unknown PD, or an unknown RANGE or code while PD
 is low, stops no simulation but reports an error and drives NaN on EL and OUT.
 ``doc/model.rst`` lists the equations and parameters.
 
-The ``model`` bench took about 3.6 CPU-minutes at tt in a single run. Its
-amplitude agreed with the whole circuit's within 0.17% at every corner (table
+The ``model`` bench's ngspice runs took 5.2 minutes of wall time over the three
+corners in the CI run of commit 2f814e6. Its amplitude agreed with the whole circuit's within 0.17% at every corner (table
 above). The
 model's range ratio comes from the shorter ``model_dac`` bench, which
 simulates the DAC block alone.

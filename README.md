@@ -23,18 +23,18 @@ The PD level shifter forces PD high whenever VDDD is absent or below about 0.4 t
 
 doc/datasheet.rst is the user guide: pins, operation and timing, the charge that a power-down in mid-sine leaves, loads, layout, the model and the plots. Its table of electrical characteristics and the one below hold the same figures.
 
-The figures come from the CI run of commit 271c4cd (`.ci/run` on a clean clone with an empty HOME, run on the development machine), whose `signoff run` ended in SIGNOFF PASS for both signoff/skomon.toml and signoff/dac_core.toml. Every bench that contains the DAC core (`dac_core`) simulates its drawn layout, extracted with wiring capacitance; every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples. The model rows compare the real-number model with the transistors at the same corner.
+The figures come from the CI run of commit 2f814e6 (`.ci/run` on a clean clone with an empty HOME, run on the development machine), whose `signoff run` ended in SIGNOFF PASS for both signoff/skomon.toml and signoff/dac_core.toml. Every bench that contains the DAC core (`dac_core`) simulates its drawn layout, extracted with wiring capacitance; every other block is simulated from its schematic, and signoff's table calls such a mixed netlist "schematic". The whole-circuit benches run the sequencer in Icarus through ngspice's d_cosim. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Figures are nominal unless the row says samples. The model rows compare the real-number model with the transistors at the same corner.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us) | at most 5 | 1.33 | 1.55 | 1.15 | wake |
 | 10 kHz amplitude of OUT, range 1, 10 kOhm (V) | 0.285 to 0.315 at tt | 0.294 | 0.237 | 0.361 | sine |
-| amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | -1.71 | -1.80 | -1.65 | sine |
-| OUT settled within 3 mV after a code edge (us) | reported | 0.29 | 0.33 | 0.26 | sine |
+| amplitude against 4 x 10 kOhm x 15 LSB of the corner (%) | -5 to 5 | -1.71 | -1.79 | -1.65 | sine |
+| OUT settled within 3 mV after a code edge (us) | reported | 0.31 | 0.34 | 0.28 | sine |
 | LSB on range 1 (uA), untrimmed | reported | 0.498 | 0.402 | 0.612 | sine |
 | active current less the DAC sources, range 1 (uA) | at most 400 at tt | 143 |  |  | supply |
 | power-down current, VDDA and VREF (nA) | at most 100 at fast_hot |  |  | 13.8 | supply |
-| net DC, full sequence, worst range (LSB) | at most 0.25 | 0.049 | 0.052 | 0.051 | balance |
+| net DC, full sequence, worst range (LSB) | at most 0.25 | 0.049 | 0.051 | 0.051 | balance |
 | net DC, worst of 30 tt samples (LSB) | at most 0.25 | 0.155 |  |  | balance |
 | worst DNL, all codes and ranges, 30 tt samples (LSB) | at most 0.5 | 0.019 |  |  | dac_lin |
 | smallest step, 30 tt samples (LSB) | at least 0 | 0.984 |  |  | dac_lin |
@@ -56,8 +56,8 @@ The figures come from the CI run of commit 271c4cd (`.ci/run` on a clean clone w
 | supervisor hysteresis (mV) | at least 20 | 41.6 | 40.2 | 41.8 | supervisor |
 | supervisor decision after a release with VDDD at 0.88 V (us) | at most 5 | 0.33 | 0.46 | 0.23 | supervisor |
 | supervisor current, VDDA and VREF, PD low (uA) | at most 2 | 0.97 | 0.67 | 1.57 | supervisor |
-| electrode current change with VDDD at 1.08 V (%) | at most 2 | 0 | 0 | 0 | brownout |
-| electrode current, VDDD at 0.75 and 0.3 V, ranges 1 and 7 (nA) | at most 1 | 0.37 | 0.38 | 0.43 | brownout |
+| electrode current change with VDDD at 1.08 V (%) | at most 2 | 1.9e-5 | 1.7e-5 | 0 | brownout |
+| electrode current, VDDD at 0.75 and 0.3 V, ranges 1 and 7 (nA) | at most 1 | 0.38 | 0.38 | 0.44 | brownout |
 | VDDA and VREF current, supervisor tripped (uA) | at most 3 | 1.39 | 0.98 | 2.08 | brownout |
 | electrode current after a dip to 0.3 V, PD low (nA) | at most 1 | 0.13 | 0.13 | 0.22 | brownout |
 | ABORT and PDA held after the dip, lower of the two over its rail | at least 0.9 | 1 | 1 | 1 | brownout |
@@ -68,37 +68,54 @@ The figures come from the CI run of commit 271c4cd (`.ci/run` on a clean clone w
 | amplitude into the Randles cell, range 7 (V) | reported | 0.207 | 0.168 | 0.255 | loads |
 | charge left by PD at the running sum's peak, range 1 (LSB us) | at most 290 | 233.0 | 232.3 | 234.1 | pdcut |
 | 5 kHz amplitude at FREQ = 1 against 4 x 10 kOhm x 15 LSB (%) | -5 to 5 at tt | -1.68 |  |  | slow_sine |
-| model amplitude against the transistors (%) | -2 to 2 | 0.071 | 0.152 | 0.013 | model |
-| model range ratio error (%) | at most 3 | 0.112 | 0.120 | 0.052 | model_dac |
+| model amplitude against the transistors (%) | -2 to 2 | 0.072 | 0.154 | 0.014 | model |
+| model range ratio error (%) | at most 3 | 0.112 | 0.122 | 0.052 | model_dac |
 | source-sink offset of the drawn core alone, code 16 (LSB) | at most 0.05 | 0.0065 | 0.018 | 0.0042 | core_offset (dac_core) |
 | sequencer testbench failures | 0 | 0 |  |  | logic |
 | unknown outputs after reset | 0 | 0 |  |  | logic |
 | violations of the sequencer (routing, antenna, slew, capacitance, fanout) | 0 | 0 |  |  | flow |
-| setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 4373 and 0.302 |  |  | flow |
-| setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 4374 and 0.097 |  |  | flow |
+| setup and hold slack, slow Liberty, 5% derate (ns) | at least 0 | 4373 and 0.300 |  |  | flow |
+| setup and hold slack, fast Liberty, 5% derate (ns) | at least 0 | 4374 and 0.094 |  |  | flow |
 
-The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and all 30 samples of each ran to their end. The net DC samples come from the lean `balance` bench, which holds the analog core alone with its control lines driven at VDDA; on four seeds it read within 0.0043 LSB of the whole chain on every range (doc/design_notes.rst, `make balance-chain`). The planted faults were each caught: `ztc_wrong_tap` by iref_drift, `network_r1_200k` by network_dc, `range_x2_x4_swapped` by model_range_ratio, `range_unfrozen` and `freq_unregistered` by logic_bench and, in signoff/dac_core.toml, `dac_core_dummy_on_gp` by LVS.
+The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch samples at tt, and all 30 samples of each ran to their end. The net DC samples come from the lean `balance` bench, which holds the analog core less its buffer with its control lines driven at VDDA; on four seeds it read within 0.0044 LSB of the whole chain on every range (doc/design_notes.rst, `make balance-chain`). The planted faults were each caught: `ztc_wrong_tap` by iref_drift, `network_r1_200k` by network_dc, `range_x2_x4_swapped` by model_range_ratio, `range_unfrozen` and `freq_unregistered` by logic_bench and, in signoff/dac_core.toml, `dac_core_dummy_on_gp` by LVS.
 
 ## CI cost
 
-`.ci/run` prints the CPU time (user plus system) of each signoff configuration and of the whole run, and the wall time of each bench's runs, which bounds their CPU time from above because every simulation runs on one thread. The whole run must stay within 180 CPU-minutes, so that it fits CI's 120 minutes on a 2-core machine, and no single simulation may take more than 10.
+CI's cost is gated on ngspice's own counts, which no machine or load changes. Every deck prints `rusage totiter equations` at its end, and `benches/cost_report.py` weighs each run's Newton iterations by its circuit equations, because device evaluation is most of a run's CPU and a whole-chain iteration costs nearly twice a lean one. It reads every ngspice run that `signoff run` leaves, the planted faults' reruns included, sums the weighted counts bench by bench and for the whole run, and fails `.ci/run` when a bench passes its limit in `benches/cost_limits.toml`, when the whole run passes 0.7 of the count of commit 8dfcd04, when a bench has no limit, or when a run has no counts. The logic bench and the flow run no circuit and are listed by name with their reason.
 
-The clean-clone run of commit 271c4cd (empty HOME, ../shared beside it, on the 8-core development machine) ended both configurations in SIGNOFF PASS and printed 169.3 CPU-minutes for the whole run: 168.6 for signoff/skomon.toml and 0.6 for signoff/dac_core.toml. Its `.ci/run` still exited 1, because the wall time of `loads` at tt was 10.3 minutes with eight simulations sharing the machine, and the report bounds a run's CPU time by its wall time. The same deck took 368 s of wall time at tt in an earlier run with five others beside it. Its benches, by the wall time of their runs under that load:
+CPU and wall time gate nothing. The report prints the CPU time of each configuration and of the whole run, and the wall time of each bench's runs. Before the sign-off, `.ci/run` times a fixed calibration deck alone (`benches/calibration.sp`, a ring of 51 sg13_hv inverters, a weighted count of 4.10e7), and the report states the whole run's CPU in units of that deck, so that runs on two machines can be compared. ngspice's own times are wall-clock times, so a single bench's CPU time is not measured.
 
-| bench | runs | minutes, all runs | one run (CPU, measured with /usr/bin/time) |
-|---|---|---|---|
-| balance | 33 | 121.3 | about 100 s a sample (97 to 103 s, five tt samples) |
-| loads | 3 | 28.9 | not measured alone |
-| brownout | 3 | 26.1 | 3.2 to 3.3 minutes in an earlier run |
-| dac_lin | 33 | 23.0 | 0.3 (a tt sample) in an earlier run |
-| failsafe | 3 | 14.4 | 1.9 at tt in an earlier run |
-| compliance | 3 | 12.2 | up to 2.3 at slow_cold in an earlier run |
-| sine | 3 | 6.5 | 92 s at tt |
-| pdcut, supply, wake, pd_electrode | 11 | 14.6 | pdcut 35 s at tt |
-| slow_sine | 1 | 0.8 | 19 s of wall time, run alone |
-| every other deck | 27 | 3.5 | under 0.3 |
+Weighted counts of commit 8dfcd04 (its sign-off with only the `rusage` lines added) and of commit 2f814e6, bench by bench, the planted faults' reruns under their own names, with the wall time of each bench's runs in the CI run of 2f814e6:
 
-The command benches `model` (about 3.5 CPU-minutes a corner), `model_dac` (1.2 to 1.8 a corner), `flow` (1.8) and `logic` (under 0.1) and the six planted faults (328 s of wall time) are inside the configuration's total. The balance sample now meets the plan's 1.5 CPU-minute target, with the default trtol and a breakpoint every 10 ns over each wake-up timer's trip (doc/design_notes.rst). `loads`, `brownout` and `failsafe` remain the longest whole-circuit runs, and `.ci/run` fails when the whole run passes 180 CPU-minutes or a single simulation's wall time passes 10 minutes.
+| bench | runs | 8dfcd04 | 2f814e6 | ratio | wall time of its runs (min) |
+|---|---|---|---|---|---|
+| balance | 33 | 5.72e+09 | 3.8e+09 | 0.66 | 44.2 |
+| loads | 3 | 1.16e+09 | 9.63e+08 | 0.83 | 12.3 |
+| brownout | 3 | 8.63e+08 | 8.38e+08 | 0.97 | 11.2 |
+| dac_lin | 33 | 8.58e+08 | 8.58e+08 | 1.00 | 12.1 |
+| model | 15 | 6.79e+08 | 3.6e+08 | 0.53 | 5.2 |
+| failsafe | 3 | 4.76e+08 | 3.84e+08 | 0.81 | 5.9 |
+| compliance | 3 | 4.34e+08 | 1.15e+07 | 0.03 | 0.3 |
+| fault:range_x2_x4_swapped | 3 | 3.81e+08 | 9.9e+07 | 0.26 | 1.6 |
+| sine | 3 | 3.27e+08 | 2.78e+08 | 0.85 | 4.1 |
+| model_dac | 3 | 3.13e+08 | 9.9e+07 | 0.32 | 1.2 |
+| wake | 3 | 1.81e+08 | 1.56e+08 | 0.86 | 2.7 |
+| pdcut | 3 | 1.42e+08 | 1.11e+08 | 0.78 | 1.4 |
+| supply | 2 | 1.11e+08 | 9.09e+07 | 0.82 | 1.4 |
+| pd_electrode | 3 | 6e+07 | 6e+07 | 1.00 | 0.9 |
+| level_shifter | 3 | 5.74e+07 | 5.74e+07 | 1.00 | 0.7 |
+| slow_sine | 1 | 2.82e+07 | 2.31e+07 | 0.82 | 0.2 |
+| fault:ztc_wrong_tap | 3 | 1.93e+07 | 1.93e+07 | 1.00 | 0.5 |
+| ref | 3 | 1.93e+07 | 1.93e+07 | 1.00 | 0.2 |
+| supervisor | 3 | 1.79e+07 | 1.79e+07 | 1.00 | 0.2 |
+| buf_loop | 3 | 9.87e+06 | 9.87e+06 | 1.00 | 0.2 |
+| amp_loop | 3 | 6.98e+06 | 6.98e+06 | 1.00 | 0.1 |
+| window | 3 | 5.24e+06 | 5.24e+06 | 1.00 | 0.1 |
+| fault:network_r1_200k | 3 | 4.76e+06 | 4.76e+06 | 1.00 | 0.1 |
+| dac_core: core_offset | 3 | 2.73e+06 | 2.73e+06 | 1.00 | 0.1 |
+| whole run | | 1.188e+10 | 8.279e+09 | 0.697 | |
+
+Both runs were made on the 8-core development machine (AMD EPYC), the second as `.ci/run` on a clean clone with an empty HOME and ../shared beside it. That run printed 110.4 CPU-minutes for the whole run (109.0 for signoff/skomon.toml, 0.6 for signoff/dac_core.toml), 205 calibration decks of 32.3 CPU-s each, and took about 19 minutes of wall time, 16.5 of them in signoff/skomon.toml. The sign-off of 8dfcd04 took 134.3 CPU-minutes and 24.5 minutes of wall time on the same machine. Balance is still 46% of the count, and `loads`, `dac_lin` and `brownout` about 11% each. doc/design_notes.rst gives the price of every lever on one sequence, and those that stopped a run and were not taken.
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
