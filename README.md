@@ -81,7 +81,7 @@ The DNL, monotonicity, range-ratio and net DC rows take 30 fixed-seed mismatch s
 
 ## CI cost
 
-CI's cost is gated on ngspice's own counts, which no machine or load changes. Every deck prints `rusage totiter equations` at its end, and `benches/cost_report.py` weighs each run's Newton iterations by its circuit equations, because device evaluation is most of a run's CPU and a whole-chain iteration costs nearly twice a lean one. It reads every ngspice run that `signoff run` leaves, the planted faults' reruns included, sums the weighted counts bench by bench and for the whole run, and fails `.ci/run` when a bench passes its limit in `benches/cost_limits.toml`, when the whole run passes 0.7 of the count of commit 8dfcd04, when a bench has no limit, or when a run has no counts. The logic bench and the flow run no circuit and are listed by name with their reason.
+CI's cost is gated on ngspice's own counts, which do not depend on the machine's speed or load. Every deck prints `rusage totiter equations` at its end, and `benches/cost_report.py` weighs each run's Newton iterations by its circuit equations, because device evaluation is most of a run's CPU and a whole-chain iteration costs nearly twice a lean one. It reads every ngspice run that `signoff run` leaves, the planted faults' reruns included, sums the weighted counts bench by bench and for the whole run, and fails `.ci/run` when a bench passes its limit in `benches/cost_limits.toml`, when the whole run passes 0.7 of the count of commit 8dfcd04, when a bench has no limit, or when a run has no counts. The logic bench and the flow run no circuit and are listed by name with their reason.
 
 CPU and wall time gate nothing. The report prints the CPU time of each configuration and of the whole run, and the wall time of each bench's runs. Before the sign-off, `.ci/run` times a fixed calibration deck alone (`benches/calibration.sp`, a ring of 51 sg13_hv inverters, a weighted count of 4.10e7), and the report states the whole run's CPU in units of that deck, so that runs on two machines can be compared. ngspice's own times are wall-clock times, so a single bench's CPU time is not measured.
 
