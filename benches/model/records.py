@@ -98,7 +98,7 @@ def unit_sigma(folder):
     for seed in BLOCK_SEEDS:
         log(f"DAC codes, mismatch seed {seed}")
         os.environ["SIGNOFF_HEADER"] = mismatch_header(folder, seed)
-        table = run.dac_codes(folder, VDD)
+        table = run.dac_codes(folder)
         for r in run.RANGES:
             lsb = (table[r, 31] - table[r, 0]) / 31
             steps[r] += [(table[r, c] - table[r, c - 1]) / lsb - 1 for c in range(1, 32)]

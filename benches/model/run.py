@@ -197,7 +197,7 @@ def window_mean(time, values, start, stop):
 
 # Block parameters
 
-def dac_codes(folder, vdd):
+def dac_codes(folder):
     """Net DAC current of every code on every range, from the DAC linearity deck."""
     text = run_deck(folder, "dac_lin", inline("benches/dac_lin.sp"))
     found = re.search(r'^"?dac_lin: (\d+) of 224 operating points converged, (\d+) settled', text, re.MULTILINE)
@@ -383,9 +383,9 @@ def range_ratio(lsb):
     return max(abs(lsb[r] / (r * lsb[1]) - 1) * 100 for r in RANGES if r > 1)
 
 
-def block_parameters(folder, vdd):
+def block_parameters(folder):
     """Every model parameter from the block simulations at the corner."""
-    table = dac_codes(folder, vdd)
+    table = dac_codes(folder)
     scalars = {"sink_headroom": SINK_HEADROOM, "source_headroom": SOURCE_HEADROOM}
     scalars.update(dac_wake(folder, table[1, 31]))
     scalars.update(sense(folder))
@@ -397,7 +397,7 @@ def block_parameters(folder, vdd):
 
 def agreement(folder, vdd, vddl):
     """Model against the whole circuit through the sine bench's sequence."""
-    table, scalars = block_parameters(folder, vdd)
+    table, scalars = block_parameters(folder)
     parameters = os.path.join(folder, "model_parameters.txt")
     write_parameters(parameters, table, scalars)
 
@@ -414,7 +414,7 @@ def agreement(folder, vdd, vddl):
 
 def dac_ratio(folder, vdd, vddl):
     """The model's per-range LSB, from the DAC block's codes alone."""
-    table = dac_codes(folder, vdd)
+    table = dac_codes(folder)
     parameters = os.path.join(folder, "model_parameters.txt")
     write_parameters(parameters, table, {})
 
@@ -424,9 +424,9 @@ def dac_ratio(folder, vdd, vddl):
     print(f"range_ratio_err_pct = {range_ratio(lsb):.6g}")
 
 
-def parameter_file(folder, vdd, corner):
+def parameter_file(folder, corner):
     """The corner's whole parameter file, without the whole-circuit run."""
-    table, scalars = block_parameters(folder, vdd)
+    table, scalars = block_parameters(folder)
     title = f"generated at corner {corner} by make model-params (benches/model/run.py parameters), do not edit"
     write_parameters(os.path.join(folder, "model_parameters.txt"), table, scalars, title)
     print(f"parameters = {len(scalars) + len(table)}")
@@ -447,7 +447,7 @@ def main():
     log(f"{mode} at corner {corner}, VDDA {vdd} V, VDDD {vddl} V")
     write_spiceinit(folder, header)
     if mode == "parameters":
-        parameter_file(folder, vdd, corner)
+        parameter_file(folder, corner)
     elif mode == "dac":
         dac_ratio(folder, vdd, vddl)
     else:
