@@ -83,18 +83,14 @@ def test_a_run_without_counts_fails(tmp_path):
         cost_report.collect_runs(tmp_path)
 
 
-def test_an_ngspice_log_of_a_command_without_counts_fails(tmp_path):
-    folder = tmp_path / "skomon" / "spec" / "model" / "tt"
+@pytest.mark.parametrize("bench, name, text", [
+    ("model", "sense.log", "Circuit: * sense\n"),
+    ("wake", "run.sp", "* deck\n"),
+], ids=["command log without counts", "deck without its log"])
+def test_an_uncounted_run_fails(tmp_path, bench, name, text):
+    folder = tmp_path / "skomon" / "spec" / bench / "tt"
     folder.mkdir(parents=True)
-    (folder / "sense.log").write_text("Circuit: * sense\n")
-    with pytest.raises(cost_report.ReportError):
-        cost_report.collect_runs(tmp_path)
-
-
-def test_a_deck_without_its_log_fails(tmp_path):
-    folder = tmp_path / "skomon" / "spec" / "wake" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
+    (folder / name).write_text(text)
     with pytest.raises(cost_report.ReportError):
         cost_report.collect_runs(tmp_path)
 
