@@ -1101,3 +1101,49 @@ Smaller levers on the whole chain
    1 kOhm source resistors from ``dac_lin``'s lines, which carry no current
    in a DC sweep, cut 68 equations but cost 16% more iterations at fast_hot,
    for no net saving, so it was not taken either.
+
+The clock-loss watchdog, first cut (kept out of the circuit)
+   The watchdog sits in the supervisor: a rising-edge pulse from the clock's
+   own shifter (``level_shifter_clk``) empties a timing capacitor, a timer
+   charges it, and a comparator sets the latch through CLKLOSS. Runs of
+   ``watchdog.sp`` (supervisor, PD and clock shifters alone) on the
+   schematic gave these times from the last rising edge to PDA, the same
+   stopped high and low:
+
+   - charged from VREF through six rhigh units onto 3.75 pF, tripped at the
+     divider's REF tap (0.75 VREF): 36.8, 55.0 and 21.8 us at tt, slow_cold
+     and fast_hot;
+   - a quarter of the bias current charging 2.7 pF against half the bias
+     current across six rhigh units, which takes nothing from VREF: 37.0,
+     55.3 and 23.0 us (the last with 2.8 pF);
+   - reset to VREF and discharged by a quarter of the bias current against
+     the bias chain's second tap: 40.2, 62.9 and 22.6 us, wider because the
+     quarter came from a longer device rather than from series units.
+
+   One rhigh unit reads 1.12, 1.52 and 0.735 MOhm at the three corners and
+   cap_cmim moves 10% either way, so any rhigh-cap_cmim time spreads 2.5
+   times, against 3 for 20 to 60 us: about 9% of margin at each end. An
+   ordinary level shifter toggling at 160 kHz drew 19 nA from VDDA, so the
+   clock's shifter is held still by the host's PD on its logic side. The
+   supervisor's current read 1.88 uA at fast_hot against 2 uA.
+
+   Without wire loads on Q and QB, ngspice flipped the set-dominant latch
+   in one long step at slow_cold just after a release, with no set input
+   high (20 fF on each: 15 of 15 perturbed runs held). Stops with 'timestep
+   too small' are the open problem. Perturbed runs (maximum step and PD edge
+   time varied): the unchanged supervisor deck 0 of 12 at fast_hot; the
+   same deck with the watchdog 3 of 12; the chain's sine at tt 0 of 4
+   unchanged and 3 of 5 with the VREF-charged timer, and 0 of 6 with that
+   timer fed from its own ideal 1.26 V source. The VREF-free timer still
+   stopped 8 of 33 whole-circuit and short runs, at clock edges and at the
+   trip. With first-order steps only (maxord=1) even the unchanged
+   supervisor deck stops at the host's PD edge while the latch is set, and
+   passes with every rhigh replaced by an ideal resistor, which points at
+   the r3_cmc devices under the first-order step that follows a breakpoint.
+   abstol=1e-11, chgtol=1e-16, reltol=1e-3, trapezoids, itl4=100, gmin,
+   rshunt and trtol each helped one deck and not another.
+   Because of these stops the first cut is not in the circuit: the
+   supervisor's CLKLOSS input is still tied low, and the watchdog stays in
+   signoff/pending. None of these runs is part of a sign-off; the figures come
+   from hand runs and ``signoff sim`` runs of the cut's own decks on the
+   schematic.
