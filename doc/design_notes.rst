@@ -1147,3 +1147,82 @@ The clock-loss watchdog, first cut (kept out of the circuit)
    signoff/pending. None of these runs is part of a sign-off; the figures come
    from hand runs and ``signoff sim`` runs of the cut's own decks on the
    schematic.
+
+The clock-loss watchdog, second cut (kept out of the circuit)
+   The second cut, kept outside the circuit like the first, adds 20 fF wire
+   loads on the comparator's second stage (WZ) and on CLKLOSS, and opens the
+   clock shifter's pull-down legs with the supervisor's PDB. Every figure
+   here is from the schematic, by hand runs and ``signoff sim`` of the
+   cut's decks; none is part of a sign-off.
+
+   The stops are NaN. With ``set ngdebug`` the failing step's solution is
+   NaN at every node, so ngspice names the first node it checks, which is
+   VREF in these decks (PDIN or a driver node when VREF is fixed). The
+   evaluation that gives NaN returns at every smaller step from the same
+   point, so a step that meets it ends the run with 'timestep too small'.
+   In ``watchdog.sp`` at fast_hot the first step after the release's
+   breakpoint gave NaN while the circuit sat still in power-down. Tying the
+   enable under the leg whose pull-down was on (about 1e-8 V across it,
+   above the gated-off enable at 10 mV) to VDDA let the run through;
+   tying the other one on passed the release and stopped at a clock edge
+   at 184.4 us. A copy of the kit's model cards with the induced gate noise
+   switched off (``swign = 0``) stopped at the same time. A lone NMOS at
+   those voltages through the same breakpoint ran through, so the device
+   that returns NaN is not found.
+
+   In ``supply`` at tt the stop came on the first step after the clock
+   edge at 128.125 us, after steps at the 0.2 us maximum; with maximum
+   steps of 0.15 to 0.25 us (four runs each) the cut, the cut with an ideal
+   resistor for the six rhigh units of TH, with one charging device for the
+   four series units, and with both ran through, 16 of 16. The model
+   bench's whole-circuit sine at slow_cold ran to its end, but in the first
+   2.5 ns step after the clock edge at 128.125 us the latch flipped with
+   CLKLOSS and TRIP at 0, so the macro powered down and model_agreement
+   read 1.4e6 %.
+
+   Perturbed ``watchdog.sp`` runs (maximum step 0.1 to 0.5 us times PD edges
+   of 5, 6 and 7 ns, 18 runs a case, tt unless named):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Stopped
+      * - first cut
+        - 4; 0 at slow_cold; 0 at fast_hot
+      * - ideal 6.72 MOhm for the six rhigh units of TH
+        - 0
+      * - CLKLOSS not wired into the latch (no trip)
+        - 0
+      * - VREF from an ideal source instead of 100 Ohm
+        - 0
+      * - ideal 2.7 pF for the timing cap_cmim
+        - 8
+      * - 20 fF on WZ and CLKLOSS
+        - 0; 0 at slow_cold; 1 at fast_hot
+      * - 150 fF instead of 20 fF on Q and QB, with the above
+        - 1
+      * - one device in place of each series stack
+        - 5
+      * - no TH resistor: timing capacitor on the bias chain's foot,
+          compared with VREF
+        - 5; 3 with one charging device
+      * - options on the first cut: trap, gmin 1e-11, abstol 1e-10 with
+          vntol 1e-5, rshunt 1e10, reltol 1e-3, pivtol 1e-11, pivtol 1e-9,
+          KLU
+        - 2, 4, 2, 3, 4, 2, 4, 4
+
+   Whole-circuit runs did not follow the short bench. ``signoff run
+   signoff/skomon.toml`` with the wire loads stopped in 8 of 33 runs
+   (failsafe at tt, supervisor at fast_hot, supply at tt, loads at tt and
+   fast_hot, clockstop at every corner), and ``signoff sim`` of the same
+   benches with the PDB-enabled legs stopped in 9 of 21 (clockstop and
+   loads at every corner, brownout at fast_hot, supervisor at tt, watchdog
+   at fast_hot). The watchdog times that ran read 37.2 and 55.5 us at tt and
+   slow_cold in the second set and 22.1 us at fast_hot in the first.
+
+   The same run found a real fault. After a brown-out trip at VDDD = 0.75
+   V the clock's shifter kept toggling, and at slow_cold its leg could not
+   flip the latch PMOS with 0.75 V of gate drive, so VDDA drew 3.8 uA on
+   range 1 and brownout_supply read 5.16 uA against 3. With the legs
+   opened by PDB it read 1.11 uA.
