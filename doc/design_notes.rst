@@ -1226,3 +1226,26 @@ The clock-loss watchdog, second cut (kept out of the circuit)
    flip the latch PMOS with 0.75 V of gate drive, so VDDA drew 3.8 uA on
    range 1 and brownout_supply read 5.16 uA against 3. With the legs
    opened by PDB it read 1.11 uA.
+
+The clock-loss watchdog, third cut (kept out of the circuit)
+   The third cut puts 20 fF wire loads on every high-impedance node of the
+   watchdog (RST, TH, WT, WM, WX, WZ, CLKLOSS and the series units' inner
+   nodes) and on the clock shifter's inner nodes. ``signoff sim`` of the
+   chain benches and the short benches on the schematic stopped in 4 of 21
+   runs, against 9 of 21 for the second cut: clockstop at every corner and
+   failsafe at tt (152.8 us); loads, supply, brownout, supervisor and
+   watchdog ran through at every corner.
+
+   Every clockstop run stops at the trip itself. The chain benches run at
+   reltol=1e-3 with xtrtol=10, so at tt the steps stayed at the 0.2 us
+   maximum while the comparator's second stage fell by 1 V a step, and the
+   step on which CLKLOSS began to rise gave the NaN. With a 0.05 us maximum
+   step clockstop ran through at tt (charge 565.9 LSB us against 952.5,
+   ABORT at 0.0002 of vddl through the 144 kHz sequence, trip 38.0 us after
+   the stop) and at slow_cold, and stopped at the trip at fast_hot. That tt
+   run counted 37,713 Newton iterations on 6,457 equations (2.4e8), so
+   three corners alone would take more than the 6.3e8 that the 0.75 target
+   leaves. At slow_cold the trip came about 56 us after the stop and the
+   load current was still 0.67 nA at the deck's end of 350 us, so the deck
+   needs a later end there. With reltol=1e-4 and no xtrtol the tt run also
+   ran through, in about three times the wall time.
