@@ -1157,9 +1157,9 @@ The clock-loss watchdog, second cut (kept out of the circuit)
 
    The stops are NaN. With ``set ngdebug`` the failing step's solution is
    NaN at every node, so ngspice names the first node it checks, which is
-   VREF in these decks (PDIN or a driver node when VREF is fixed). The
-   evaluation that gives NaN returns at every smaller step from the same
-   point, so a step that meets it ends the run with 'timestep too small'.
+   VREF in these decks (PDIN or a driver node when VREF is fixed). In the
+   runs looked at, NaN came back at every smaller step from the same point,
+   so a step that meets it ends the run with 'timestep too small'.
    In ``watchdog.sp`` at fast_hot the first step after the release's
    breakpoint gave NaN while the circuit sat still in power-down. Tying the
    enable under the leg whose pull-down was on (about 1e-8 V across it,
@@ -1170,15 +1170,16 @@ The clock-loss watchdog, second cut (kept out of the circuit)
    those voltages through the same breakpoint ran through, so the device
    that returns NaN is not found.
 
-   In ``supply`` at tt the stop came on the first step after the clock
-   edge at 128.125 us, after steps at the 0.2 us maximum; with maximum
-   steps of 0.15 to 0.25 us (four runs each) the cut, the cut with an ideal
+   With the wire loads alone (before the PDB-enabled legs), ``supply`` at
+   tt stopped on the first step after the clock edge at 128.125 us, after
+   steps at the 0.2 us maximum. With maximum steps of 0.15 to 0.25 us (four
+   runs each) the same circuit ran through, and so did it with an ideal
    resistor for the six rhigh units of TH, with one charging device for the
-   four series units, and with both ran through, 16 of 16. The model
-   bench's whole-circuit sine at slow_cold ran to its end, but in the first
-   2.5 ns step after the clock edge at 128.125 us the latch flipped with
-   CLKLOSS and TRIP at 0, so the macro powered down and model_agreement
-   read 1.4e6 %.
+   four series units, and with both: 16 of 16. In the same full run the
+   model bench's whole-circuit sine at slow_cold ran to its end, but in the
+   first 2.5 ns step after the clock edge at 128.125 us the latch flipped
+   with CLKLOSS and TRIP at 0, so the macro powered down and
+   model_agreement read 1.4e6 %. Neither stop nor flip has a fix yet.
 
    Perturbed ``watchdog.sp`` runs (maximum step 0.1 to 0.5 us times PD edges
    of 5, 6 and 7 ns, 18 runs a case, tt unless named):
@@ -1239,7 +1240,8 @@ The clock-loss watchdog, third cut (kept out of the circuit)
    Every clockstop run stops at the trip itself. The chain benches run at
    reltol=1e-3 with xtrtol=10, so at tt the steps stayed at the 0.2 us
    maximum while the comparator's second stage fell by 1 V a step, and the
-   step on which CLKLOSS began to rise gave the NaN. With a 0.05 us maximum
+   run stopped on the step on which CLKLOSS began to rise (this run was
+   not repeated with ``set ngdebug``). With a 0.05 us maximum
    step clockstop ran through at tt (charge 565.9 LSB us against 952.5,
    ABORT at 0.0002 of vddl through the 144 kHz sequence, trip 38.0 us after
    the stop) and at slow_cold, and stopped at the trip at fast_hot. That tt
