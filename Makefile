@@ -4,7 +4,7 @@ CONFIG := signoff/skomon.toml
 CORNER ?= tt
 BENCHES := ref level_shifter dac_lin balance compliance amp_loop buf_loop window wake sine supply failsafe supervisor brownout pd_electrode loads pdcut model model_dac logic
 
-.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads model-spectrum balance-chain model-params
+.PHONY: all setup rtl test signoff $(BENCHES) corners crossings layout layout-png plots flow clean model-dnl model-loads model-spectrum balance-chain holds model-params
 
 all: rtl
 
@@ -88,6 +88,14 @@ plots: rtl layout
 balance-chain: rtl layout
 	signoff sim benches/chain.toml balance balance_chain --corner tt --samples 4 --seed 1 -j 2 --out build/chain
 	grep -H "^range" build/chain/spec/balance*/tt_sample_*/post.log
+
+# Wake-up against the power-down time after power-up and after an open electrode,
+# outside CI
+HOLDS := 5u,25u,50u,75u,100u,125u,150u,200u
+
+holds: rtl layout
+	signoff sim benches/holds.toml holds --corner tt,slow_cold,fast_hot --samples 0 --at hold=$(HOLDS) -j 2 --out build/holds
+	grep -H "settle_us\|error" build/holds/spec/holds/*/post.log
 
 # Records from the real-number model, outside CI
 model-dnl: layout

@@ -38,7 +38,6 @@ CHAIN_RELEASES = {
     "loads": [20e-6, 270e-6, 520e-6, 770e-6, 1020e-6],
     "pdcut": [20e-6],
     "sine": [20e-6],
-    "supply": [30e-6],
 }
 
 

@@ -11,6 +11,7 @@ LOAD_OHMS = 10e3
 GAIN = 4.0
 PEAK_CODES = 15
 SETTLE_BAND = 3e-3
+LINEAR_WINDOW = 0.15
 RANGES = 7
 
 # Randles cell of the loads bench
@@ -226,6 +227,60 @@ def measure_wake(path, end, release):
     return {"settle_us": settle * 1e6, "final_v": final}
 
 
+def check_release(time, pd, release):
+    """Refuse a deck whose PD does not fall at the release that the arguments give."""
+    fall = first_crossing(time, pd, logic_threshold(), release - 1e-6, rising=False)
+    if abs(fall - release) > 0.1e-6:
+        raise MeasureError(f"PD fell at {fall:.6g} s, not at the release {release:.6g} s")
+
+
+def released_wake(time, data, release):
+    """measure_wake's figures, after checking the release against PD."""
+    check_release(time, data["pd"], release)
+    settle, final = settle_time(time, data["out"], release, SETTLE_BAND, release + 110e-6, release + 120e-6)
+    if abs(final - _interpolate(time, data["out"], release)) < SETTLE_BAND:
+        raise MeasureError("OUT did not move after release")
+    return settle, final
+
+
+def measure_supply(path, end, release):
+    """Wake-up after power-up, PD released after the stated hold."""
+    time, data = read_wrdata(path, ["out", "pd"], end)
+    settle, final = released_wake(time, data, release)
+    return {"powerup_settle_us": settle * 1e6, "powerup_final_v": final}
+
+
+def measure_holds(path):
+    """Wake-ups after power-up (A) and after an open electrode (B) in the hold sweep,
+    both against OUT 110 to 120 us after release B. A is judged until the open,
+    30 us after its release."""
+    time, data = read_wrdata(path, ["out", "el", "ce", "pd"], 0)
+    level = logic_threshold()
+    falls = [t1 for (t0, v0), (t1, v1) in zip(zip(time, data["pd"]), zip(time[1:], data["pd"][1:]))
+             if v0 > level >= v1]
+    if len(falls) != 2:
+        raise MeasureError(f"{len(falls)} PD releases, expected 2")
+    release_a, release_b = falls
+    if time[-1] < (release_b + 120e-6) * (1 - 1e-9):
+        raise MeasureError(f"{path}: the transient stopped at {time[-1]:.6g} s, before its end")
+    final_start, final_stop = release_b + 110e-6, release_b + 120e-6
+    final = mean(time, data["out"], final_start, final_stop)
+    figures = {"hold_us": (release_a - 1e-6) * 1e6, "final_v": final}
+    for name, release, stop in (("powerup", release_a, release_a + 30e-6), ("open", release_b, final_stop)):
+        last_outside = release
+        for t, v in zip(time, data["out"]):
+            if release <= t <= stop and abs(v - final) > SETTLE_BAND:
+                last_outside = t
+        figures[f"{name}_settle_us"] = (last_outside - release) * 1e6
+        figures[f"{name}_error_2us_mv"] = (_interpolate(time, data["out"], release + 2e-6) - final) * 1e3
+    figures["powerup_error_30us_mv"] = (_interpolate(time, data["out"], release_a + 30e-6 - 1e-9) - final) * 1e3
+    excursion = max(abs(e - c) for t, e, c in zip(time, data["el"], data["ce"]) if release_a + 30e-6 <= t <= release_b)
+    if excursion < 2 * LINEAR_WINDOW:
+        raise MeasureError(f"EL came only {excursion:.3g} V from CE in the open")
+    figures["open_el_v"] = excursion
+    return figures
+
+
 def measure_balance(path, end, releases, sequence_length):
     names = ["iload", "ready"]
     time, data = read_wrdata(path, names, end)
@@ -314,8 +369,14 @@ def measure_pdcut(path, end, release, cut, quiet):
 
 
 def main(arguments):
+    if arguments == ["holds"]:
+        figures = measure_holds(environment_file("holds.dat"))
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
     if len(arguments) < 2:
-        raise MeasureError("usage: measure.py sine|slow_sine|wake|balance|balance_chain|loads|pdcut END [ARGUMENTS]")
+        raise MeasureError("usage: measure.py sine|slow_sine|wake|supply|balance|balance_chain|loads|pdcut END [ARGUMENTS],"
+                           " or measure.py holds")
     bench = arguments[0]
     try:
         numbers = [float(value) for value in arguments[1:]]
@@ -332,6 +393,10 @@ def main(arguments):
         if len(numbers) != 2:
             raise MeasureError("usage: measure.py wake END RELEASE")
         figures = measure_wake(environment_file("wake.dat"), end, numbers[1])
+    elif bench == "supply":
+        if len(numbers) != 2:
+            raise MeasureError("usage: measure.py supply END RELEASE")
+        figures = measure_supply(environment_file("supply.dat"), end, numbers[1])
     elif bench in ("balance", "balance_chain"):
         if len(numbers) < 3:
             raise MeasureError(f"usage: measure.py {bench} END LENGTH RELEASE [RELEASE ...]")

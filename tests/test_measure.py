@@ -651,3 +651,93 @@ def test_pdcut_main_garbled_arguments_fail(tmp_path, monkeypatch):
         measure.main(["pdcut", "105e-6", "20e-6", "53.125e-6"])
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.main(["pdcut", "105e-6", "20e-6", "53.125e-6", "10e-6"])
+
+
+# Wake-up after power-up (supply) and the hold sweep (holds)
+
+def pd_level(t, releases, raises=()):
+    """PD at 1.2 V from the start, low after each release until the next raise."""
+    level = 1.2
+    for edge in sorted([(r, 0.0) for r in releases] + [(r, 1.2) for r in raises]):
+        if t >= edge[0]:
+            level = edge[1]
+    return level
+
+
+def wake_after(t, release, final, error, tau):
+    """OUT at its power-down level before release, then final plus a decaying error."""
+    if t < release:
+        return 1.26
+    return final + error * math.exp(-(t - release) / tau)
+
+
+def test_supply_wake_of_slow_tail(tmp_path, monkeypatch):
+    # a 30 mV error decaying in 20 us leaves 3 mV after 20 ln 10 = 46 us, less the
+    # tail of 0.12 mV still in the final window
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "supply.dat"
+    time = uniform(0, 331e-6, 33101)
+    out = [wake_after(t, 151e-6, 1.56, 0.03, 20e-6) for t in time]
+    pd = [pd_level(t, [151e-6]) for t in time]
+    write_columns(path, time, out, pd)
+    figures = measure.measure_supply(str(path), 331e-6, 151e-6)
+    assert figures["powerup_settle_us"] == pytest.approx(20 * math.log(10), rel=0.02)
+    assert figures["powerup_final_v"] == pytest.approx(1.56, abs=2e-4)
+
+
+def test_supply_release_must_match_pd(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "supply.dat"
+    time = uniform(0, 331e-6, 3311)
+    out = [wake_after(t, 151e-6, 1.56, 0.03, 1e-6) for t in time]
+    pd = [pd_level(t, [151e-6]) for t in time]
+    write_columns(path, time, out, pd)
+    with pytest.raises(measure.MeasureError, match="PD fell"):
+        measure.measure_supply(str(path), 331e-6, 30e-6)
+
+
+def holds_run(path, hold, tau_a, tau_b, excursion=1.4):
+    release_a = 1e-6 + hold
+    open_at = release_a + 30e-6
+    restore = open_at + 40e-6
+    release_b = restore + hold
+    end = release_b + 120e-6
+    time = uniform(0, end, round(end / 10e-9) + 1)
+    out, el = [], []
+    for t in time:
+        if t < restore:
+            out.append(wake_after(t, release_a, 1.56, 0.07, tau_a))
+        else:
+            out.append(wake_after(t, release_b, 1.56, 0.03, tau_b))
+        el.append(1.5 + (excursion if open_at <= t < restore else 0.0))
+    pd = [pd_level(t, [release_a, release_b], [restore]) for t in time]
+    write_columns(path, time, out, el, [1.5] * len(time), pd)
+    return release_a, release_b
+
+
+def test_holds_reads_both_wakeups(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "holds.dat"
+    holds_run(path, 150e-6, 0.5e-6, 0.4e-6)
+    figures = measure.measure_holds(str(path))
+    assert figures["hold_us"] == pytest.approx(150, abs=0.02)
+    assert figures["powerup_settle_us"] == pytest.approx(0.5 * math.log(0.07 / 3e-3), abs=0.02)
+    assert figures["open_settle_us"] == pytest.approx(0.4 * math.log(0.03 / 3e-3), abs=0.02)
+    assert figures["open_el_v"] == pytest.approx(1.4)
+
+
+def test_holds_unsettled_powerup_reads_its_whole_window(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "holds.dat"
+    holds_run(path, 5e-6, 40e-6, 0.4e-6)
+    figures = measure.measure_holds(str(path))
+    assert figures["powerup_settle_us"] == pytest.approx(30, abs=0.02)
+    assert figures["powerup_error_30us_mv"] == pytest.approx(70 * math.exp(-30 / 40), rel=1e-3)
+
+
+def test_holds_needs_el_out_of_the_window(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    path = tmp_path / "holds.dat"
+    holds_run(path, 150e-6, 0.5e-6, 0.4e-6, excursion=0.1)
+    with pytest.raises(measure.MeasureError, match="linear|CE"):
+        measure.measure_holds(str(path))
