@@ -5,8 +5,10 @@ Skomon is an analog hard macro on IHP SG13G2 for an implantable
 neuromuscular stimulator. Between stimulation pulses you release its power-down,
 and it drives a charge-balanced stepped sine of current into one electrode,
 amplifies the electrode voltage against the counter electrode for the chip's
-ADC, and powers down again when you assert PD. From the release of PD, OUT is
-settled within 3 mV in less than 2 us at every corner.
+ADC, and powers down again when you assert PD. From the release of PD after a
+long power-down, OUT is settled within 3 mV in less than 2 us at every corner,
+and in less than 2.2 us once PD has been high for 150 us after power-up or
+after an open electrode.
 
 The DAC's reference current is the drain current of an sg13_hv NMOS whose gate
 sits near its zero-temperature-coefficient (ZTC) voltage. An rppd divider takes
@@ -375,6 +377,21 @@ once before the first measurement. The PD level shifter forces power-down
 whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays off
 when VDDA comes up first and when VDDD is lost while it runs.
 
+After the supplies come up, and after a measurement in which EL left the
+linear window (an open electrode), hold PD high for at least 150 us before the
+next release. The gain-of-4 network settles through its megohm resistors, with
+a time constant of about 20 us in power-down as when active, so an earlier
+release settles far slower than the wake-up row. Released 5 us after a 1 us
+ramp of both supplies, OUT was still 17 mV above its final level 30 us later
+at tt, and at slow_cold a power-down of 75 us after power-up, or of 50 us
+after 40 us of a measurement into an open electrode, missed the 5 us
+(``make holds``, in ``doc/design_notes.rst``). After 150 us OUT settled within
+3 mV in 1.33, 2.14 and 1.16 us at tt, slow_cold and fast_hot after power-up
+(``supply``) and in 1.34, 1.98 and 1.17 us after the open (``make holds``). A
+power-down between measurements into a normal load needs no such time: after
+40 us into 10 kOhm and 7 us of power-down, a hand run of ``wake`` woke in
+1.33, 1.57 and 1.12 us.
+
 Between that level and the logic's own range, a sagging VDDD could leave the
 DAC on its last code, so a supervisor on VDDA watches VDDD while PD is low. It
 trips when VDDD falls below 0.940 to 0.941 V and releases its comparator above
@@ -536,7 +553,10 @@ contains the DAC core simulates its drawn layout, extracted with wiring
 capacitance, and every other block is simulated from its schematic with
 estimated wire loads. Figures are nominal unless the row names mismatch
 samples. The model rows compare the real-number model with the transistors.
-Rows marked reported or printed have no limit.
+Rows marked reported or printed have no limit. The wake-up after power-up
+comes from ``signoff sim`` of ``supply`` at commit 238289b, which starts from
+0 V supplies; its power-down current there read 13.84 nA at fast_hot and its
+active current 143 uA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -548,12 +568,21 @@ Rows marked reported or printed have no limit.
      - slow_cold
      - fast_hot
      - Bench
-   * - wake-up to 3 mV of final OUT, code 31, range 1, 10 kOhm (us)
+   * - wake-up to 3 mV of final OUT after a long power-down, code 31,
+       range 1, 10 kOhm (us)
      - at most 5
      - 1.33
      - 1.55
      - 1.15
      - wake
+   * - the same, PD released 150 us after a 1 us ramp of both supplies;
+       after power-up and after an open electrode hold PD for at least
+       150 us, as a shorter power-down was seen to fail this row (us)
+     - at most 5
+     - 1.33
+     - 2.14
+     - 1.16
+     - supply
    * - 10 kHz amplitude of OUT, range 1, 10 kOhm (V)
      - 0.285 to 0.315 at tt
      - 0.294
@@ -894,6 +923,7 @@ Loads
    * - open
      - EL unconnected
      - OUT clips, and the next measurement is normal once the load returns
+       and PD has been high for 150 us
 
 The amplifier is linear for V(EL) within 0.15 V of V(CE), so a 15 LSB peak
 reads up to 20 kOhm on range 1 and 2.86 kOhm on range 7. Choose the highest
@@ -970,7 +1000,12 @@ ratio and net DC also take 30 fixed-seed mismatch samples at tt, every one of
 which must run to its end. The whole-circuit benches (``wake``, ``sine``,
 ``supply``, ``failsafe``, ``brownout``, ``pd_electrode``, ``loads``,
 ``pdcut``) run the sequencer in Icarus through ngspice's d_cosim and kit
-buffers at VDDD, so the level shifters see real edges. The mismatch bench
+buffers at VDDD, so the level shifters see real edges. ``supply`` ramps both
+supplies from 0 V and releases PD after the stated 150 us, and runs its clock
+only around the release, where TEST_EN high leaves the lines to the pins. The
+power-down time itself was swept outside the sign-off (``make holds``), and
+the wake-up after an open electrode is judged there alone, because its run
+would take the sign-off past its cost limit. The mismatch bench
 ``balance`` holds the analog core alone, every device that bears on net DC,
 with its control lines driven at VDDA from the sequencer's table and the
 level shifter's edge times. On four tt samples it read within 0.0042 LSB of

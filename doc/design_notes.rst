@@ -152,6 +152,113 @@ Long transients
    and dropped (below).
 
 
+Wake-up after power-up and after an open electrode
+   ``wake`` starts from the power-down operating point, in which every node
+   has settled, and ``loads`` reads the measurement after its open only by
+   its amplitude in the second sine period, so no bench released PD soon
+   after the supplies came up or after EL had left the linear window. Run so,
+   the wake-up failed: in the hold sweep (``benches/holds.sp``, ``make
+   holds`` at commit 238289b, whole circuit with the DAC core extracted),
+   released 5 us after a 1 us ramp of both supplies, VREF and CE, OUT at tt
+   was 72.5 mV above its final level 2 us after the release and still
+   17.4 mV above it 30 us after, against 3 mV within 5 us.
+
+   The gain-of-4 network settles only through its megohm resistors. At the
+   inverting input R1 parallel to R2 is 2.64 MOhm and C1 plus C2 about
+   7.4 pF, some 20 us, in power-down as when active, and the non-inverting
+   input is the same. A power-up, in which CE, the wells and the network's
+   nodes rise from 0 V, and a measurement into an open electrode, which
+   holds EL near the rail with the amplifier clipped, leave charge on the
+   network that its divider does not set, and OUT carries it as it decays.
+   A power-down of 7 us after 40 us of a measurement into 10 kOhm left no
+   such memory: a hand run of ``wake`` so changed woke in 1.33, 1.57 and
+   1.12 us at tt, slow_cold and fast_hot, against 1.33, 1.55 and 1.15 us.
+
+   The sweep's wake-up (us) after power-up (A, judged until the electrode
+   opens 30 us after the release) and after 40 us of that measurement into
+   the open electrode (B), both against OUT 110 to 120 us after release B.
+   Entries of 30.00 were not settled when the electrode opened. After the
+   shortest holds the final level itself was still high at slow_cold, by
+   0.7 mV at 5 us and 0.3 mV at 25 us against its value at 150 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Power-down (us)
+        - tt A
+        - tt B
+        - slow_cold A
+        - slow_cold B
+        - fast_hot A
+        - fast_hot B
+      * - 5
+        - 30.00
+        - 47.95
+        - 30.00
+        - 62.95
+        - 30.00
+        - 32.95
+      * - 25
+        - 30.00
+        - 27.45
+        - 30.00
+        - 42.45
+        - 15.77
+        - 11.89
+      * - 50
+        - 17.08
+        - 2.48
+        - 30.00
+        - 15.83
+        - 1.70
+        - 1.56
+      * - 75
+        - 2.15
+        - 1.92
+        - 25.70
+        - 2.62
+        - 1.16
+        - 1.12
+      * - 100
+        - 1.78
+        - 1.68
+        - 3.47
+        - 2.17
+        - 1.17
+        - 1.17
+      * - 125
+        - 1.66
+        - 1.31
+        - 2.27
+        - 2.07
+        - 1.16
+        - 1.15
+      * - 150
+        - 1.35
+        - 1.34
+        - 2.14
+        - 1.98
+        - 1.16
+        - 1.17
+      * - 200
+        - 1.35
+        - 1.34
+        - 1.96
+        - 1.98
+        - 1.17
+        - 1.15
+
+   slow_cold needs the longest power-down: 100 us after power-up and 75 us
+   after the open, with 75 and 50 us failing. The datasheet asks for 150 us
+   after both, which gave 2.14 and 1.98 us there, and the circuit is
+   unchanged. ``supply`` now ramps the supplies, holds PD for 150 us and
+   judges the wake-up at every corner (project row ``powerup_wakeup``). The
+   open case stays outside CI: as its own run at slow_cold, released into
+   the open, it counted 9,849 iterations x 6,127 equations (6.0e7), and as a
+   second part of the ``supply`` run about 4,700 more iterations at each
+   corner (8.6e7 for the three), while the sign-off had 3.4e7 left below
+   0.7 of 8dfcd04's count.
+
 Layout
 ------
 
@@ -687,8 +794,9 @@ Whole-circuit runs with the default trtol
    instead of 92 with the same amplitude to 0.001%, but its settling time
    after a code edge read 0.45 us instead of 0.29 us, because the larger steps
    resolve OUT's edges coarsely. Only the benches that integrate current or
-   average it (loads, pdcut and supply) take the default trtol, each with
-   breakpoints over its releases from ``benches/lines.py``, and wake, sine and
+   average it (loads, pdcut and supply) take the default trtol, loads and
+   pdcut with breakpoints over their releases from ``benches/lines.py`` (supply
+   since dropped them, see "The supply bench after power-up"), and wake, sine and
    the supervisor's benches keep trtol=1. The brown-out bench stopped at the
    supervisor's trip with the default trtol even with those breakpoints, so it
    keeps trtol=1 too.
@@ -988,7 +1096,7 @@ Breakpoints over the trip
    about 4.5 points in every 10 ns of the window, half of a sample's time
    points. The breakpoints are now 20 ns apart from 0.3 to 1.6 us after each
    release, for every deck that takes them (balance, slow_sine, loads,
-   pdcut, supply and the model's sine). All 30 tt samples and the three
+   pdcut and the model's sine, and then supply, which no longer does). All 30 tt samples and the three
    corners ran through, and every sample's net DC moved by less than 8e-5 LSB
    (run of ``signoff sim signoff/skomon.toml balance --samples 30`` with gear
    and the window above, 37,200 iterations a sample against 47,800).
@@ -1101,6 +1209,27 @@ Smaller levers on the whole chain
    1 kOhm source resistors from ``dac_lin``'s lines, which carry no current
    in a DC sweep, cut 68 equations but cost 16% more iterations at fast_hot,
    for no net saving, so it was not taken either.
+
+The supply bench after power-up
+   ``supply`` now starts with the supplies at 0 V and holds PD for 150 us
+   (above), so it runs at all three corners. Its clock runs for one rising
+   edge before the release and two after it, because with TEST_EN high no
+   other edge moves a line and each edge costs some 16 steps after its
+   breakpoint. With the breakpoints over the timer's trip it counted 5,454,
+   5,601 and 5,274 iterations at tt, slow_cold and fast_hot (1.000e8 with
+   6,124 equations, at the bench's limit), of which the breakpoints took
+   about 250 timepoints a run. Without them it counted 4,910, 5,168 and
+   4,689 iterations (9.04e7), against 9.09e7 for the two runs of the old
+   bench, and the wake-up read 1.33, 2.14 and 1.16 us against 1.35, 2.12
+   and 1.17 us with them. The sweep's 24 runs and 40 other runs of
+   power-ups like it at the three corners, none with those breakpoints, all
+   ran through. The power-down
+   current, read after the hold rather than from the operating point, reads
+   5.87, 5.28 and 13.84 nA against 5.78, 5.19 and 13.80 nA, and the active
+   current and the LSB are unchanged to five digits. With ``set xtrtol=10``
+   the slow_cold wake-up after power-up read 2.14 us against 2.09 us at the
+   forced trtol=1, a resolution that the 5 us limit allows, so the bench
+   keeps it.
 
 The clock-loss watchdog, first cut (kept out of the circuit)
    The watchdog sits in the supervisor: a rising-edge pulse from the clock's

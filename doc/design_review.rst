@@ -6,7 +6,8 @@ circuit was drawn, and a second reading of the plan added cases C1 to C3. A
 review of the first circuit at its limits and mode changes added F1 and F2, and a
 review of the signed-off design added T1 to T7 and, for the revised plan, U1 to
 U5. A review of the lean sign-off and its cost added V1 to V8, of which V7
-belongs to the clock-loss watchdog and is not listed until it is built. Each
+belongs to the clock-loss watchdog and is not listed until it is built.
+Reading the datasheet against whole-circuit runs added W1. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -420,6 +421,12 @@ names fewer corners.
      - Cost targets are ratios of weighted counts. CPU is printed beside
        them.
      - The README's cost table.
+   * - W1
+     - Released soon after power-up or an open, OUT settles with the
+       network's 20 us.
+     - Blocks wakeup_settle
+     - Datasheet: PD high 150 us first.
+     - ``supply`` (row ``powerup_wakeup``); ``make holds``.
 
 Cases not yet reviewed
 ----------------------

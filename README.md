@@ -115,7 +115,7 @@ Weighted counts of commit 8dfcd04 (its sign-off with only the `rusage` lines add
 | dac_core: core_offset | 3 | 2.73e+06 | 2.73e+06 | 1.00 | 0.1 |
 | whole run | | 1.188e+10 | 8.279e+09 | 0.697 | |
 
-Both runs were made on the 8-core development machine (AMD EPYC), the second as `.ci/run` on a clean clone with an empty HOME and ../shared beside it. That run printed 110.4 CPU-minutes for the whole run (109.0 for signoff/skomon.toml, 0.6 for signoff/dac_core.toml), 205 calibration decks of 32.3 CPU-s each, and took about 19 minutes of wall time, 16.5 of them in signoff/skomon.toml. The sign-off of 8dfcd04 took 134.3 CPU-minutes and 24.5 minutes of wall time on the same machine. Two later clean-clone runs on the same machine, of b899697 and 34d32ec, printed the same weighted counts bench by bench (0.697 of 8dfcd04's), 112.7 and 102.9 CPU-minutes for the whole run (264 and 202 calibration decks of 25.6 and 30.5 CPU-s), and 17.1 and 15.4 minutes of wall time in signoff/skomon.toml, so the CPU of one commit moves by 10% between runs while its counts do not. A clean-clone `.ci/run` of 0e2de68 (design notes and signoff/pending only since 34d32ec) on the same machine printed the same weighted count, 8.2792e9, 1.000 of 2f814e6's and 0.697 of 8dfcd04's, with 127.8 CPU-minutes for the whole run (126.7 for signoff/skomon.toml), 311.5 calibration decks of 24.6 CPU-s, and 19.4 minutes of wall time in signoff/skomon.toml. Clean-clone `.ci/run` runs of 6c3ab18 and b248c63 (design notes and signoff/pending only since 0e2de68) on the same machine printed the same weighted count again, 8.2792e9, 0.697 of 8dfcd04's, with 115.2 and 123.1 CPU-minutes for the whole run (247.1 and 224.2 calibration decks of 28.0 and 32.9 CPU-s) and 17.1 and 18.3 minutes of wall time in signoff/skomon.toml. Balance is still 46% of the count, and `loads`, `dac_lin` and `brownout` about 11% each. doc/design_notes.rst gives the price of every lever on one sequence, and those that stopped a run and were not taken.
+Both runs were made on the 8-core development machine (AMD EPYC), the second as `.ci/run` on a clean clone with an empty HOME and ../shared beside it. That run printed 110.4 CPU-minutes for the whole run (109.0 for signoff/skomon.toml, 0.6 for signoff/dac_core.toml), 205 calibration decks of 32.3 CPU-s each, and took about 19 minutes of wall time, 16.5 of them in signoff/skomon.toml. The sign-off of 8dfcd04 took 134.3 CPU-minutes and 24.5 minutes of wall time on the same machine. Two later clean-clone runs on the same machine, of b899697 and 34d32ec, printed the same weighted counts bench by bench (0.697 of 8dfcd04's), 112.7 and 102.9 CPU-minutes for the whole run (264 and 202 calibration decks of 25.6 and 30.5 CPU-s), and 17.1 and 15.4 minutes of wall time in signoff/skomon.toml, so the CPU of one commit moves by 10% between runs while its counts do not. A clean-clone `.ci/run` of 0e2de68 (design notes and signoff/pending only since 34d32ec) on the same machine printed the same weighted count, 8.2792e9, 1.000 of 2f814e6's and 0.697 of 8dfcd04's, with 127.8 CPU-minutes for the whole run (126.7 for signoff/skomon.toml), 311.5 calibration decks of 24.6 CPU-s, and 19.4 minutes of wall time in signoff/skomon.toml. Clean-clone `.ci/run` runs of 6c3ab18 and b248c63 (design notes and signoff/pending only since 0e2de68) on the same machine printed the same weighted count again, 8.2792e9, 0.697 of 8dfcd04's, with 115.2 and 123.1 CPU-minutes for the whole run (247.1 and 224.2 calibration decks of 28.0 and 32.9 CPU-s) and 17.1 and 18.3 minutes of wall time in signoff/skomon.toml. Since commit 238289b, `supply` starts from 0 V supplies, holds PD for 150 us and judges the wake-up after power-up at all three corners: `signoff sim` of it counted 14,767 iterations x 6,122 equations (9.04e7) for its three runs, against 9.09e7 for the two runs above, so the whole run's count falls by about 5e5, still 0.697 of 8dfcd04's. Balance is still 46% of the count, and `loads`, `dac_lin` and `brownout` about 11% each. doc/design_notes.rst gives the price of every lever on one sequence, and those that stopped a run and were not taken.
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
@@ -145,6 +145,8 @@ Run the model's longer records, DNL and net DC under mismatch and the amplitude 
 
 `make balance-chain` runs the lean balance bench and the whole chain (sequencer in d_cosim, kit cells and level shifters) on the same four tt mismatch samples and prints each range's net DC, for the comparison in doc/design_notes.rst. It costs about 40 CPU-minutes. After a change to the sequencer's table or timing, rewrite the lean bench's lines with `python3 benches/lines.py balance --output benches/balance_lines.spice`; a test fails while they differ.
 
+`make holds` sweeps the power-down time before a release from 5 to 200 us, after a 1 us ramp of both supplies and after 40 us of a measurement into an open electrode, at the three corners (benches/holds.sp, 24 whole-circuit runs outside CI, about 35 CPU-minutes), for the datasheet's 150 us and the table in doc/design_notes.rst.
+
 While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` (for example `make sine CORNER=tt`), or every bench at every corner, one after another, with `make corners`. `make crossings` runs the shortest benches at the corner crossings outside CI.
 
 `make flow` puts the sequencer through the stock OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2) into build/flow. It runs on one thread and takes about 1.5 minutes. The routed block is then timed in one session with the slow Liberty of sg13g2_stdcell and in another with the fast one, each with a 5% derate. Wiring is extracted with the platform's rules, scaled by 1.1 for the slow corner and 0.9 for the fast one. The script prints the violations (detailed-route DRC, antenna, unrouted nets, and the max-slew, max-capacitance and max-fanout violators at each Liberty corner, each by name) and the worst setup and hold slack at each corner. The host's pins are asynchronous, so the constraints time only paths from the sequencer's flip-flops. `flow/run.sh DIR` does the same into another folder outside `$FLOW_HOME`.
@@ -156,7 +158,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=slow_cold` 
 | cells/ | one SPICE subcircuit a block, skomon_core.spice, which wires the analog blocks, and skomon_top.spice, which adds the level shifters and the supervisor |
 | rtl/ | the sequencer, skomon_seq.sv, and the macro's real-number model, skomon_model.sv (doc/model.rst) |
 | flow/ | the sequencer's OpenROAD flow script, its configuration, constraints and report |
-| benches/ | ngspice benches, the whole-circuit fixture (chip_bench.spice) and the lean fixture of the analog core (lean_bench.spice), lines.py, which writes the lean benches' control lines (balance_lines.spice), measure.py, which reads the whole-circuit waveforms, cost_report.py and cost_limits.toml, CI's cost report and its limits, calibration.sp, the calibration deck, chain.toml, the whole-chain balance bench outside CI, logic/, the sequencer's testbench and reset test, and model/, the model's benches and records |
+| benches/ | ngspice benches, the whole-circuit fixture (chip_bench.spice) and the lean fixture of the analog core (lean_bench.spice), lines.py, which writes the lean benches' control lines (balance_lines.spice), measure.py, which reads the whole-circuit waveforms, cost_report.py and cost_limits.toml, CI's cost report and its limits, calibration.sp, the calibration deck, chain.toml, the whole-chain balance bench outside CI, holds.sp and holds.toml, the power-down time sweep outside CI, logic/, the sequencer's testbench and reset test, and model/, the model's benches and records |
 | layout/ | the DAC core's layout script, dac_core.py, and plot.py, which draws doc/dac_core_layout.png |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | tests of measure.py, lines.py, cost_report.py, the DAC linearity deck's completeness checks, the model bench's reductions and the model, and planted faults under tests/faults |
