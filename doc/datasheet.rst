@@ -103,7 +103,7 @@ Pins
    * - ABORT
      - output
      - VDDD
-     - 1 from a supervisor trip (VDDD low while PD is low, or VDDD absent)
+     - 1 from a supervisor trip (VDDD low, or lost, while PD is low)
        until PD rises; the analog part is powered down meanwhile
 
 Operation
@@ -143,9 +143,11 @@ The sequencer follows these rules:
    new value.
 
 Set RANGE, FREQ and TEST_EN before you release PD and leave them alone until
-the second edge. A RANGE or FREQ change in the two cycles before the start
-delays the sine by one cycle for each change and leaves the DAC at code 16
-meanwhile.
+the second edge. A RANGE or FREQ change in the cycle before the first rising
+edge after the release delays the sine by one cycle and leaves the DAC at code
+16 meanwhile. A change between the first and the second edge does not delay it,
+and the sine runs at the RANGE and FREQ sampled at the first edge, although the
+range lines follow the pins until it starts.
 
 .. list-table:: Timing of a measurement at 160 kHz
    :header-rows: 1
@@ -372,8 +374,8 @@ of which -1.57% is the staircase's own 10 kHz factor.
 Power-up and the logic supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-PD is the sequencer's only reset. Hold PD high while VDDD comes up, or assert it
-once before the first measurement. The PD level shifter forces power-down
+PD is the sequencer's only reset. Hold PD high while VDDD comes up. The PD
+level shifter forces power-down
 whenever VDDD is absent or below about 0.4 to 0.6 V, so the macro stays off
 when VDDA comes up first and when VDDD is lost while it runs.
 
@@ -404,9 +406,9 @@ and has decided within 0.5 us, well inside the two-cycle hold at code 16, so a
 release with VDDD low stops before any unbalanced current flows. When you see
 ABORT high, treat the measurement as lost, raise PD, and release it again once
 VDDD is back in range. If VDDA comes up before VDDD with PD low, the latch
-powers up set and ABORT rises with VDDD, so pulse PD once after power-up. This
-case follows from the circuit and is not covered by a bench, because
-``failsafe`` raises PD together with VDDD.
+powers up clear and is set only if the supervisor sees VDDD below its trip
+while VDDD rises. A fast VDDD ramp was seen to leave it clear, so that the
+analog part started by itself when VDDD arrived.
 
 The supervisor draws about 1 uA from VDDA and VREF while PD is low and only
 leakage in power-down. With the supervisor tripped, the analog part draws at

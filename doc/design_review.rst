@@ -7,7 +7,8 @@ review of the first circuit at its limits and mode changes added F1 and F2, and 
 review of the signed-off design added T1 to T7 and, for the revised plan, U1 to
 U5. A review of the lean sign-off and its cost added V1 to V8, of which V7
 belongs to the clock-loss watchdog and is not listed until it is built.
-Reading the datasheet against whole-circuit runs added W1. Each
+Reading the datasheet against whole-circuit runs and the sequencer's RTL
+added W1 and W2. Each
 row gives the failing case, its severity, the fix taken into the circuit and
 the run that covers it. Bench names refer to ``signoff/skomon.toml``, and every
 bench runs at tt, slow_cold and fast_hot unless the row of the limits file
@@ -427,6 +428,12 @@ names fewer corners.
      - Blocks wakeup_settle
      - Datasheet: PD high 150 us first.
      - ``supply`` (row ``powerup_wakeup``); ``make holds``.
+   * - W2
+     - With VDDA up first and PD low, a fast VDDD ramp left the latch clear; a
+       RANGE change after the first edge does not delay the sine.
+     - Misleads the host
+     - Datasheet wording only.
+     - No bench in the sign-off.
 
 Cases not yet reviewed
 ----------------------
