@@ -119,14 +119,17 @@ def fundamental_amplitude(time, values, frequency, start, periods):
     return scale * math.hypot(real, imaginary)
 
 
-def settle_time(time, values, release, band, final_start, final_stop):
-    """Time from release until values stay within band of their final mean."""
+def settle_time(time, values, release, band, final_start, final_stop, stop=None):
+    """Time from release until values stay within band of their final mean,
+    judged until stop (the end of the final window unless given)."""
     if final_start <= release:
         raise MeasureError("final window starts before release")
     final = mean(time, values, final_start, final_stop)
+    if stop is None:
+        stop = final_stop
     last_outside = release
     for t, v in zip(time, values):
-        if release <= t <= final_stop and abs(v - final) > band:
+        if release <= t <= stop and abs(v - final) > band:
             last_outside = t
     return last_outside - release, final
 
@@ -264,15 +267,12 @@ def measure_holds(path):
     if time[-1] < (release_b + 120e-6) * (1 - 1e-9):
         raise MeasureError(f"{path}: the transient stopped at {time[-1]:.6g} s, before its end")
     final_start, final_stop = release_b + 110e-6, release_b + 120e-6
-    final = mean(time, data["out"], final_start, final_stop)
-    figures = {"hold_us": (release_a - 1e-6) * 1e6, "final_v": final}
+    figures = {"hold_us": (release_a - 1e-6) * 1e6}
     for name, release, stop in (("powerup", release_a, release_a + 30e-6), ("open", release_b, final_stop)):
-        last_outside = release
-        for t, v in zip(time, data["out"]):
-            if release <= t <= stop and abs(v - final) > SETTLE_BAND:
-                last_outside = t
-        figures[f"{name}_settle_us"] = (last_outside - release) * 1e6
+        settle, final = settle_time(time, data["out"], release, SETTLE_BAND, final_start, final_stop, stop)
+        figures[f"{name}_settle_us"] = settle * 1e6
         figures[f"{name}_error_2us_mv"] = (_interpolate(time, data["out"], release + 2e-6) - final) * 1e3
+    figures["final_v"] = final
     figures["powerup_error_30us_mv"] = (_interpolate(time, data["out"], release_a + 30e-6 - 1e-9) - final) * 1e3
     excursion = max(abs(e - c) for t, e, c in zip(time, data["el"], data["ce"]) if release_a + 30e-6 <= t <= release_b)
     if excursion < 2 * LINEAR_WINDOW:

@@ -671,15 +671,20 @@ def wake_after(t, release, final, error, tau):
     return final + error * math.exp(-(t - release) / tau)
 
 
+def supply_run(path, tau, points):
+    """A supply run released at 151 us whose OUT decays by 30 mV with tau."""
+    time = uniform(0, 331e-6, points)
+    out = [wake_after(t, 151e-6, 1.56, 0.03, tau) for t in time]
+    pd = [pd_level(t, [151e-6]) for t in time]
+    write_columns(path, time, out, pd)
+
+
 def test_supply_wake_of_slow_tail(tmp_path, monkeypatch):
     # a 30 mV error decaying in 20 us leaves 3 mV after 20 ln 10 = 46 us, less the
     # tail of 0.12 mV still in the final window
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "supply.dat"
-    time = uniform(0, 331e-6, 33101)
-    out = [wake_after(t, 151e-6, 1.56, 0.03, 20e-6) for t in time]
-    pd = [pd_level(t, [151e-6]) for t in time]
-    write_columns(path, time, out, pd)
+    supply_run(path, 20e-6, 33101)
     figures = measure.measure_supply(str(path), 331e-6, 151e-6)
     assert figures["powerup_settle_us"] == pytest.approx(20 * math.log(10), rel=0.02)
     assert figures["powerup_final_v"] == pytest.approx(1.56, abs=2e-4)
@@ -688,10 +693,7 @@ def test_supply_wake_of_slow_tail(tmp_path, monkeypatch):
 def test_supply_release_must_match_pd(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "supply.dat"
-    time = uniform(0, 331e-6, 3311)
-    out = [wake_after(t, 151e-6, 1.56, 0.03, 1e-6) for t in time]
-    pd = [pd_level(t, [151e-6]) for t in time]
-    write_columns(path, time, out, pd)
+    supply_run(path, 1e-6, 3311)
     with pytest.raises(measure.MeasureError, match="PD fell"):
         measure.measure_supply(str(path), 331e-6, 30e-6)
 
@@ -715,11 +717,15 @@ def holds_run(path, hold, tau_a, tau_b, excursion=1.4):
     return release_a, release_b
 
 
-def test_holds_reads_both_wakeups(tmp_path, monkeypatch):
+def holds_figures(tmp_path, monkeypatch, *run):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     path = tmp_path / "holds.dat"
-    holds_run(path, 150e-6, 0.5e-6, 0.4e-6)
-    figures = measure.measure_holds(str(path))
+    holds_run(path, *run)
+    return measure.measure_holds(str(path))
+
+
+def test_holds_reads_both_wakeups(tmp_path, monkeypatch):
+    figures = holds_figures(tmp_path, monkeypatch, 150e-6, 0.5e-6, 0.4e-6)
     assert figures["hold_us"] == pytest.approx(150, abs=0.02)
     assert figures["powerup_settle_us"] == pytest.approx(0.5 * math.log(0.07 / 3e-3), abs=0.02)
     assert figures["open_settle_us"] == pytest.approx(0.4 * math.log(0.03 / 3e-3), abs=0.02)
@@ -727,17 +733,11 @@ def test_holds_reads_both_wakeups(tmp_path, monkeypatch):
 
 
 def test_holds_unsettled_powerup_reads_its_whole_window(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    path = tmp_path / "holds.dat"
-    holds_run(path, 5e-6, 40e-6, 0.4e-6)
-    figures = measure.measure_holds(str(path))
+    figures = holds_figures(tmp_path, monkeypatch, 5e-6, 40e-6, 0.4e-6)
     assert figures["powerup_settle_us"] == pytest.approx(30, abs=0.02)
     assert figures["powerup_error_30us_mv"] == pytest.approx(70 * math.exp(-30 / 40), rel=1e-3)
 
 
 def test_holds_needs_el_out_of_the_window(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    path = tmp_path / "holds.dat"
-    holds_run(path, 150e-6, 0.5e-6, 0.4e-6, excursion=0.1)
-    with pytest.raises(measure.MeasureError, match="linear|CE"):
-        measure.measure_holds(str(path))
+    with pytest.raises(measure.MeasureError, match="CE in the open"):
+        holds_figures(tmp_path, monkeypatch, 150e-6, 0.5e-6, 0.4e-6, 0.1)
