@@ -222,11 +222,17 @@ def measure_slow_sine(path, end, freq):
     return sine_amplitude(time, data, ready, freq)
 
 
+def wake_settle(time, out, release):
+    """Settling time and final OUT of a wake-up, against OUT 110 to 120 us after release."""
+    settle, final = settle_time(time, out, release, SETTLE_BAND, release + 110e-6, release + 120e-6)
+    if abs(final - _interpolate(time, out, release)) < SETTLE_BAND:
+        raise MeasureError("OUT did not move after release")
+    return settle, final
+
+
 def measure_wake(path, end, release):
     time, data = read_wrdata(path, ["out"], end)
-    settle, final = settle_time(time, data["out"], release, 3e-3, release + 110e-6, release + 120e-6)
-    if abs(final - _interpolate(time, data["out"], release)) < 3e-3:
-        raise MeasureError("OUT did not move after release")
+    settle, final = wake_settle(time, data["out"], release)
     return {"settle_us": settle * 1e6, "final_v": final}
 
 
@@ -237,19 +243,11 @@ def check_release(time, pd, release):
         raise MeasureError(f"PD fell at {fall:.6g} s, not at the release {release:.6g} s")
 
 
-def released_wake(time, data, release):
-    """measure_wake's figures, after checking the release against PD."""
-    check_release(time, data["pd"], release)
-    settle, final = settle_time(time, data["out"], release, SETTLE_BAND, release + 110e-6, release + 120e-6)
-    if abs(final - _interpolate(time, data["out"], release)) < SETTLE_BAND:
-        raise MeasureError("OUT did not move after release")
-    return settle, final
-
-
 def measure_supply(path, end, release):
     """Wake-up after power-up, PD released after the stated hold."""
     time, data = read_wrdata(path, ["out", "pd"], end)
-    settle, final = released_wake(time, data, release)
+    check_release(time, data["pd"], release)
+    settle, final = wake_settle(time, data["out"], release)
     return {"powerup_settle_us": settle * 1e6, "powerup_final_v": final}
 
 
@@ -369,11 +367,12 @@ def measure_pdcut(path, end, release, cut, quiet):
 
 
 def main(arguments):
-    if arguments == ["holds"]:
-        figures = measure_holds(environment_file("holds.dat"))
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return
+    figures = measure_holds(environment_file("holds.dat")) if arguments == ["holds"] else bench_figures(arguments)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_figures(arguments):
     if len(arguments) < 2:
         raise MeasureError("usage: measure.py sine|slow_sine|wake|supply|balance|balance_chain|loads|pdcut END [ARGUMENTS],"
                            " or measure.py holds")
@@ -411,8 +410,7 @@ def main(arguments):
         figures = measure_pdcut(environment_file("pdcut.dat"), end, numbers[1], numbers[2], numbers[3])
     else:
         raise MeasureError(f"unknown bench {bench}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
