@@ -387,7 +387,9 @@ release settles far slower than the wake-up row. Released 5 us after a 1 us
 ramp of both supplies, OUT was still 17 mV above its final level 30 us later
 at tt, and at slow_cold a power-down of 75 us after power-up, or of 50 us
 after 40 us of a measurement into an open electrode, missed the 5 us
-(``make holds``, in ``doc/design_notes.rst``). After 150 us OUT settled within
+(``make holds``, in ``doc/design_notes.rst``; these runs and those below are
+of the whole circuit, DAC core extracted, other blocks from their schematics).
+After 150 us OUT settled within
 3 mV in 1.33, 2.14 and 1.16 us at tt, slow_cold and fast_hot after power-up
 (``supply``) and in 1.34, 1.98 and 1.17 us after the open (``make holds``). A
 power-down between measurements into a normal load needs no such time: after

@@ -1231,6 +1231,23 @@ The supply bench after power-up
    forced trtol=1, a resolution that the 5 us limit allows, so the bench
    keeps it.
 
+Levers tried for the open case's room
+   Stopping the clock wherever it moves no line was tried on two more
+   benches at tt, and looser steps on ``wake`` at every corner; none was
+   taken. ``brownout`` with the clock running only
+   around its four releases counted 44,391 iterations against 46,284 (4%),
+   with its currents within 1% (electrode at 0.75 V on range 1, 0.374
+   against 0.376 nA). ``pd_electrode`` with a single clock edge, all of it
+   in power-down, stopped with a timestep too small at 40.6 us, named at node
+   vref, on the ramp of EL from VSS to CE; with its clock it counts only
+   3,149 iterations. ``wake`` with ``set xtrtol=10`` and a 3 us maximum step
+   counted 5,327, 5,658 and 5,241 iterations at tt, slow_cold and fast_hot
+   against 8,525, 8,923 and 8,088, but its slow_cold wake-up read 1.93 us
+   against 1.55 us. OUT overshoots there by 2.994 mV at 1.89 us after the
+   release, 6 uV inside the 3 mV band, and the coarser steps put the peak at
+   3.113 mV. So ``wake`` keeps trtol=1 and its 0.2 us step, and its
+   slow_cold figure would read about 1.9 us for an overshoot a few uV larger.
+
 The clock-loss watchdog, first cut (kept out of the circuit)
    The watchdog sits in the supervisor: a rising-edge pulse from the clock's
    own shifter (``level_shifter_clk``) empties a timing capacitor, a timer

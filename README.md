@@ -115,7 +115,7 @@ Weighted counts of commit 8dfcd04 (its sign-off with only the `rusage` lines add
 | dac_core: core_offset | 3 | 2.73e+06 | 2.73e+06 | 1.00 | 0.1 |
 | whole run | | 1.188e+10 | 8.279e+09 | 0.697 | |
 
-Both runs were made on the 8-core development machine (AMD EPYC), the second as `.ci/run` on a clean clone with an empty HOME and ../shared beside it. That run printed 110.4 CPU-minutes for the whole run (109.0 for signoff/skomon.toml, 0.6 for signoff/dac_core.toml), 205 calibration decks of 32.3 CPU-s each, and took about 19 minutes of wall time, 16.5 of them in signoff/skomon.toml. The sign-off of 8dfcd04 took 134.3 CPU-minutes and 24.5 minutes of wall time on the same machine. Two later clean-clone runs on the same machine, of b899697 and 34d32ec, printed the same weighted counts bench by bench (0.697 of 8dfcd04's), 112.7 and 102.9 CPU-minutes for the whole run (264 and 202 calibration decks of 25.6 and 30.5 CPU-s), and 17.1 and 15.4 minutes of wall time in signoff/skomon.toml, so the CPU of one commit moves by 10% between runs while its counts do not. A clean-clone `.ci/run` of 0e2de68 (design notes and signoff/pending only since 34d32ec) on the same machine printed the same weighted count, 8.2792e9, 1.000 of 2f814e6's and 0.697 of 8dfcd04's, with 127.8 CPU-minutes for the whole run (126.7 for signoff/skomon.toml), 311.5 calibration decks of 24.6 CPU-s, and 19.4 minutes of wall time in signoff/skomon.toml. Clean-clone `.ci/run` runs of 6c3ab18 and b248c63 (design notes and signoff/pending only since 0e2de68) on the same machine printed the same weighted count again, 8.2792e9, 0.697 of 8dfcd04's, with 115.2 and 123.1 CPU-minutes for the whole run (247.1 and 224.2 calibration decks of 28.0 and 32.9 CPU-s) and 17.1 and 18.3 minutes of wall time in signoff/skomon.toml. Since commit 238289b, `supply` starts from 0 V supplies, holds PD for 150 us and judges the wake-up after power-up at all three corners: `signoff sim` of it counted 14,767 iterations x 6,122 equations (9.04e7) for its three runs, against 9.09e7 for the two runs above, so the whole run's count falls by about 5e5, still 0.697 of 8dfcd04's. Balance is still 46% of the count, and `loads`, `dac_lin` and `brownout` about 11% each. doc/design_notes.rst gives the price of every lever on one sequence, and those that stopped a run and were not taken.
+Both runs were made on the 8-core development machine (AMD EPYC), the second as `.ci/run` on a clean clone with an empty HOME and ../shared beside it. That run printed 110.4 CPU-minutes for the whole run (109.0 for signoff/skomon.toml, 0.6 for signoff/dac_core.toml), 205 calibration decks of 32.3 CPU-s each, and took about 19 minutes of wall time, 16.5 of them in signoff/skomon.toml. The sign-off of 8dfcd04 took 134.3 CPU-minutes and 24.5 minutes of wall time on the same machine. Two later clean-clone runs on the same machine, of b899697 and 34d32ec, printed the same weighted counts bench by bench (0.697 of 8dfcd04's), 112.7 and 102.9 CPU-minutes for the whole run (264 and 202 calibration decks of 25.6 and 30.5 CPU-s), and 17.1 and 15.4 minutes of wall time in signoff/skomon.toml, so the CPU of one commit moves by 10% between runs while its counts do not. A clean-clone `.ci/run` of 0e2de68 (design notes and signoff/pending only since 34d32ec) on the same machine printed the same weighted count, 8.2792e9, 1.000 of 2f814e6's and 0.697 of 8dfcd04's, with 127.8 CPU-minutes for the whole run (126.7 for signoff/skomon.toml), 311.5 calibration decks of 24.6 CPU-s, and 19.4 minutes of wall time in signoff/skomon.toml. Clean-clone `.ci/run` runs of 6c3ab18 and b248c63 (design notes and signoff/pending only since 0e2de68) on the same machine printed the same weighted count again, 8.2792e9, 0.697 of 8dfcd04's, with 115.2 and 123.1 CPU-minutes for the whole run (247.1 and 224.2 calibration decks of 28.0 and 32.9 CPU-s) and 17.1 and 18.3 minutes of wall time in signoff/skomon.toml. Since commit 238289b, `supply` starts from 0 V supplies, holds PD for 150 us and judges the wake-up after power-up at all three corners. A clean-clone `.ci/run` of 2d0c356 on the same machine counted 9.040e7 for its three runs against 9.09e7 for the two runs above, and 8.2787e9 for the whole run, 0.99994 of 0afc439's 8.2792e9 and 0.697 of 8dfcd04's, with every other bench's count unchanged; it printed 108.8 CPU-minutes for the whole run (107.6 for signoff/skomon.toml, 0.5 for signoff/dac_core.toml), 263.5 calibration decks of 24.8 CPU-s, and 16.4 minutes of wall time in signoff/skomon.toml. Balance is still 46% of the count, and `loads`, `dac_lin` and `brownout` about 11% each. doc/design_notes.rst gives the price of every lever on one sequence, and those that stopped a run and were not taken.
 
 Figures at the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, transistors against passives, and the logic supply against the analog supply) are in doc/design_notes.rst, from `make crossings`.
 
